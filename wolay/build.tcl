@@ -17,6 +17,7 @@ set wolay::wref_p $wolay::reference::wref_p
 wolay::rules::place_rows $wolay::wref_p
 
 set output [expr {[info exists env(WOLAY_OUT)] ? $env(WOLAY_OUT) : [file join $root build]}]
+wolay::paint::site_lef [file join $output lef wolay_site.lef]
 set failures 0
 foreach path $env(WOLAY_CELLS) {
     if {[catch {

@@ -67,3 +67,20 @@ proc wolay::paint::cell {layout portOrder class outputRoot} {
     gds write [file join $outputRoot gds $name.gds]
     lef write [file join $outputRoot lef $name.lef]
 }
+
+proc wolay::paint::site_lef {path} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "VERSION 5.7 ;"
+    puts $channel "BUSBITCHARS \"\[\]\" ;"
+    puts $channel "DIVIDERCHAR \"/\" ;"
+    puts $channel ""
+    puts $channel "SITE wolay_site"
+    puts $channel "  CLASS CORE ;"
+    puts $channel "  SYMMETRY Y ;"
+    puts $channel [format "  SIZE %.3f BY %.3f ;" [wolay::rule site_width] [wolay::rule height]]
+    puts $channel "END wolay_site"
+    puts $channel ""
+    puts $channel "END LIBRARY"
+    close $channel
+}
