@@ -214,7 +214,11 @@ proc wolay::build_stage_cell {description} {
                 if {$net ne $rail && $net ne $output && [dict get $seen $net] < 2} {
                     continue
                 }
-                wolay::contact_strip layout $info $cx $y0 $y1 [expr {$net eq $rail}]
+                set strip [wolay::contact_strip layout $info $cx $y0 $y1 [expr {$net eq $rail}]]
+                if {$net eq $output && $row eq "n" && ![info exists outputPin]} {
+                    set outputPin $strip
+                    wolay::pin layout $output li {*}$strip signal output
+                }
                 if {$net ne $rail} {
                     dict lappend straps $row [list $net $cx]
                 }
@@ -223,7 +227,7 @@ proc wolay::build_stage_cell {description} {
     }
 
     # gates, pads and pins
-    set padLevels [list [wolay::rule pad_lower] [wolay::rule pad_upper]]
+    set padLevels {pad_lower pad_upper}
     set polyBottom [expr {[dict get $rows n y0] - [wolay::rule poly_overhang]}]
     set polyTop [expr {[dict get $rows p y1] + [wolay::rule poly_overhang]}]
     set inputs {}
@@ -234,18 +238,19 @@ proc wolay::build_stage_cell {description} {
             wolay::shape layout [dict get $info fet] [expr {$gx - [wolay::rule poly_width] / 2.0}] [dict get $info y0] \
                 [expr {$gx + [wolay::rule poly_width] / 2.0}] [dict get $info y1]
         }
-        set level [lindex $padLevels [expr {$position % 2}]]
+        set levelName [lindex $padLevels [expr {$position % 2}]]
+        set level [wolay::rule $levelName]
         wolay::centred layout poly $gx $level [wolay::rule pad_poly_width] [wolay::rule pad_poly_height]
         wolay::centred layout polycont $gx $level [wolay::rule licon_size] [wolay::rule licon_size]
-        wolay::centred layout li $gx $level [wolay::rule pad_li_width] [wolay::rule pad_li_height]
+        set liHalfWidth [expr {[wolay::rule pad_li_width] / 2.0}]
+        set liLow [wolay::rule ${levelName}_li_low]
+        set liHigh [wolay::rule ${levelName}_li_high]
+        wolay::shape layout li [expr {$gx - $liHalfWidth}] $liLow [expr {$gx + $liHalfWidth}] $liHigh
         if {$name in $inputs} {
             error "cell [dict get $description name]: input $name drives two gates, which needs routing that is not built yet"
         }
         lappend inputs $name
-        set liHalfWidth [expr {[wolay::rule pad_li_width] / 2.0}]
-        set liHalfHeight [expr {[wolay::rule pad_li_height] / 2.0}]
-        wolay::pin layout $name li [expr {$gx - $liHalfWidth}] [expr {$level - $liHalfHeight}] \
-            [expr {$gx + $liHalfWidth}] [expr {$level + $liHalfHeight}] signal input
+        wolay::pin layout $name li [expr {$gx - $liHalfWidth}] $liLow [expr {$gx + $liHalfWidth}] $liHigh signal input
     }
 
     # met1 straps and the output riser
@@ -270,6 +275,7 @@ proc wolay::contact_strip {layoutName info x y0 y1 toRail} {
         }
     }
     wolay::shape layout li [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop
+    return [list [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop]
 }
 
 # Each non-rail net of a row gets a met1 strap over the row at its own height, with
@@ -325,5 +331,4 @@ proc wolay::route_straps {layoutName straps output riserX nTop pBottom} {
     set bottom [expr {[dict get $outputY n] - $strapHeight / 2.0}]
     set top [expr {[dict get $outputY p] + $strapHeight / 2.0}]
     wolay::shape layout metal1 [expr {$riserX - $half}] $bottom [expr {$riserX + $half}] $top
-    wolay::pin layout $output metal1 [expr {$riserX - $half}] $bottom [expr {$riserX + $half}] $top signal output
 }

@@ -10,8 +10,6 @@ proc wolay::read_cell {path} {
     set reader [interp create -safe]
     set ::wolay::reading [dict create name "" stages {} template ""]
     $reader alias cell wolay::description_cell
-    $reader alias stage wolay::description_stage
-    $reader alias template wolay::description_template
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -59,6 +57,9 @@ proc wolay::description_stage {output expression args} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $output]} {
         error "cell $cell: stage output '$output' is not a name"
     }
+    if {$output in $::wolay::port_rails} {
+        error "cell $cell: stage output $output is a supply name"
+    }
     set drive 1
     foreach {option value} $args {
         switch -- $option {
@@ -92,6 +93,9 @@ proc wolay::description_template {kind} {
     if {$kind ni {tap fill}} {
         error "cell $cell: unknown template '$kind'"
     }
+    if {[dict get $::wolay::reading template] ne ""} {
+        error "cell $cell: more than one template"
+    }
     dict set ::wolay::reading template $kind
     return
 }
@@ -119,6 +123,9 @@ proc wolay::cell_ports {description} {
             if {$name in $driven} {
                 continue
             }
+            if {$name in $::wolay::port_rails} {
+                error "cell [dict get $description name]: supply $name is used as an input"
+            }
             if {![wolay::is_port $name]} {
                 error "cell [dict get $description name]: internal net '$name' has no driver"
             }
@@ -127,6 +134,16 @@ proc wolay::cell_ports {description} {
     }
     set inputs [lsort -dictionary -unique $inputs]
     set outputs [lsort -dictionary $outputs]
+
+    # SPICE folds case, so names that differ only in case would merge into one net.
+    set folded {}
+    foreach name [lsort -unique [concat $::wolay::port_rails $inputs $driven]] {
+        set key [string tolower $name]
+        if {[dict exists $folded $key]} {
+            error "cell [dict get $description name]: $name and [dict get $folded $key] differ only in case"
+        }
+        dict set folded $key $name
+    }
     return [dict create inputs $inputs outputs $outputs \
         order [concat $inputs $::wolay::port_rails $outputs]]
 }

@@ -90,7 +90,6 @@ namespace eval wolay::rules {
     derive pad_poly_width  {$value(licon_size) + 2 * $value(licon_poly)} "licon.8 across the gate"
     derive pad_poly_height {$value(licon_size) + 2 * $value(licon_poly_end)} "licon.8a along the gate"
     derive pad_li_width    {$value(licon_size) + 2 * $value(li_end)} "li.5 across, so li1 clears the contact strips below by li.3"
-    derive pad_li_height   {$value(licon_size)} "licon.1"
     derive pad_to_ndiff    {$value(polycon_diff) + $value(licon_size) / 2} "licon.14, from the n row to the lower pad centre"
     derive pad_to_pdiff    {$value(polycon_pdiff) + $value(licon_size) / 2} "licon.9, from the p row to the upper pad centre"
     derive pad_levels      {$value(pad_poly_height) + $value(poly_space)} "poly.2 between the pads of neighbouring gates"
@@ -119,7 +118,7 @@ namespace eval wolay::rules {
 # The nwell edge is placed so that the p row holds Wref,p in one finger.
 proc wolay::rules::place_rows {wref_p} {
     variable value
-    foreach name {p_finger p_bottom pad_upper pad_lower n_top n_finger nwell_edge implant_edge} {
+    foreach name {p_finger p_bottom pad_upper pad_lower n_top n_finger nwell_edge implant_edge pad_lower_track pad_upper_track} {
         if {[info exists value($name)]} {
             error "rows are already placed"
         }
@@ -132,6 +131,11 @@ proc wolay::rules::place_rows {wref_p} {
     derive n_finger     {$value(n_top) - $value(n_bottom)} "largest nMOS finger"
     derive nwell_edge   {$value(p_bottom) - $value(nwell_pdiff)} "difftap.8 below the p diffusion"
     derive implant_edge {$value(nwell_edge)} "NSDM meets PSDM at the n-well edge"
+    pin_track pad_lower {$value(n_top) - $value(licon_diff_end) + $value(li_end) + $value(li_space)} {$value(p_bottom)}
+    pin_track pad_upper {$value(n_top)} {$value(p_bottom) + $value(licon_diff_end) - $value(li_end) - $value(li_space)}
+    if {$value(pad_upper_li_low) - $value(pad_lower_li_high) < $value(li_space) - 1e-9} {
+        error "the li1 of the two gate pad levels are closer than li.3"
+    }
     if {$value(n_finger) < $value(nfet_least)} {
         error "Wref,p $wref_p um leaves an n row of $value(n_finger) um, under the least nMOS width"
     }
@@ -141,6 +145,34 @@ proc wolay::rules::place_rows {wref_p} {
     if {$value(contact_gate) > $value(column_pitch)} {
         error "a contact and a gate do not fit in half a site"
     }
+}
+
+# Pins sit where a met1 track crosses li1, so each pad level's li1 is stretched over
+# the nearest met1 track that keeps li.3 to the diffusion contacts.
+proc wolay::rules::pin_track {level lowExpression highExpression} {
+    variable value
+    set low [uplevel 1 [list expr $lowExpression]]
+    set high [uplevel 1 [list expr $highExpression]]
+    set half [expr {$value(li_width) / 2.0}]
+    set centre $value($level)
+    set best ""
+    for {set track 0} {$track < round($value(height) / $value(track_pitch))} {incr track} {
+        set y [expr {$value(track_offset) + $track * $value(track_pitch)}]
+        set bottom [expr {min($centre, $y) - $half}]
+        set top [expr {max($centre, $y) + $half}]
+        if {$bottom < $low - 1e-9 || $top > $high + 1e-9} {
+            continue
+        }
+        if {$best eq "" || abs($y - $centre) < abs($best - $centre)} {
+            set best $y
+        }
+    }
+    if {$best eq ""} {
+        error "no met1 track can reach the $level gate pads"
+    }
+    derive ${level}_track   {$best} "met1 track over the $level gate pads"
+    derive ${level}_li_low  {min($value($level), $best) - $value(li_width) / 2} "li1 of the $level pads, down to cover its track"
+    derive ${level}_li_high {max($value($level), $best) + $value(li_width) / 2} "li1 of the $level pads, up to cover its track"
 }
 
 # Table of rules as text, for the datasheets and the README

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan in the architecture was reviewed twice before the layout code was written. The first
+round came with the plan. The second was a set of cases found by reading the plan and the
+specification, with nothing simulated. Each row below gives the failing case, how bad it is, what
+was done about it, the test or run that shows it, and where it stands. A row stays open until the
+named step has landed and its test runs in CI.
+
+Severity is *high* where the library would be wrong or the build would stop, *medium* where a
+fault could pass sign-off unseen, and *low* where only time or tidiness suffers.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 1
+     - One fold count per stage splits aoi21_1's 0.42 um B1 nMOS into fingers under the least
+       width, because its 2.95 um pMOS devices need two fingers.
+     - high
+     - Each device folds by its own count, and the nwell edge is placed so that the p row holds
+       Wref,p in one finger (``wolay::rules::place_rows``). inv_1 and nand2_1 need no folding.
+     - Folding tests and the aoi21_1 and aoi31_1 layouts in signoff drc and lvs.
+     - open, complex gates (step 1)
+   * - 2
+     - An n-tap under a full-width PSDM row is written as a p-tap, so tap_1 would leave the
+       well untied.
+     - high
+     - tap_1 draws NSDM and PSDM as islands the width of the cell around its taps, meeting
+       the logic cells' opposite implants at its sides.
+     - signoff drc, lvs and abutment of tap_1 with every cell in every flip (``make test``).
+     - done
+   * - 3
+     - Magic writes areaid.standardc only for scnfet and scpfet, so our cells would carry
+       no 81/4 and nothing would notice.
+     - medium
+     - ``wolay/paint.tcl`` sets MASKHINTS_STDCELL to the outline of every cell.
+     - ``tests/gds.test``: 81/4 covers each outline, a copy without it is caught, and the
+       extracted devices are still nfet_01v8_lvt and pfet_01v8.
+     - done
+   * - 4
+     - Datasheets built from a sign-off report that a clean clone lacks, and Verilog that no
+       check compares.
+     - medium
+     - Nothing ``make`` builds reads a report. Every committed view is named in
+       ``[[rebuilt]]``. The LEF views are now, and Liberty, Verilog and datasheets will be.
+     - signoff rebuilt on a clean clone.
+     - done for LEF, open for the other views (steps 2 and 4)
+   * - 5
+     - With one front end for both views, a pull-up copied from the pull-down passes LVS,
+       and so does a precedence slip.
+     - high
+     - ``wolay/schematic.tcl`` has its own parser, dual and series rule. The pull-up fault
+       goes into both paths and is caught by the static-current rows, and a precedence slip
+       in the layout path alone must fail lvs.
+     - ``tests/parser.test``, ``tests/networks.test`` and ``tests/schematic.test`` now, the two
+       planted faults later.
+     - schematic path done, faults open (step 1)
+   * - 6
+     - Six dual-rail cells built on a template that no router has tried.
+     - medium
+     - The central cells, Liberty, Verilog and a first routed block come before the WDDL set.
+     - signoff routed on the first block.
+     - open (step 2)
+   * - 7
+     - Characterising all cells in one circuit with ``alterparam`` and ``reset`` takes 34 to
+       93 minutes a corner.
+     - medium
+     - One instance, source and load per arc, all arcs in one transient, ``alter`` only.
+     - Characterisation time on 8 and 2 cores in the README.
+     - open (step 2)
+   * - 8
+     - A block and a characterisation of their own for each later group push CI past 60
+       minutes.
+     - low
+     - One routed block and one characterisation session hold every group.
+     - CI time at each step that adds a configuration.
+     - open (step 5)
+   * - F1
+     - nfet_01v8_lvt under 0.42 um has no model, and the 0.36 um standard-cell exemption
+       does not reach it.
+     - high
+     - ``nfet_least`` in the rule table is 0.42 um, and Wref,n is that width.
+     - The Wref sweep and every extracted netlist simulate (``tests/wref.test``).
+     - done
+   * - F2
+     - signoff extracts only a layout that matches its schematic, so a fault planted in the
+       layout alone never reaches a bench.
+     - medium
+     - Faults meant for a bench are planted where both paths read them.
+     - The pull-up fault (step 1) and the nand_as_nor fault below.
+     - done for nand_as_nor, open for the pull-up fault (step 1)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - S1
+     - Swapping A1 and B on both rails of wddl_ao21_1 keeps LVS clean, the networks dual and
+       the rails complementary, and the generated Verilog agrees, so no planned check sees
+       that Y_T rises at A1=1, A2=0, B=0. A wrong single-rail description passes the same way.
+     - high
+     - Each cell gets a truth table written by hand in ``tests/cases/truth``, never read from
+       ``cells/``. The truth bench simulates the extracted netlist at every vector, at every
+       corner. For the WDDL cells a vector counts as an evaluation error unless the expected
+       rail is above 90% of VDD and the other below 10%, and the swap fault is planted on
+       both rails.
+     - spec rows truth_inv_1 and truth_nand2_1, and the fault nand_as_nor, which must fail
+       truth_nand2_1.
+     - fixed for the built cells, open for the WDDL cells (step 3)
+   * - S2
+     - With data launched by the edge that ends precharge, wddl_pre_1's false rail rises and
+       then falls while the true rail rises, so both rails rise in one evaluation.
+     - high
+     - The rule is that data at wddl_pre_1 must be stable from before precharge ends until
+       the next precharge begins. It goes into the cell's datasheet and the block's
+       constraints, and the dual-rail bench will count any evaluation in which both rails
+       rise at any time.
+     - The dual-rail bench and the key-add testbench (step 3).
+     - not built yet, listed in ``signoff/pending``

@@ -1,0 +1,3 @@
+cell nor2_1 {
+    stage Y {A+B}
+}

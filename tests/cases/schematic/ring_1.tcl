@@ -1,0 +1,3 @@
+cell ring_1 {
+    template ring
+}

@@ -1,0 +1,2 @@
+set wref_n 0.420
+set wref_p [expr {1.420

@@ -1,0 +1,135 @@
+# Set-up shared by the unit tests
+
+package require tcltest
+namespace import -force ::tcltest::*
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+if {[temporaryDirectory] eq [workingDirectory]} {
+    configure -tmpdir [file join $::root build tests]
+}
+cd $::root
+
+source [file join $::root wolay network.tcl]
+source [file join $::root wolay sizing.tcl]
+source [file join $::root wolay schematic.tcl]
+
+# Trees and networks as text
+# Both paths print alike, so a test states one expected form for both.
+
+proc show_layout_tree {tree} {
+    if {[lindex $tree 0] eq "lit"} {
+        return [lindex $tree 1]
+    }
+    return "[lindex $tree 0]([join [lmap child [lrange $tree 1 end] {show_layout_tree $child}] ,])"
+}
+
+proc show_schematic_tree {tree} {
+    if {[llength $tree] == 1} {
+        return $tree
+    }
+    set kind [dict get {* and + or} [lindex $tree 0]]
+    return "$kind\([join [lmap child [lrange $tree 1 end] {show_schematic_tree $child}] ,])"
+}
+
+proc show_network {network} {
+    if {[llength $network] == 1} {
+        return $network
+    }
+    switch -- [lindex $network 0] {
+        dev       { return [lindex $network 2] }
+        series    { set mark S }
+        parallel  { set mark P }
+    }
+    return "$mark\([join [lmap child [lrange $network 1 end] {show_network $child}] ,])"
+}
+
+proc error_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Widths per literal occurrence
+# Each result is a list of {gate nmos pmos}, in literal order.
+
+proc layout_widths {expression {drive 1} {wref_n 0.42} {wref_p 1.42}} {
+    set tree [wolay::parse $expression c Y]
+    lassign [wolay::stage_networks c [dict create output Y tree $tree]] down up
+    set widths {}
+    foreach network [list [wolay::size_network $down $wref_n $drive] [wolay::size_network $up $wref_p $drive]] {
+        foreach device [wolay::devices $network] {
+            lassign $device - occurrence gate width
+            dict lappend widths $occurrence $gate $width
+        }
+    }
+    return [lmap occurrence [lsort -integer [dict keys $widths]] {
+        set row [dict get $widths $occurrence]
+        list [lindex $row 0] [lindex $row 1] [lindex $row 3]
+    }]
+}
+
+proc schematic_widths {expression {drive 1} {wref_n 0.42} {wref_p 1.42}} {
+    set description [schematic::describe "cell c {stage Y {$expression} -drive $drive}"]
+    set text [schematic::netlist $description test [dict create n $wref_n p $wref_p]]
+    set widths {}
+    foreach line [split $text \n] {
+        if {[regexp {^XM([NP])([0-9]+) \S+ (\S+) \S+ \S+ \S+ w=(\S+) } $line - type occurrence gate width]} {
+            dict set widths $occurrence gate $gate
+            dict set widths $occurrence $type $width
+        }
+    }
+    return [lmap occurrence [lsort -integer [dict keys $widths]] {
+        list [dict get $widths $occurrence gate] [dict get $widths $occurrence N] [dict get $widths $occurrence P]
+    }]
+}
+
+# Widths by gate name, for comparing one function written in two orders
+proc by_gate {rows} {
+    set widths {}
+    foreach row $rows {
+        dict set widths [lindex $row 0] [lrange $row 1 2]
+    }
+    return [lsort -stride 2 -index 0 $widths]
+}
+
+# Schematic command line
+# Returns {exit-code output}, stderr folded into the output.
+
+proc run_schematic {args} {
+    set command [list [info nameofexecutable] [file join $::root wolay schematic.tcl] {*}$args]
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            regsub {\n?child process exited abnormally$} $output {} output
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list "failed to run ($code)" $output]
+    }
+    return [list 0 $output]
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc normalised {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [regsub -all {\s+} [string trim $line] " "]
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc fresh_directory {name} {
+    set directory [file join [temporaryDirectory] $name]
+    file delete -force $directory
+    file mkdir $directory
+    return $directory
+}
