@@ -11,7 +11,9 @@ CELL_FILES := $(sort $(wildcard cells/*.tcl))
 CELLS      := $(basename $(notdir $(CELL_FILES)))
 SOURCES    := $(wildcard wolay/*.tcl)
 
-.PHONY: all cells schematics layouts extract views wref unit signoff test clean
+TRUTH_CELLS := $(basename $(notdir $(sort $(wildcard tests/cases/truth/*.truth))))
+
+.PHONY: all cells schematics layouts extract views wref truth-deck unit signoff test clean
 
 all: cells
 
@@ -39,8 +41,12 @@ extract: cells
 views: layouts
 	cp build/lef/*.lef views/lef/
 
+# Generated inputs, committed with their generators
 wref:
 	tclsh benches/wref/sweep.tcl
+
+truth-deck:
+	tclsh benches/truth/generate.tcl $(TRUTH_CELLS)
 
 unit:
 	tclsh tests/all.tcl

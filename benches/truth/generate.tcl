@@ -1,0 +1,250 @@
+# Truth-table bench: one ngspice deck from hand-written tables
+
+namespace eval truth {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable tables tests/cases/truth
+    variable deck benches/truth/truth.sp
+    variable rails {VGND VNB VPB VPWR}
+
+    # Fractions of the supply that a right output must pass
+    variable high 0.9
+    variable low 0.1
+}
+
+proc truth::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc truth::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Table reading
+# Returns a dict of inputs, outputs and rows. Each row is {vector values line},
+# where vector and values are lists of 0 and 1 in the table's column order.
+
+proc truth::split_row {text where} {
+    set sides [split $text :]
+    if {[llength $sides] != 2} {
+        error "$where: expected 'inputs : outputs', found '$text'"
+    }
+    return [lmap side $sides {regexp -all -inline {\S+} $side}]
+}
+
+proc truth::read_table {path} {
+    variable rails
+    if {![file isfile $path]} {
+        error "no truth table $path"
+    }
+    set header {}
+    set rows {}
+    set seen {}
+    set number 0
+    foreach line [split [truth::read_text $path] \n] {
+        incr number
+        set text [string trim [regsub {#.*} $line {}]]
+        if {$text eq ""} {
+            continue
+        }
+        set where "$path:$number"
+        lassign [truth::split_row $text $where] left right
+
+        # Header
+        if {$header eq ""} {
+            set header [list $left $right]
+            if {![llength $left] || ![llength $right]} {
+                error "$where: the header needs at least one input and one output"
+            }
+            set names {}
+            foreach name [concat $left $right] {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+                    error "$where: '$name' is not a port name"
+                }
+                if {[string toupper $name] in $rails} {
+                    error "$where: $name is a supply port, not a logic port"
+                }
+                if {[string tolower $name] in $names} {
+                    error "$where: port $name is named twice"
+                }
+                lappend names [string tolower $name]
+            }
+            continue
+        }
+
+        # Vector row
+        lassign $header inputs outputs
+        if {[llength $left] != [llength $inputs] || [llength $right] != [llength $outputs]} {
+            error "$where: expected [llength $inputs] inputs and [llength $outputs] outputs,\
+                found [llength $left] and [llength $right]"
+        }
+        foreach value [concat $left $right] {
+            if {$value ni {0 1}} {
+                error "$where: value '$value' is neither 0 nor 1"
+            }
+        }
+        if {[dict exists $seen $left]} {
+            error "$where: vector {$left} is listed again, first at line [dict get $seen $left]"
+        }
+        dict set seen $left $number
+        lappend rows [list $left $right $number]
+    }
+    if {$header eq ""} {
+        error "$path: no header line"
+    }
+
+    # Every vector once
+    lassign $header inputs outputs
+    set width [llength $inputs]
+    for {set index 0} {$index < (1 << $width)} {incr index} {
+        set vector [split [format %0*b $width $index] {}]
+        if {![dict exists $seen $vector]} {
+            error "$path: vector {$vector} of {$inputs} is missing"
+        }
+    }
+    return [dict create inputs $inputs outputs $outputs rows $rows]
+}
+
+# Deck pieces
+# Instances take the ports as inputs (sorted), rails, outputs (sorted), and each is
+# named by its input values in that sorted order.
+
+proc truth::instances {cell table} {
+    set inputs [dict get $table inputs]
+    set outputs [dict get $table outputs]
+    set sorted_inputs [lsort $inputs]
+    set sorted_outputs [lsort $outputs]
+    set rail_nodes {0 0 vpwr vpwr}
+
+    set vectors {}
+    foreach row [dict get $table rows] {
+        lassign $row vector values
+        set by_name [dict create]
+        foreach name $inputs value $vector {
+            dict set by_name $name $value
+        }
+        set sorted_vector [lmap name $sorted_inputs {dict get $by_name $name}]
+        dict set vectors [join $sorted_vector {}] [list $sorted_vector $values]
+    }
+
+    set lines [list "* $cell: [join $sorted_inputs] : [join $sorted_outputs]"]
+    set checks {}
+    foreach tag [lsort [dict keys $vectors]] {
+        lassign [dict get $vectors $tag] sorted_vector values
+        set expected [dict create]
+        foreach name $outputs value $values {
+            dict set expected $name $value
+        }
+        set input_nodes [lmap value $sorted_vector {expr {$value ? "vpwr" : "0"}}]
+        set output_nodes [lmap name $sorted_outputs {string tolower "${cell}_${tag}_$name"}]
+        lappend lines "X${cell}_$tag [join [concat $input_nodes $rail_nodes $output_nodes]] $cell"
+        lappend checks [lmap name $sorted_outputs node $output_nodes {
+            list $node [dict get $expected $name]
+        }]
+    }
+    return [list $lines $checks]
+}
+
+# A vector counts as right only when every comparison comes out true, so a
+# missing or NaN node voltage counts as a mismatch, never as a pass.
+proc truth::counts {cell checks} {
+    variable high
+    variable low
+    set right right_$cell
+    set lines [list "let $right = 0"]
+    foreach vector $checks {
+        set tests {}
+        foreach check $vector {
+            lassign $check node value
+            if {$value} {
+                lappend tests "(v($node) gt ($high * v(vpwr)))"
+            } else {
+                lappend tests "(v($node) lt ($low * v(vpwr)))"
+            }
+        }
+        lappend lines "let $right = $right + [join $tests { * }]"
+    }
+    lappend lines "let mismatches_$cell = [llength $checks] - $right" "print mismatches_$cell"
+    return $lines
+}
+
+proc truth::deck {command cells tables} {
+    set lines [list "* Truth-table bench, generated by: $command" "" "Vpwr vpwr 0 {vdd}"]
+    set control {}
+    foreach cell $cells {
+        lassign [truth::instances $cell [dict get $tables $cell]] instance_lines checks
+        lappend lines "" {*}$instance_lines
+        lappend control {*}[truth::counts $cell $checks]
+    }
+    lappend lines "" ".control" "op" {*}$control ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Command line
+
+proc truth::main {arguments} {
+    variable root
+    variable tables
+    variable deck
+    set table_directory ""
+    set out [file join $root $deck]
+    set cells {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments argument]
+        switch -glob -- $argument {
+            -tables - -out {
+                if {![llength $arguments]} {
+                    error "$argument needs a value"
+                }
+                set arguments [lassign $arguments value]
+                if {$argument eq "-tables"} {
+                    set table_directory $value
+                } else {
+                    set out $value
+                }
+            }
+            -* {
+                error "unknown option $argument"
+            }
+            default {
+                if {![regexp {^[a-z][a-z0-9_]*$} $argument]} {
+                    error "'$argument' is not a cell name"
+                }
+                if {$argument in $cells} {
+                    error "cell $argument is named twice"
+                }
+                lappend cells $argument
+            }
+        }
+    }
+    if {![llength $cells]} {
+        error "usage: tclsh benches/truth/generate.tcl ?-tables DIR? ?-out FILE? CELL..."
+    }
+
+    set command "tclsh benches/truth/generate.tcl"
+    if {$table_directory eq ""} {
+        set table_directory [file join $root $tables]
+    } else {
+        append command " -tables $table_directory"
+    }
+    set read [dict create]
+    foreach cell $cells {
+        dict set read $cell [truth::read_table [file join $table_directory $cell.truth]]
+    }
+
+    append command " [join $cells]"
+    truth::write_text $out [truth::deck $command $cells $read]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {truth::main $argv} message]} {
+        puts stderr "generate: $message"
+        exit 1
+    }
+}
