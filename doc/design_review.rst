@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan in the architecture was reviewed twice before the layout code was written. The first
-round came with the plan. The second was a set of cases found by reading the plan and the
-specification, with nothing simulated. Each row below gives the failing case, how bad it is, what
-was done about it, the test or run that shows it, and where it stands. A row stays open until the
-named step has landed and its test runs in CI.
+Two sets of findings against the plan are kept here. The first came with the plan itself, in
+its design review. The second is a set of cases found later by reading the plan and the
+specification, with nothing simulated. Each row below gives the failing case, how bad it is,
+what was done about it, the test or run that shows it, and where it stands. A row stays open
+until the named step has landed and its test runs in CI.
 
 Severity is *high* where the library would be wrong or the build would stop, *medium* where a
 fault could pass sign-off unseen, and *low* where only time or tidiness suffers.

@@ -1,5 +1,7 @@
 # Truth-table bench: one ngspice deck from hand-written tables
 
+package require fileutil
+
 namespace eval truth {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable tables tests/cases/truth
@@ -11,19 +13,9 @@ namespace eval truth {
     variable low 0.1
 }
 
-proc truth::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc truth::write_text {path text} {
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
+    fileutil::writeFile -translation lf $path $text
 }
 
 # Table reading
@@ -47,7 +39,7 @@ proc truth::read_table {path} {
     set rows {}
     set seen {}
     set number 0
-    foreach line [split [truth::read_text $path] \n] {
+    foreach line [split [fileutil::cat $path] \n] {
         incr number
         set text [string trim [regsub {#.*} $line {}]]
         if {$text eq ""} {

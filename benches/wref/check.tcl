@@ -21,7 +21,7 @@ proc wref::check {netlists wref_file build} {
         if {![file isfile $netlist]} {
             error "no netlist $netlist"
         }
-        lassign [wref::read_subckt [wref::read_text $netlist] inv_1 $netlist] ports body
+        lassign [wref::read_subckt [fileutil::cat $netlist] inv_1 $netlist] ports body
         lappend subckts {*}[split [string trimright [wref::subckt_text inv_dut$index $ports $body]] \n]
         lappend chains {*}[wref::chain dut$index inv_dut$index $ports inv_ref $reference_ports]
         lappend names rise_dut$index fall_dut$index

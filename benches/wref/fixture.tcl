@@ -1,5 +1,7 @@
 # Inverter fixture shared by the reference-width sweep and its check
 
+package require fileutil
+
 namespace eval wref {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable ports {A VGND VNB VPB VPWR Y}
@@ -19,19 +21,9 @@ namespace eval wref {
     variable step 1e-12
 }
 
-proc wref::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc wref::write_text {path text} {
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
+    fileutil::writeFile -translation lf $path $text
 }
 
 proc wref::model_library {} {
@@ -145,7 +137,7 @@ proc wref::schematic_inverter {directory arguments} {
         cd $here
     }
     set path [file join $directory inv_1.spice]
-    return [wref::read_subckt [wref::read_text $path] inv_1 $path]
+    return [wref::read_subckt [fileutil::cat $path] inv_1 $path]
 }
 
 # Deck pieces
@@ -218,7 +210,7 @@ proc wref::run {directory deck} {
         unset ::env(OMP_NUM_THREADS)
         array set ::env $saved
     }
-    set text [wref::read_text $log]
+    set text [fileutil::cat $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\M} $line]} {
             error "ngspice reported an error, see $log: [string trim $line]"

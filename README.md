@@ -1,0 +1,108 @@
+# wolay
+
+wolay builds standard cells for SkyWater SKY130 from pull-down expressions. A cell is written
+as one or more stages, each a static CMOS gate whose output is the complement of its pull-down
+expression, for example `stage Y {A1*A2+B1}`. wolay reads AND as series and OR as parallel,
+builds the nMOS network, takes the pMOS network as its structural dual, sizes every device by
+the series rule W = N x Wref, finds one Euler order of the gates that suits both rows, and
+places, routes, paints and labels the cell through Magic's Tcl interface with the sky130A tech
+file. A separate Tcl path writes the schematic from the same description, so that LVS compares
+two independent readings of it.
+
+The library is meant for wave-dynamic differential logic (WDDL) work: a static single-rail set
+first, then the dual-rail WDDL gates, then the template cells that OpenROAD needs. The design
+is described in the architecture document of the project's shared folder, and the findings of
+its reviews are kept in `doc/design_review.rst`.
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make` | builds every cell in `cells/` into `build/` (schematic, .mag, GDS and LEF) |
+| `make test` | unit tests, a rebuild from source, extraction, `signoff run signoff/wolay.toml`, then the open items |
+| `make views` | copies the built LEF into `views/lef`, the committed views that signoff compares |
+| `make wref` | reruns the reference-width sweep and rewrites `wolay/wref.tcl` |
+| `make truth-deck` | rewrites the truth-table bench `benches/truth/truth.sp` from `tests/cases/truth` |
+
+`make test` ends with the sign-off verdict and then a line `tests: N passed, N failed`. CI
+runs `.ci/run`, which installs what is missing and calls `make test`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 with the sky130A tech file (`$PDK_ROOT/sky130A`) | painting, GDS and LEF |
+| tclsh 8.6 with tcltest | the synthesiser, the schematic path and the unit tests |
+| ngspice | the reference-width sweep and the benches |
+| Python 3 with the klayout module | reading the written GDS in `tests/gds.test` |
+| netgen | LVS, run by signoff |
+| `signoff` | the project's sign-off, installed on the machine |
+
+`signoff run` judges DRC, abutment, LVS, extraction, LEF, originality, the rebuilt views and our
+benches. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item stands in `signoff/pending` with its reason, which CI accepts
+while the library is incomplete. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI. The Magic and
+ngspice versions and the kit are those of the chip machine, and no registry serves them, so
+`.ci/run` stops with a message where one is missing.
+
+## Template
+
+| Item | Value |
+|---|---|
+| Cell height | 4.08 um, 12 met1 tracks at 0.34 um |
+| Site | `wolay_site`, 0.46 x 4.08 um, its own (cells do not abut sky130_fd_sc_hd) |
+| Rails | met1, 0.48 um, centred on the bottom (VGND) and top (VPWR) edges |
+| Pins | li1, each crossed by a met1 track; an output's met1 belongs to its pin too |
+| Devices | nfet_01v8_lvt and pfet_01v8, L = 0.15 um |
+| Wref,n | 0.42 um, the least nfet_01v8_lvt width |
+| Wref,p | 1.475 um, from the sweep below |
+| Largest finger | 1.475 um in the p row, 0.92 um in the n row |
+
+Every dimension is in `wolay/rules.tcl`, each with the kit rule or template choice it comes
+from. Gates sit on site centres and diffusion contacts on site edges. Gate contacts alternate
+between two pad levels in the channel, because neighbouring poly pads would otherwise be closer
+than poly.2. Non-rail nets are joined by met1 straps over the rows, and the output's two
+straps meet in a met1 riser one half-site right of the last contact column.
+
+## Reference width
+
+Wref,p is the pMOS width at which our inverter, driven by a like inverter and loaded by four,
+has equal rising and falling 50% delays at tt, 25 C and 1.8 V, with Wn = 0.42 um and a 50 ps
+input ramp. `tclsh benches/wref/sweep.tcl` sweeps 0.80 to 2.40 um in one ngspice session and
+interpolates the crossing.
+
+| Run | Wp (um) | Rise (ps) | Fall (ps) |
+|---|---|---|---|
+| Sweep, schematic inverter, crossing at 1.4773 um | 1.475 | 48.5 | 48.4 |
+| `benches/wref/check.tcl build/extracted/inv_1.spice`, extracted inv_1 in the same fixture | 1.475 | 55.5 | 56.5 |
+
+The schematic netlists carry no junction areas, so the extracted cell is about 15% slower on
+both edges and stays balanced. `tests/wref.test` holds the extracted delays to 0.97 to 1.5 times
+the schematic's and within 15% of each other, and compares the sweep's fall delay with 0.69 R C
+from a one-device run (40.6 ps against 48.4 ps).
+
+## Cells
+
+| Cell | Function | Width (um) | Area (um2) | sky130_fd_sc_hd cell | Its area (um2) |
+|---|---|---|---|---|---|
+| inv_1 | Y = !A | 1.38 | 5.63 | inv_1 | 3.75 |
+| nand2_1 | Y = !(A & B) | 1.84 | 7.51 | nand2_1 | 3.75 |
+| tap_1 | ties the n-well to VPWR and the substrate to VGND | 0.46 | 1.88 | tapvpwrvgnd_1 | 1.25 |
+| fill_1 | none | 0.46 | 1.88 | fill_1 | 1.25 |
+
+Areas are signoff's `CELL.area_um2` figures from `make test`. Our cells are 1.5 times as tall as
+hd's, and nand2_1 needs one site more than hd's because every gate gets its own contacted
+diffusion on each side.
+
+## Build and CI times
+
+| Step | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| `make` (4 cells, one Magic session) | MAKE8 | MAKE2 |
+| `.ci/run` on a clean clone with an empty HOME | CI8 | CI2 |
+
+## Open items
+
+`signoff/pending` lists everything that is not met yet: the rows and checks that wait for
+benches, Liberty, Verilog and the routed block, and every cell, fault and view of the
+specification that is not built yet. `make test` prints it after the verdict.
