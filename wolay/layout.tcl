@@ -64,8 +64,6 @@ proc wolay::frame {layoutName width kind} {
 
 # Stage order, columns and nets
 proc wolay::plan_stage {description stage} {
-    variable ::wolay::wref_n
-    variable ::wolay::wref_p
     set cell [dict get $description name]
     set output [dict get $stage output]
     lassign [wolay::stage_networks $cell $stage] down up
@@ -202,12 +200,9 @@ proc wolay::build_stage_cell {description} {
         for {set position 0} {$position < [llength $positions]} {incr position} {
             set nets [lindex $positions $position]
             set xs [lindex $contactX $position]
-            if {[llength $xs] == 1 && [llength $nets] == 1} {
-                set places [list [list [lindex $nets 0] [lindex $xs 0]]]
-            } elseif {[llength $nets] > 1} {
-                set places [list [list [lindex $nets 0] [lindex $xs 0]] [list [lindex $nets 1] [lindex $xs end]]]
-            } else {
-                set places [list [list [lindex $nets 0] [lindex $xs 0]]]
+            set places [list [list [lindex $nets 0] [lindex $xs 0]]]
+            if {[llength $nets] > 1} {
+                lappend places [list [lindex $nets 1] [lindex $xs end]]
             }
             foreach place $places {
                 lassign $place net cx

@@ -131,11 +131,6 @@ proc wolay::rules::place_rows {wref_p} {
     derive n_finger     {$value(n_top) - $value(n_bottom)} "largest nMOS finger"
     derive nwell_edge   {$value(p_bottom) - $value(nwell_pdiff)} "difftap.8 below the p diffusion"
     derive implant_edge {$value(nwell_edge)} "NSDM meets PSDM at the n-well edge"
-    pin_track pad_lower {$value(n_top) - $value(licon_diff_end) + $value(li_end) + $value(li_space)} {$value(p_bottom)}
-    pin_track pad_upper {$value(n_top)} {$value(p_bottom) + $value(licon_diff_end) - $value(li_end) - $value(li_space)}
-    if {$value(pad_upper_li_low) - $value(pad_lower_li_high) < $value(li_space) - 1e-9} {
-        error "the li1 of the two gate pad levels are closer than li.3"
-    }
     if {$value(n_finger) < $value(nfet_least)} {
         error "Wref,p $wref_p um leaves an n row of $value(n_finger) um, under the least nMOS width"
     }
@@ -144,6 +139,11 @@ proc wolay::rules::place_rows {wref_p} {
     }
     if {$value(contact_gate) > $value(column_pitch)} {
         error "a contact and a gate do not fit in half a site"
+    }
+    pin_track pad_lower {$value(n_top) - $value(licon_diff_end) + $value(li_end) + $value(li_space)} {$value(p_bottom)}
+    pin_track pad_upper {$value(n_top)} {$value(p_bottom) + $value(licon_diff_end) - $value(li_end) - $value(li_space)}
+    if {$value(pad_upper_li_low) - $value(pad_lower_li_high) < $value(li_space) - 1e-9} {
+        error "the li1 of the two gate pad levels are closer than li.3"
     }
 }
 

@@ -1,0 +1,138 @@
+# Rule table, Euler order and cell plans of the layout path
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $::root wolay euler.tcl]
+source [file join $::root wolay layout.tcl]
+
+# A fresh interpreter holding the layout path with rows placed for one Wref,p
+proc layout_interp {wref_p} {
+    set child [interp create]
+    foreach part {rules network sizing euler layout templates} {
+        $child eval [list source [file join $::root wolay $part.tcl]]
+    }
+    $child eval [list set ::wolay::wref_n 0.42]
+    $child eval [list set ::wolay::wref_p $wref_p]
+    $child eval [list wolay::rules::place_rows $wref_p]
+    return $child
+}
+
+proc stage_order {expression} {
+    set tree [wolay::parse $expression c Y]
+    lassign [wolay::stage_networks c [dict create output Y tree $tree]] down up
+    set down [wolay::size_network $down 0.42 1]
+    set up [wolay::size_network $up 1.475 1]
+    set order [wolay::common_order [wolay::network_edges $down Y VGND n] \
+        [wolay::network_edges $up Y VPWR p] Y]
+    return [list [dict get $order names] [dict get $order cost]]
+}
+
+# Euler order
+test order-inverter "an inverter is one gate with two output contacts" -body {
+    stage_order A
+} -result {A {0 2}}
+
+test order-nand2 "nand2 has a common trail" -body {
+    stage_order A*B
+} -result {{A B} {0 2}}
+
+test order-aoi21 "aoi21 has a common trail with two output contacts" -body {
+    stage_order A1*A2+B1
+} -result {{A2 A1 B1} {0 2}}
+
+test order-oai21 "oai21 has a common trail" -body {
+    lindex [stage_order (A1+A2)*B1] 1
+} -result {0 2}
+
+test order-seven "more than six literals are refused" -body {
+    list [catch {stage_order A*B*C*D*E*F*G} message] $message
+} -match glob -result {1 {*more than the six*}}
+
+test trail-break "a row with no trail for the order breaks once" -body {
+    # Y-A-m and n-B-VGND share no net, so the order A B needs one break
+    set edges {{0 A 0.42 Y m} {1 B 0.42 n VGND}}
+    lindex [wolay::row_trail $edges {0 1} Y] 0
+} -result {1 1}
+
+test positions-break "a break leaves two nets at one position" -body {
+    wolay::row_positions {{Y m} {n VGND}}
+} -result {Y {m n} VGND}
+
+# Rule table and rows
+test rows-default "rows for Wref,p 1.475 um" -setup {
+    set child [layout_interp 1.475]
+} -body {
+    lmap name {p_finger n_finger nwell_edge pad_lower_track pad_upper_track} {$child eval [list wolay::rule $name]}
+} -cleanup {
+    interp delete $child
+} -result {1.475 0.920 2.150 1.530 1.870}
+
+test rows-pins-on-tracks "each pad level's li1 covers its met1 track" -setup {
+    set child [layout_interp 1.475]
+} -body {
+    set half 0.085
+    set covered {}
+    foreach level {pad_lower pad_upper} {
+        set track [$child eval [list wolay::rule ${level}_track]]
+        set low [$child eval [list wolay::rule ${level}_li_low]]
+        set high [$child eval [list wolay::rule ${level}_li_high]]
+        lappend covered [expr {$low <= $track - $half + 1e-9 && $high >= $track + $half - 1e-9}]
+    }
+    set covered
+} -cleanup {
+    interp delete $child
+} -result {1 1}
+
+test rows-too-wide "a Wref,p that leaves no legal n row is refused" -body {
+    list [catch {layout_interp 2.0} message] $message
+} -match glob -result {1 {*under the least nMOS width}}
+
+test rows-once "rows are placed once" -setup {
+    set child [layout_interp 1.475]
+} -body {
+    list [catch {$child eval {wolay::rules::place_rows 1.475}} message] $message
+} -cleanup {
+    interp delete $child
+} -result {1 {rows are already placed}}
+
+test rule-unknown "an unknown rule is an error" -setup {
+    set child [layout_interp 1.475]
+} -body {
+    list [catch {$child eval {wolay::rule no_such_rule}} message] $message
+} -cleanup {
+    interp delete $child
+} -result {1 {no rule 'no_such_rule' in the rule table}}
+
+test rule-sources "every rule names its source" -setup {
+    set child [layout_interp 1.475]
+} -body {
+    set missing {}
+    foreach row [$child eval wolay::rules::table] {
+        lassign $row name value source
+        if {$source eq "" || ![string is double -strict $value]} {
+            lappend missing $name
+        }
+    }
+    set missing
+} -cleanup {
+    interp delete $child
+} -result {}
+
+# Cell plans
+test plan-nand2-width "nand2_1 is four sites wide" -setup {
+    set child [layout_interp 1.475]
+} -body {
+    $child eval {dict get [wolay::build_stage_cell [wolay::read_cell cells/nand2_1.tcl]] width}
+} -cleanup {
+    interp delete $child
+} -result 1.84
+
+test plan-unfolded "a pMOS wider than the p finger stops the build until folding exists" -setup {
+    set child [layout_interp 1.475]
+    set path [makeFile {cell nor2_1 { stage Y {A+B} }} nor2_1.tcl]
+} -body {
+    list [catch {$child eval [list wolay::build_stage_cell [wolay::read_cell $path]]} message] $message
+} -cleanup {
+    interp delete $child
+} -match glob -result {1 {*2.950 um is wider than the row's 1.475 um finger*}}
+
+cleanupTests

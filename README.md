@@ -19,7 +19,7 @@ its reviews are kept in `doc/design_review.rst`.
 | Command | What it does |
 |---|---|
 | `make` | builds every cell in `cells/` into `build/` (schematic, .mag, GDS and LEF) |
-| `make test` | unit tests, a rebuild from source, extraction, `signoff run signoff/wolay.toml`, then the open items |
+| `make test` | a rebuild from source, extraction, the unit tests, `signoff run signoff/wolay.toml`, then the open items |
 | `make views` | copies the built LEF into `views/lef`, the committed views that signoff compares |
 | `make wref` | reruns the reference-width sweep and rewrites `wolay/wref.tcl` |
 | `make truth-deck` | rewrites the truth-table bench `benches/truth/truth.sp` from `tests/cases/truth` |
@@ -98,8 +98,13 @@ diffusion on each side.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| `make` (4 cells, one Magic session) | MAKE8 | MAKE2 |
-| `.ci/run` on a clean clone with an empty HOME | CI8 | CI2 |
+| `make` (4 cells, one Magic session) | 0.6 s | 0.4 s |
+| `make wref` (one ngspice session) | 7.5 s | 7.9 s |
+| `.ci/run` on a clean clone with an empty HOME | 53 s | 50 s |
+
+The times were taken with `/usr/bin/time` and bash's `time` on this machine, for a clone of
+the commit that added the table. Most of `.ci/run` is serial: `tests/wref.test` (17 s, mostly
+loading models in ngspice), `tests/truth.test` (10 s) and the signoff run (about 20 s).
 
 ## Open items
 
