@@ -66,13 +66,11 @@ proc wolay::row_trail {edges order output} {
             foreach {start finish} [list $from $to $to $from] {
                 if {$start eq $end} {
                     set stepCost [list $breaks [expr {$outputs + ($finish eq $output)}]]
-                    set stepPath [concat $path [list [list $start $finish]]]
                 } else {
                     set stepCost [list [expr {$breaks + 1}] \
                         [expr {$outputs + ($start eq $output) + ($finish eq $output)}]]
-                    set stepPath [concat $path [list [list $start $finish]]]
                 }
-                wolay::keep_state next $finish $stepCost $stepPath
+                wolay::keep_state next $finish $stepCost [concat $path [list [list $start $finish]]]
             }
         }
         set states $next

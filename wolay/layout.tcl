@@ -113,9 +113,9 @@ proc wolay::build_stage_cell {description} {
     set names [dict get $order names]
     set rows [dict create \
         n [dict create trail [dict get $order down] rail VGND widths [wolay::widths_by_index [dict get $plan down]] \
-            bottom [wolay::rule n_bottom] finger [wolay::rule n_finger] diff ndiff contact ndiffc fet nmoslvt] \
+            finger [wolay::rule n_finger] diff ndiff contact ndiffc fet nmoslvt] \
         p [dict create trail [dict get $order up] rail VPWR widths [wolay::widths_by_index [dict get $plan up]] \
-            top [wolay::rule p_top] finger [wolay::rule p_finger] diff pdiff contact pdiffc fet pmos]]
+            finger [wolay::rule p_finger] diff pdiff contact pdiffc fet pmos]]
 
     # finger heights
     foreach row {n p} {
@@ -182,9 +182,8 @@ proc wolay::build_stage_cell {description} {
         for {set position 1} {$position < [llength $positions]} {incr position} {
             set xs [lindex $contactX $position]
             set nets [lindex $positions $position]
-            if {$position == [llength $positions] - 1} {
-                wolay::shape layout [dict get $info diff] [expr {$runStart - $diffEnd}] $y0 [expr {[lindex $xs 0] + $diffEnd}] $y1
-            } elseif {[llength $nets] > 1} {
+            set last [expr {$position == [llength $positions] - 1}]
+            if {$last || [llength $nets] > 1} {
                 wolay::shape layout [dict get $info diff] [expr {$runStart - $diffEnd}] $y0 [expr {[lindex $xs 0] + $diffEnd}] $y1
                 set runStart [lindex $xs end]
             }

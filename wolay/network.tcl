@@ -183,24 +183,25 @@ proc wolay::peek {stateName} {
     return [string index [dict get $state text] [dict get $state position]]
 }
 
+# One operator level: operands joined by an operator, folded into one node
+proc wolay::parse_chain {stateName operator kind operand} {
+    upvar 1 $stateName state
+    set children [list [$operand state]]
+    while {[wolay::peek state] eq $operator} {
+        dict incr state position
+        lappend children [$operand state]
+    }
+    return [wolay::flatten $kind $children]
+}
+
 proc wolay::parse_sum {stateName} {
     upvar 1 $stateName state
-    set children [list [wolay::parse_product state]]
-    while {[wolay::peek state] eq "+"} {
-        dict incr state position
-        lappend children [wolay::parse_product state]
-    }
-    return [wolay::flatten or $children]
+    return [wolay::parse_chain state + or wolay::parse_product]
 }
 
 proc wolay::parse_product {stateName} {
     upvar 1 $stateName state
-    set children [list [wolay::parse_factor state]]
-    while {[wolay::peek state] eq "*"} {
-        dict incr state position
-        lappend children [wolay::parse_factor state]
-    }
-    return [wolay::flatten and $children]
+    return [wolay::parse_chain state * and wolay::parse_factor]
 }
 
 proc wolay::parse_factor {stateName} {
