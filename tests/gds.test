@@ -28,8 +28,10 @@ proc extracted_models {cell} {
     return [lsort -unique $models]
 }
 
+set built_cells [lsort [lmap path [glob -directory [file join $::root cells] *.tcl] {file rootname [file tail $path]}]]
+
 # marker on every built cell
-foreach cell {inv_1 nand2_1 tap_1 fill_1} {
+foreach cell $built_cells {
     test marker-$cell "areaid.standardc covers the outline of $cell" -body {
         marker_report [file join $::root build gds $cell.gds]
     } -result 0.0000
@@ -53,7 +55,7 @@ test marker-no-file "a missing GDS is an error" -body {
 } -result 1
 
 # device kinds after extraction
-foreach cell {inv_1 nand2_1} {
+foreach cell [lsearch -all -inline -not -regexp $built_cells {^(tap|fill)_}] {
     test devices-$cell "$cell extracts as nfet_01v8_lvt and pfet_01v8" -body {
         extracted_models $cell
     } -result {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}

@@ -2,12 +2,11 @@
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $::root wolay euler.tcl]
-source [file join $::root wolay layout.tcl]
 
 # A fresh interpreter holding the layout path with rows placed for one Wref,p
 proc layout_interp {wref_p} {
     set child [interp create]
-    foreach part {rules network sizing euler layout templates} {
+    foreach part {rules network sizing euler placement layout templates} {
         $child eval [list source [file join $::root wolay $part.tcl]]
     }
     $child eval [list set ::wolay::wref_n 0.42]
@@ -16,32 +15,40 @@ proc layout_interp {wref_p} {
     return $child
 }
 
+set ::layout [layout_interp 1.475]
+$::layout eval {
+    proc cell_width {path} {
+        dict get [wolay::build_stage_cell [wolay::read_cell $path]] width
+    }
+}
+
+# Chosen order of one stage: {names cost}
 proc stage_order {expression} {
-    set tree [wolay::parse $expression c Y]
-    lassign [wolay::stage_networks c [dict create output Y tree $tree]] down up
-    set down [wolay::size_network $down 0.42 1]
-    set up [wolay::size_network $up 1.475 1]
-    set order [wolay::common_order [wolay::network_edges $down Y VGND n] \
-        [wolay::network_edges $up Y VPWR p] Y]
-    return [list [dict get $order names] [dict get $order cost]]
+    $::layout eval [list set expression $expression]
+    $::layout eval {
+        set stage [dict create output Y expression $expression drive 1 tree [wolay::parse $expression c Y]]
+        set plan [wolay::plan_stage [dict create name c stages [list $stage] template ""] $stage]
+        list [dict get $plan order names] [dict get $plan order cost]
+    }
 }
 
 # Euler order
+# The cost is {breaks spacers output_contacts strapped_nets}.
 test order-inverter "an inverter is one gate with two output contacts" -body {
     stage_order A
-} -result {A {0 2}}
+} -result {A {0 0 2 0}}
 
 test order-nand2 "nand2 has a common trail" -body {
     stage_order A*B
-} -result {{A B} {0 2}}
+} -result {{A B} {0 0 2 0}}
 
-test order-aoi21 "aoi21 has a common trail with two output contacts" -body {
+test order-aoi21 "aoi21 has a common trail, and the order that needs no inner strap wins" -body {
     stage_order A1*A2+B1
-} -result {{A2 A1 B1} {0 2}}
+} -result {{A2 A1 B1} {0 0 3 1}}
 
-test order-oai21 "oai21 has a common trail" -body {
-    lindex [stage_order (A1+A2)*B1] 1
-} -result {0 2}
+test order-oai21 "oai21 has no common trail and breaks once" -body {
+    stage_order (A1+A2)*B1
+} -result {{A1 A2 B1} {1 0 3 2}}
 
 test order-seven "more than six literals are refused" -body {
     list [catch {stage_order A*B*C*D*E*F*G} message] $message
@@ -53,9 +60,15 @@ test trail-break "a row with no trail for the order breaks once" -body {
     lindex [wolay::row_trail $edges {0 1} Y] 0
 } -result {1 1}
 
-test positions-break "a break leaves two nets at one position" -body {
-    wolay::row_positions {{Y m} {n VGND}}
-} -result {Y {m n} VGND}
+test trail-fingers "an even finger count returns to its start, an odd one crosses" -body {
+    list [wolay::finger_nets Y m Y 2] [wolay::finger_nets Y m m 3]
+} -result {{Y m Y} {m Y m Y}}
+
+test trail-folded "a trail through folded devices continues from where the fingers end" -body {
+    # Two fingers of A return to m, so B continues from m without a break
+    set edges {{0 A 1.0 Y m} {1 B 1.0 m VGND}}
+    wolay::row_trail $edges {0 1} Y {0 2 1 1}
+} -result {{0 1} {{m m} {m VGND}}}
 
 # Rule table and rows
 test rows-default "rows for Wref,p 1.475 um" -setup {
@@ -118,21 +131,17 @@ test rule-sources "every rule names its source" -setup {
 } -result {}
 
 # Cell plans
-test plan-nand2-width "nand2_1 is four sites wide" -setup {
-    set child [layout_interp 1.475]
-} -body {
-    $child eval {dict get [wolay::build_stage_cell [wolay::read_cell cells/nand2_1.tcl]] width}
-} -cleanup {
-    interp delete $child
-} -result 1.84
+foreach {cell width} {inv_1 1.380 nand2_1 1.840 aoi21_1 3.680 oai21_1 4.140 aoi31_1 5.980} {
+    test plan-width-$cell "$cell is [expr {round($width / 0.46)}] sites wide" -body {
+        $::layout eval [list cell_width cells/$cell.tcl]
+    } -result $width
+}
 
-test plan-unfolded "a pMOS wider than the p finger stops the build until folding exists" -setup {
-    set child [layout_interp 1.475]
+test plan-nor2 "a NOR folds its series pMOS and builds" -setup {
     set path [makeFile {cell nor2_1 { stage Y {A+B} }} nor2_1.tcl]
 } -body {
-    list [catch {$child eval [list wolay::build_stage_cell [wolay::read_cell $path]]} message] $message
-} -cleanup {
-    interp delete $child
-} -match glob -result {1 {*2.950 um is wider than the row's 1.475 um finger*}}
+    $::layout eval [list cell_width $path]
+} -result 2.760
 
+interp delete $::layout
 cleanupTests

@@ -150,11 +150,12 @@ test truth-deck-covers-tables "the committed deck was generated from every table
 # each in a plain ngspice run of our own.
 
 set work [fresh_directory truth-ngspice]
-set schematic_run [run_schematic -wref_n 0.42 -wref_p 1.475 -out $work/schematic cells/inv_1.tcl cells/nand2_1.tcl]
+set schematic_run [run_schematic -wref_n 0.42 -wref_p 1.475 -out $work/schematic \
+    {*}[lmap cell $table_cells {string cat cells/ $cell .tcl}]]
 
 proc truth_schematic_deck {deck} {
-    global work
-    set cells [lmap cell {inv_1 nand2_1} {file join $work schematic $cell.spice}]
+    global work table_cells
+    set cells [lmap cell $table_cells {file join $work schematic $cell.spice}]
     set header [list ".param vdd=1.8" {*}[truth_models] {*}[lmap path $cells {string cat ".include " $path}]]
     return [truth_with_header $deck $header]
 }
@@ -166,8 +167,8 @@ test truth-schematic-run "the schematic netlists are written" -body {
 test truth-schematic-right "the committed deck finds no mismatch on the schematic netlists" -body {
     set run [truth_simulate $work/right [truth_schematic_deck [read_text benches/truth/truth.sp]]]
     list [dict get $run status] [dict get $run errors] \
-        [truth_count $run mismatches_inv_1] [truth_count $run mismatches_nand2_1]
-} -result {0 {} 0 0}
+        {*}[lmap cell $table_cells {truth_count $run mismatches_$cell}]
+} -result [list 0 {} {*}[lrepeat [llength $table_cells] 0]]
 
 test truth-schematic-wrong-table "a table wrong at A=0 B=0 gives one mismatch" -body {
     set out $work/wrong/truth.sp

@@ -43,34 +43,51 @@ proc wolay::edges_between {network top bottom prefix counterName} {
     error "unknown network node '[lindex $network 0]'"
 }
 
-# Best trail through one row for a fixed device order. Each step either continues from
-# the net where the previous device ended or breaks the diffusion. The cost is
-# {breaks output_contacts}, compared in that order, and ties go to the lower net name.
-proc wolay::row_trail {edges order output} {
+# Nets met by the fingers of one device, from the start net. An even count of
+# fingers ends where it started, an odd count on the other net.
+proc wolay::finger_nets {from to start count} {
+    set other [expr {$start eq $from ? $to : $from}]
+    set nets [list $start]
+    for {set finger 1} {$finger <= $count} {incr finger} {
+        lappend nets [expr {$finger % 2 ? $other : $start}]
+    }
+    return $nets
+}
+
+proc wolay::count_of {counts index} {
+    if {[dict exists $counts $index]} {
+        return [dict get $counts $index]
+    }
+    return 1
+}
+
+# Best trail through one row for a fixed device order, by dynamic programming over
+# the net where each device's fingers end. Each device either continues from that
+# net or breaks the diffusion. The cost is {breaks output_contacts}, compared in
+# that order, and ties go to the lower net name.
+proc wolay::row_trail {edges order output {counts {}}} {
     foreach edge $edges {
         set byIndex([lindex $edge 0]) $edge
     }
-    set states {}
-    set first $byIndex([lindex $order 0])
-    lassign $first - - - from to
-    foreach {start end} [list $from $to $to $from] {
-        set cost [list 0 [expr {($start eq $output) + ($end eq $output)}]]
-        wolay::keep_state states $end $cost [list [list $start $end]]
-    }
-    foreach index [lrange $order 1 end] {
+    set states [dict create "" [list {0 0} {}]]
+    foreach index $order {
         lassign $byIndex($index) - - - from to
+        set count [wolay::count_of $counts $index]
         set next {}
         foreach end [lsort [dict keys $states]] {
             lassign [dict get $states $end] cost path
             lassign $cost breaks outputs
-            foreach {start finish} [list $from $to $to $from] {
+            foreach start [list $from $to] {
+                set nets [wolay::finger_nets $from $to $start $count]
+                set stepBreaks $breaks
                 if {$start eq $end} {
-                    set stepCost [list $breaks [expr {$outputs + ($finish eq $output)}]]
-                } else {
-                    set stepCost [list [expr {$breaks + 1}] \
-                        [expr {$outputs + ($start eq $output) + ($finish eq $output)}]]
+                    set nets [lrange $nets 1 end]
+                } elseif {$end ne ""} {
+                    incr stepBreaks
                 }
-                wolay::keep_state next $finish $stepCost [concat $path [list [list $start $finish]]]
+                set stepCost [list $stepBreaks [expr {$outputs + [llength [lsearch -all -exact $nets $output]]}]]
+                wolay::keep_state next [lindex $nets end] $stepCost \
+                    [concat $path [list [list $start [lindex $nets end]]]]
             }
         }
         set states $next
@@ -115,9 +132,14 @@ proc wolay::permutations {items} {
 }
 
 # Every order of the stage's devices is tried; stages have at most six literals.
-# Returns a dict with order, names, cost and the trail of each row as a list of
-# {start end} steps, one per device.
-proc wolay::common_order {downEdges upEdges output} {
+# folds gives each row's {count finger} by device index. Each order's trails go to
+# the command arrange, which places the columns and routes them, and returns a dict
+# with its own cost terms spacers and straps, or an empty string where the order
+# cannot be routed. The cost is {breaks spacers output_contacts straps}, then the
+# lexically first order wins. Returns the winning candidate: a dict with order,
+# names, label, cost, the trail of each row (down, up) as a list of {start end}
+# steps, one per device, and the arrangement.
+proc wolay::common_order {downEdges upEdges output folds arrange} {
     set indices [lsort -integer [lmap edge $downEdges {lindex $edge 0}]]
     if {[llength $indices] > 6} {
         error "stage $output has [llength $indices] literals, more than the six the order search takes"
@@ -125,16 +147,32 @@ proc wolay::common_order {downEdges upEdges output} {
     foreach edge $downEdges {
         set names([lindex $edge 0]) [lindex $edge 1]
     }
+    set counts [dict create n {} p {}]
+    foreach row {n p} {
+        foreach index $indices {
+            dict set counts $row $index [lindex [dict get $folds $row $index] 0]
+        }
+    }
+
     set best ""
+    set tried 0
     foreach order [wolay::permutations $indices] {
-        lassign [wolay::row_trail $downEdges $order $output] downCost downPath
-        lassign [wolay::row_trail $upEdges $order $output] upCost upPath
-        set cost [list [expr {[lindex $downCost 0] + [lindex $upCost 0]}] \
-                       [expr {[lindex $downCost 1] + [lindex $upCost 1]}]]
+        lassign [wolay::row_trail $downEdges $order $output [dict get $counts n]] downCost downPath
+        lassign [wolay::row_trail $upEdges $order $output [dict get $counts p]] upCost upPath
         set label [join [lmap index $order {string cat $names($index) "#" $index}] " "]
-        set candidate [dict create order $order label $label cost $cost \
-            down $downPath up $upPath \
+        set candidate [dict create order $order label $label down $downPath up $upPath \
             names [lmap index $order {set names($index)}]]
+        set arrangement [{*}$arrange $candidate]
+        incr tried
+        if {$arrangement eq ""} {
+            continue
+        }
+        set cost [list [expr {[lindex $downCost 0] + [lindex $upCost 0]}] \
+                       [dict get $arrangement spacers] \
+                       [expr {[lindex $downCost 1] + [lindex $upCost 1]}] \
+                       [dict get $arrangement straps]]
+        dict set candidate cost $cost
+        dict set candidate arrangement $arrangement
         if {$best eq ""} {
             set best $candidate
             continue
@@ -144,6 +182,9 @@ proc wolay::common_order {downEdges upEdges output} {
                 || ($cost eq $bestCost && [string compare $label [dict get $best label]] < 0)} {
             set best $candidate
         }
+    }
+    if {$best eq ""} {
+        error "stage $output: none of the $tried literal orders can be routed"
     }
     return $best
 }

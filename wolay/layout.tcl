@@ -62,7 +62,7 @@ proc wolay::frame {layoutName width kind} {
     dict set layout hints STDCELL [list 0 0 $width $height]
 }
 
-# Stage order, columns and nets
+# Stage plan: networks, sizes, folds and the chosen order with its arrangement
 proc wolay::plan_stage {description stage} {
     set cell [dict get $description name]
     set output [dict get $stage output]
@@ -70,35 +70,35 @@ proc wolay::plan_stage {description stage} {
     set drive [dict get $stage drive]
     set down [wolay::size_network $down $::wolay::wref_n $drive]
     set up [wolay::size_network $up $::wolay::wref_p $drive]
-    set downEdges [wolay::network_edges $down $output VGND ${output}_n]
-    set upEdges [wolay::network_edges $up $output VPWR ${output}_p]
-    set order [wolay::common_order $downEdges $upEdges $output]
-    return [dict create output $output down $downEdges up $upEdges order $order]
-}
-
-# Contact positions of one row: one entry per site edge between and around the
-# gates, each a list of the nets met there (two at a diffusion break).
-proc wolay::row_positions {trail} {
-    set positions [list [list [lindex $trail 0 0]]]
-    foreach step $trail previous [concat [list ""] [lrange $trail 0 end-1]] {
-        lassign $step start finish
-        if {$previous ne ""} {
-            set last [lindex $positions end]
-            if {[lindex $previous 1] ne $start} {
-                lset positions end [list [lindex $last 0] $start]
+    set rows [dict create output $output \
+        n [dict create rail VGND edges [wolay::network_edges $down $output VGND ${output}_n]] \
+        p [dict create rail VPWR edges [wolay::network_edges $up $output VPWR ${output}_p]]]
+    foreach row {n p} largest [list [wolay::rule n_finger] [wolay::rule p_finger]] \
+            least [list [wolay::rule nfet_least] [wolay::rule pfet_least]] {
+        foreach edge [dict get $rows $row edges] {
+            lassign $edge index name width
+            if {[catch {wolay::fold $width $largest $least} fold]} {
+                error "cell $cell, stage $output, $row device $name: $fold"
             }
+            dict set rows $row folds $index $fold
         }
-        lappend positions [list $finish]
     }
-    return $positions
+    set folds [dict create n [dict get $rows n folds] p [dict get $rows p folds]]
+    set chosen [wolay::common_order [dict get $rows n edges] [dict get $rows p edges] $output \
+        $folds [list wolay::arrange_stage $rows]]
+    return [dict merge $rows [dict create order $chosen]]
 }
 
-proc wolay::widths_by_index {edges} {
-    set widths {}
-    foreach edge $edges {
-        dict set widths [lindex $edge 0] [lindex $edge 2]
+# Row geometry: the diffusion of a finger of height h spans y0 to y1
+proc wolay::row_span {row height} {
+    if {$row eq "n"} {
+        return [list [wolay::rule n_bottom] [expr {[wolay::rule n_bottom] + $height}]]
     }
-    return $widths
+    return [list [expr {[wolay::rule p_top] - $height}] [wolay::rule p_top]]
+}
+
+proc wolay::position_x {position} {
+    return [expr {[wolay::rule first_contact] + $position * [wolay::rule site_width]}]
 }
 
 proc wolay::build_stage_cell {description} {
@@ -107,222 +107,155 @@ proc wolay::build_stage_cell {description} {
         error "cell [dict get $description name]: multi-stage cells are not placed yet"
     }
     set plan [wolay::plan_stage $description [lindex $stages 0]]
-    set output [dict get $plan output]
-    set order [dict get $plan order]
-    set gates [dict get $order order]
-    set names [dict get $order names]
-    set rows [dict create \
-        n [dict create trail [dict get $order down] rail VGND widths [wolay::widths_by_index [dict get $plan down]] \
-            finger [wolay::rule n_finger] diff ndiff contact ndiffc fet nmoslvt] \
-        p [dict create trail [dict get $order up] rail VPWR widths [wolay::widths_by_index [dict get $plan up]] \
-            finger [wolay::rule p_finger] diff pdiff contact pdiffc fet pmos]]
-
-    # finger heights
-    foreach row {n p} {
-        set widths [dict get $rows $row widths]
-        set largest [tcl::mathfunc::max {*}[dict values $widths]]
-        if {$largest > [dict get $rows $row finger] + 1e-9} {
-            error "cell [dict get $description name]: $row device of $largest um is wider than the row's [dict get $rows $row finger] um finger, and folding is not built yet"
-        }
-        if {[llength [lsort -unique [dict values $widths]]] > 1} {
-            error "cell [dict get $description name]: unequal widths in the $row row are not placed yet"
-        }
-        if {$row eq "n"} {
-            dict set rows n y0 [wolay::rule n_bottom]
-            dict set rows n y1 [expr {[wolay::rule n_bottom] + $largest}]
-        } else {
-            dict set rows p y0 [expr {[wolay::rule p_top] - $largest}]
-            dict set rows p y1 [wolay::rule p_top]
-        }
-        dict set rows $row positions [wolay::row_positions [dict get $rows $row trail]]
-    }
-
-    # columns
-    set site [wolay::rule site_width]
-    set half [wolay::rule column_pitch]
-    set x [wolay::rule first_contact]
-    set contactX [list [list $x]]
-    set gateX {}
-    for {set gate 0} {$gate < [llength $gates]} {incr gate} {
-        lappend gateX [expr {$x + $half}]
-        set x [expr {$x + $site}]
-        set next [expr {$gate + 1}]
-        set broken 0
-        foreach row {n p} {
-            if {[llength [lindex [dict get $rows $row positions] $next]] > 1} {
-                set broken 1
-            }
-        }
-        if {$broken && $next < [llength $gates]} {
-            lappend contactX [list $x [expr {$x + 2 * $site}]]
-            set x [expr {$x + 2 * $site}]
-        } else {
-            lappend contactX [list $x]
-        }
-    }
-    set lastContact $x
-    set riserX [expr {$lastContact + $half}]
-    set width [expr {$lastContact + $site}]
+    set arrangement [dict get $plan order arrangement]
+    set columns [dict get $arrangement columns]
+    set width [format %.3f [expr {[wolay::position_x $columns] + [wolay::rule site_width]}]]
 
     set layout [dict create name [dict get $description name] shapes {} pins {} hints {}]
     wolay::frame layout $width logic
+    wolay::paint_diffusion layout $arrangement
+    wolay::paint_gates layout $description $plan
+    wolay::paint_contacts layout $plan
+    return $layout
+}
 
-    # diffusion, gates and contacts per row
-    set straps {n {} p {}}
-    foreach row {n p} {
-        set info [dict get $rows $row]
-        set y0 [dict get $info y0]
-        set y1 [dict get $info y1]
-        set rail [dict get $info rail]
-        set positions [dict get $info positions]
-        set diffEnd [wolay::rule diff_end]
-
-        # diffusion runs between breaks
-        set runStart [lindex $contactX 0 0]
-        for {set position 1} {$position < [llength $positions]} {incr position} {
-            set xs [lindex $contactX $position]
-            set nets [lindex $positions $position]
-            set last [expr {$position == [llength $positions] - 1}]
-            if {$last || [llength $nets] > 1} {
-                wolay::shape layout [dict get $info diff] [expr {$runStart - $diffEnd}] $y0 [expr {[lindex $xs 0] + $diffEnd}] $y1
-                set runStart [lindex $xs end]
+# Diffusion and transistors
+# Every column that is not a gap gets diffusion from contact to contact, at its
+# finger's height; an empty column takes the lower of its neighbours.
+proc wolay::paint_diffusion {layoutName arrangement} {
+    upvar 1 $layoutName layout
+    set diffEnd [wolay::rule diff_end]
+    set halfPoly [expr {[wolay::rule poly_width] / 2.0}]
+    foreach row {n p} diff {ndiff pdiff} fet {nmoslvt pmos} {
+        set info [dict get $arrangement $row]
+        foreach kind [dict get $info kinds] height [dict get $info heights] column [lsearch -all [dict get $info kinds] *] {
+            if {$kind eq "gap"} {
+                continue
             }
+            lassign [wolay::row_span $row $height] y0 y1
+            wolay::shape layout $diff [expr {[wolay::position_x $column] - $diffEnd}] $y0 \
+                [expr {[wolay::position_x [expr {$column + 1}]] + $diffEnd}] $y1
         }
-
-        # nets that need contacts
-        set seen {}
-        foreach nets $positions {
-            foreach net $nets {
-                dict incr seen $net
+        foreach kind [dict get $info kinds] column [lsearch -all [dict get $info kinds] *] {
+            if {[lindex $kind 0] ne "gate"} {
+                continue
             }
-        }
-        for {set position 0} {$position < [llength $positions]} {incr position} {
-            set nets [lindex $positions $position]
-            set xs [lindex $contactX $position]
-            set places [list [list [lindex $nets 0] [lindex $xs 0]]]
-            if {[llength $nets] > 1} {
-                lappend places [list [lindex $nets 1] [lindex $xs end]]
-            }
-            foreach place $places {
-                lassign $place net cx
-                if {$net ne $rail && $net ne $output && [dict get $seen $net] < 2} {
-                    continue
-                }
-                set strip [wolay::contact_strip layout $info $cx $y0 $y1 [expr {$net eq $rail}]]
-                if {$net eq $output && $row eq "n" && ![info exists outputPin]} {
-                    set outputPin $strip
-                    wolay::pin layout $output li {*}$strip signal output
-                }
-                if {$net ne $rail} {
-                    dict lappend straps $row [list $net $cx]
-                }
-            }
+            lassign [wolay::row_span $row [lindex $kind 1]] y0 y1
+            set gx [expr {[wolay::position_x $column] + [wolay::rule column_pitch]}]
+            wolay::shape layout $fet [expr {$gx - $halfPoly}] $y0 [expr {$gx + $halfPoly}] $y1
         }
     }
+}
 
-    # gates, pads and pins
-    set padLevels {pad_lower pad_upper}
-    set polyBottom [expr {[dict get $rows n y0] - [wolay::rule poly_overhang]}]
-    set polyTop [expr {[dict get $rows p y1] + [wolay::rule poly_overhang]}]
+# Gates, pads and input pins
+# Each literal's fingers are joined by a poly bar at its pad level, and the levels
+# alternate from literal to literal. A finger that has no gate in one row ends at
+# the bar, so its poly never crosses that row's diffusion.
+proc wolay::paint_gates {layoutName description plan} {
+    upvar 1 $layoutName layout
+    set arrangement [dict get $plan order arrangement]
+    set names [dict get $plan order names]
+    set literals [dict get $arrangement literals]
+    set overhang [wolay::rule poly_overhang]
+    set padHalf [expr {[wolay::rule pad_poly_height] / 2.0}]
     set inputs {}
-    foreach gate $gates name $names gx $gateX position [lsearch -all $gates *] {
-        wolay::centred layout poly $gx [expr {($polyBottom + $polyTop) / 2.0}] [wolay::rule poly_width] [expr {$polyTop - $polyBottom}]
-        foreach row {n p} {
-            set info [dict get $rows $row]
-            wolay::shape layout [dict get $info fet] [expr {$gx - [wolay::rule poly_width] / 2.0}] [dict get $info y0] \
-                [expr {$gx + [wolay::rule poly_width] / 2.0}] [dict get $info y1]
-        }
-        set levelName [lindex $padLevels [expr {$position % 2}]]
+    foreach name $names position [lsearch -all $names *] {
+        set levelName [lindex {pad_lower pad_upper} [expr {$position % 2}]]
         set level [wolay::rule $levelName]
-        wolay::centred layout poly $gx $level [wolay::rule pad_poly_width] [wolay::rule pad_poly_height]
-        wolay::centred layout polycont $gx $level [wolay::rule licon_size] [wolay::rule licon_size]
+        set gates [lsearch -all -exact $literals $position]
+        foreach column $gates {
+            set gx [expr {[wolay::position_x $column] + [wolay::rule column_pitch]}]
+            set bottom [expr {$level - $padHalf}]
+            set top [expr {$level + $padHalf}]
+            set nKind [lindex [dict get $arrangement n kinds] $column]
+            set pKind [lindex [dict get $arrangement p kinds] $column]
+            if {[lindex $nKind 0] eq "gate"} {
+                set bottom [expr {[lindex [wolay::row_span n [lindex $nKind 1]] 0] - $overhang}]
+            }
+            if {[lindex $pKind 0] eq "gate"} {
+                set top [expr {[lindex [wolay::row_span p [lindex $pKind 1]] 1] + $overhang}]
+            }
+            wolay::shape layout poly [expr {$gx - [wolay::rule poly_width] / 2.0}] $bottom \
+                [expr {$gx + [wolay::rule poly_width] / 2.0}] $top
+        }
+
+        set first [expr {[wolay::position_x [lindex $gates 0]] + [wolay::rule column_pitch]}]
+        set last [expr {[wolay::position_x [lindex $gates end]] + [wolay::rule column_pitch]}]
+        set padHalfWidth [expr {[wolay::rule pad_poly_width] / 2.0}]
+        wolay::shape layout poly [expr {$first - $padHalfWidth}] [expr {$level - $padHalf}] \
+            [expr {$last + $padHalfWidth}] [expr {$level + $padHalf}]
+        wolay::centred layout polycont $first $level [wolay::rule licon_size] [wolay::rule licon_size]
         set liHalfWidth [expr {[wolay::rule pad_li_width] / 2.0}]
         set liLow [wolay::rule ${levelName}_li_low]
         set liHigh [wolay::rule ${levelName}_li_high]
-        wolay::shape layout li [expr {$gx - $liHalfWidth}] $liLow [expr {$gx + $liHalfWidth}] $liHigh
+        wolay::shape layout li [expr {$first - $liHalfWidth}] $liLow [expr {$first + $liHalfWidth}] $liHigh
         if {$name in $inputs} {
             error "cell [dict get $description name]: input $name drives two gates, which needs routing that is not built yet"
         }
         lappend inputs $name
-        wolay::pin layout $name li [expr {$gx - $liHalfWidth}] $liLow [expr {$gx + $liHalfWidth}] $liHigh signal input
+        wolay::pin layout $name li [expr {$first - $liHalfWidth}] $liLow [expr {$first + $liHalfWidth}] $liHigh signal input
     }
-
-    # met1 straps and the output riser
-    wolay::route_straps layout $straps $output $riserX [dict get $rows n y1] [dict get $rows p y0]
-    return $layout
 }
 
-# A column of diffusion contacts with its li1, taken to the rail when asked
-proc wolay::contact_strip {layoutName info x y0 y1 toRail} {
+# Diffusion contacts, met1 straps and the output riser
+# Rail contacts run to the rail in li1. Every other contact carries an mcon at its
+# net's strap level, and its li1 is stretched to cover that mcon.
+proc wolay::paint_contacts {layoutName plan} {
     upvar 1 $layoutName layout
+    set arrangement [dict get $plan order arrangement]
+    set output [dict get $plan output]
     set half [expr {[wolay::rule licon_size] / 2.0}]
     set end [wolay::rule licon_diff_end]
     set liEnd [wolay::rule li_end]
-    wolay::shape layout [dict get $info contact] [expr {$x - $half}] [expr {$y0 + $end}] [expr {$x + $half}] [expr {$y1 - $end}]
-    set liBottom [expr {$y0 + $end - $liEnd}]
-    set liTop [expr {$y1 - $end + $liEnd}]
-    if {$toRail} {
-        if {[dict get $info rail] eq "VGND"} {
-            set liBottom 0
-        } else {
-            set liTop [wolay::rule height]
-        }
-    }
-    wolay::shape layout li [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop
-    return [list [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop]
-}
-
-# Each non-rail net of a row gets a met1 strap over the row at its own height, with
-# an mcon on each of its contact columns. The output's straps reach the riser.
-proc wolay::route_straps {layoutName straps output riserX nTop pBottom} {
-    upvar 1 $layoutName layout
     set mcon [wolay::rule mcon_size]
     set strapHeight [wolay::rule strap_height]
     set endOver [expr {$mcon / 2.0 + [wolay::rule m1_mcon_end]}]
-    set outputY {}
-    foreach row {n p} {
-        set byNet {}
-        foreach entry [dict get $straps $row] {
-            lassign $entry net x
-            dict lappend byNet $net $x
+    set riserX [expr {[wolay::position_x [dict get $arrangement columns]] + [wolay::rule column_pitch]}]
+    foreach row {n p} contact {ndiffc pdiffc} {
+        set info [dict get $arrangement $row]
+        set rail [dict get $info rail]
+        set levelOf {}
+        foreach strap [dict get $info straps] {
+            dict set levelOf [lindex $strap 0] [wolay::strap_y $row [lindex $strap 1]]
         }
-        set nets [lsort [dict keys $byNet]]
-        if {$output in $nets} {
-            set nets [concat [list $output] [lsearch -all -inline -exact -not $nets $output]]
-        }
-        set level 0
-        foreach net $nets {
-            if {$row eq "n"} {
-                set y [expr {[wolay::rule strap_low] + $level * [wolay::rule strap_pitch]}]
-                set limitOk [expr {$y + $mcon / 2.0 <= $nTop + [wolay::rule li_end] - [wolay::rule licon_diff_end]}]
+        foreach entry [dict get $info contacts] {
+            lassign $entry position net height
+            set x [wolay::position_x $position]
+            lassign [wolay::row_span $row $height] y0 y1
+            wolay::shape layout $contact [expr {$x - $half}] [expr {$y0 + $end}] [expr {$x + $half}] [expr {$y1 - $end}]
+            set liBottom [expr {$y0 + $end - $liEnd}]
+            set liTop [expr {$y1 - $end + $liEnd}]
+            if {$net eq $rail} {
+                if {$row eq "n"} {
+                    set liBottom 0
+                } else {
+                    set liTop [wolay::rule height]
+                }
             } else {
-                set y [expr {[wolay::rule strap_high] - $level * [wolay::rule strap_pitch]}]
-                set limitOk [expr {$y - $mcon / 2.0 >= $pBottom - [wolay::rule li_end] + [wolay::rule licon_diff_end]}]
+                set y [dict get $levelOf $net]
+                set liBottom [expr {min($liBottom, $y - $mcon / 2.0)}]
+                set liTop [expr {max($liTop, $y + $mcon / 2.0)}]
+                wolay::centred layout mcon $x $y $mcon $mcon
             }
-            if {!$limitOk} {
-                error "net $net: no room for another met1 strap over the $row row"
+            wolay::shape layout li [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop
+            if {$net eq $output && $row eq "n" && ![info exists outputPin]} {
+                set outputPin 1
+                wolay::pin layout $output li [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop signal output
             }
-            incr level
-            set xs [lsort -real [dict get $byNet $net]]
-            set left [expr {[lindex $xs 0] - $endOver}]
-            set right [expr {[lindex $xs end] + $endOver}]
+        }
+        foreach strap [dict get $info straps] {
+            lassign $strap net level positions
+            set y [wolay::strap_y $row $level]
+            set left [expr {[wolay::position_x [lindex $positions 0]] - $endOver}]
+            set right [expr {[wolay::position_x [lindex $positions end]] + $endOver}]
             if {$net eq $output} {
                 set right [expr {max($right, $riserX + [wolay::rule riser_width] / 2.0)}]
                 dict set outputY $row $y
-            } elseif {[llength $xs] < 2} {
-                error "net $net has a single contact in the $row row"
             }
             wolay::shape layout metal1 $left [expr {$y - $strapHeight / 2.0}] $right [expr {$y + $strapHeight / 2.0}]
-            foreach x $xs {
-                wolay::centred layout mcon $x $y $mcon $mcon
-            }
         }
     }
-    if {![dict exists $outputY n] || ![dict exists $outputY p]} {
-        error "output $output has no contact in one of the rows"
-    }
-    set half [expr {[wolay::rule riser_width] / 2.0}]
-    set bottom [expr {[dict get $outputY n] - $strapHeight / 2.0}]
-    set top [expr {[dict get $outputY p] + $strapHeight / 2.0}]
-    wolay::shape layout metal1 [expr {$riserX - $half}] $bottom [expr {$riserX + $half}] $top
+    set halfRiser [expr {[wolay::rule riser_width] / 2.0}]
+    wolay::shape layout metal1 [expr {$riserX - $halfRiser}] [expr {[dict get $outputY n] - $strapHeight / 2.0}] \
+        [expr {$riserX + $halfRiser}] [expr {[dict get $outputY p] + $strapHeight / 2.0}]
 }

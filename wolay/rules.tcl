@@ -118,7 +118,7 @@ namespace eval wolay::rules {
 # The nwell edge is placed so that the p row holds Wref,p in one finger.
 proc wolay::rules::place_rows {wref_p} {
     variable value
-    foreach name {p_finger p_bottom pad_upper pad_lower n_top n_finger nwell_edge implant_edge pad_lower_track pad_upper_track} {
+    foreach name {p_finger p_bottom pad_upper pad_lower n_top n_finger nwell_edge implant_edge pad_lower_track pad_upper_track li_reach_n li_reach_p} {
         if {[info exists value($name)]} {
             error "rows are already placed"
         }
@@ -145,6 +145,8 @@ proc wolay::rules::place_rows {wref_p} {
     if {$value(pad_upper_li_low) - $value(pad_lower_li_high) < $value(li_space) - 1e-9} {
         error "the li1 of the two gate pad levels are closer than li.3"
     }
+    derive li_reach_n   {$value(pad_lower_li_low) - $value(li_space)} "highest contact li1 over the n row, li.3 below the lower pads"
+    derive li_reach_p   {$value(pad_upper_li_high) + $value(li_space)} "lowest contact li1 over the p row, li.3 above the upper pads"
 }
 
 # Pins sit where a met1 track crosses li1, so each pad level's li1 is stretched over

@@ -70,3 +70,20 @@ proc wolay::apply_widths {network depths wref drive} {
     }
     return $node
 }
+
+# Folding
+# The least number of equal fingers, each on the 0.005 um grid, no wider than the
+# row holds and no narrower than the least width. Returns {count finger}.
+proc wolay::fold {width largest least} {
+    set steps [expr {round($width / 0.005)}]
+    for {set count 1} {$count <= $steps} {incr count} {
+        set finger [expr {$steps * 0.005 / $count}]
+        if {$finger < $least - 1e-9} {
+            break
+        }
+        if {$steps % $count == 0 && $finger <= $largest + 1e-9} {
+            return [list $count [format %.3f $finger]]
+        }
+    }
+    error "a device of $width um has no equal fingers of $least to $largest um on the 0.005 um grid"
+}

@@ -1,0 +1,3 @@
+cell aoi21_1 {
+    stage Y {A1*A2+B1}
+}
