@@ -13,7 +13,7 @@ SOURCES    := $(wildcard wolay/*.tcl)
 
 TRUTH_CELLS := $(basename $(notdir $(sort $(wildcard tests/cases/truth/*.truth))))
 
-.PHONY: all cells schematics layouts extract views wref truth-deck unit signoff test clean
+.PHONY: all cells schematics layouts extract views wref truth-deck static-deck unit signoff test clean
 
 all: cells
 
@@ -47,6 +47,9 @@ wref:
 
 truth-deck:
 	tclsh benches/truth/generate.tcl $(TRUTH_CELLS)
+
+static-deck:
+	tclsh benches/static/generate.tcl $(CELL_FILES)
 
 unit:
 	tclsh tests/all.tcl
