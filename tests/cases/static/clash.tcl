@@ -1,0 +1,3 @@
+cell clash {
+    stage Y {A}
+}

@@ -1,0 +1,3 @@
+cell clash_1 {
+    template tap
+}

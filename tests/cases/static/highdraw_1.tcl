@@ -1,0 +1,3 @@
+cell highdraw_1 {
+    stage Y {A}
+}

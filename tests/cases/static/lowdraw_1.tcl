@@ -1,0 +1,3 @@
+cell lowdraw_1 {
+    stage Y {A}
+}

@@ -1,0 +1,3 @@
+cell middraw_1 {
+    stage Y {A*B}
+}

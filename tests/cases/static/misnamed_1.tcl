@@ -1,0 +1,3 @@
+cell other_1 {
+    stage Y {A}
+}

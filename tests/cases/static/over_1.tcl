@@ -1,0 +1,3 @@
+cell over_1 {
+    template tap
+}

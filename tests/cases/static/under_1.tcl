@@ -1,0 +1,3 @@
+cell under_1 {
+    template tap
+}
