@@ -194,7 +194,7 @@ proc static_stand_ins {} {
     return $stand_ins
 }
 
-proc nA {amperes} {
+proc static_nA {amperes} {
     return [format %.3f [expr {$amperes * 1e9}]]
 }
 
@@ -204,30 +204,30 @@ test static-stand-ins-run "the stand-in run has no error" -body {
 
 test static-largest-first "the larger current at A = 0 is the figure" -body {
     static_figures [static_stand_ins] %.3f {supply_lowdraw_1_0 supply_lowdraw_1_1 idd_lowdraw_1}
-} -result [list [nA [expr {1.8 / 1.8e6}]] [nA [expr {0.25e-6 * 1.8}]] [nA [expr {1.8 / 1.8e6}]]]
+} -result [list [static_nA [expr {1.8 / 1.8e6}]] [static_nA [expr {0.25e-6 * 1.8}]] [static_nA [expr {1.8 / 1.8e6}]]]
 
 test static-largest-second "the larger current at A = 1 is the figure" -body {
     static_figures [static_stand_ins] %.3f {supply_highdraw_1_0 supply_highdraw_1_1 idd_highdraw_1}
-} -result [list [nA [expr {1.8 / 3.6e6}]] [nA [expr {1e-6 * 1.8}]] [nA [expr {1e-6 * 1.8}]]]
+} -result [list [static_nA [expr {1.8 / 3.6e6}]] [static_nA [expr {1e-6 * 1.8}]] [static_nA [expr {1e-6 * 1.8}]]]
 
 # Vectors are named A then B, so 01 is A = 0 with B = 1, where both paths draw.
 test static-largest-middle "the largest of four vectors, found between the others" -body {
     static_figures [static_stand_ins] %.3f {supply_middraw_1_00 supply_middraw_1_01 supply_middraw_1_10
         supply_middraw_1_11 idd_middraw_1}
-} -result [list [nA [expr {1.8 / 1.8e6}]] [nA [expr {1.8 / 1.8e6 + 0.5e-6 * 1.8}]] [nA 0] \
-    [nA [expr {0.5e-6 * 1.8}]] [nA [expr {1.8 / 1.8e6 + 0.5e-6 * 1.8}]]]
+} -result [list [static_nA [expr {1.8 / 1.8e6}]] [static_nA [expr {1.8 / 1.8e6 + 0.5e-6 * 1.8}]] [static_nA 0] \
+    [static_nA [expr {0.5e-6 * 1.8}]] [static_nA [expr {1.8 / 1.8e6 + 0.5e-6 * 1.8}]]]
 
 # The row's limit is 100 nA, and signoff judges it. These two show that the
 # figure is printed in nA, so 101 nA reads above 100 and 99 nA below.
 test static-unit-over "a cell drawing 101 nA prints a figure above 100" -body {
     set value [static_figure [static_stand_ins] idd_over_1]
     list [format %.3f $value] [expr {$value > 100}]
-} -result [list [nA [expr {1.8 / 17821782.18}]] 1]
+} -result [list [static_nA [expr {1.8 / 17821782.18}]] 1]
 
 test static-unit-under "a cell drawing 99 nA prints a figure below 100" -body {
     set value [static_figure [static_stand_ins] idd_under_1]
     list [format %.3f $value] [expr {$value < 100}]
-} -result [list [nA [expr {1.8 / 18181818.18}]] 1]
+} -result [list [static_nA [expr {1.8 / 18181818.18}]] 1]
 
 # Failed currents
 # A NaN in either vector must reach the printed figure, which signoff does not
