@@ -1,0 +1,3 @@
+cell garbled_1 {
+    stage Y {A*}
+}
