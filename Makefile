@@ -13,7 +13,7 @@ SOURCES    := $(wildcard wolay/*.tcl)
 
 TRUTH_CELLS := $(basename $(notdir $(sort $(wildcard tests/cases/truth/*.truth))))
 
-.PHONY: all cells schematics layouts extract views wref truth-deck unit signoff test clean
+.PHONY: all cells schematics layouts extract count views wref truth-deck unit signoff test clean
 
 all: cells
 
@@ -36,6 +36,10 @@ build/layouts.stamp: $(CELL_FILES) $(SOURCES)
 
 extract: cells
 	signoff extract $(CONFIG)
+
+# The device-count bench outside signoff
+count: extract
+	tclsh benches/count/count.tcl build/extracted/*.spice
 
 # Committed views are refreshed on purpose only; signoff's rebuilt check compares them.
 views: layouts
