@@ -35,6 +35,6 @@ that is missing or NaN counts as a mismatch, so a failed run cannot print 0.
 
 signoff runs the deck as bench `truth` at each corner, and the `truth_CELL` rows of
 signoff/wolay.toml hold every count to 0. The patch tests/faults/nand_as_nor.patch
-describes nand2_1 as a NOR, which must fail row `truth_nand2_1`. Its series pMOS need
-folding, so it gets its [[fault]] entry once the layout path folds devices, and until
-then it stands in signoff/pending.
+describes nand2_1 as a NOR, and its [[fault]] entry in signoff/wolay.toml must fail row
+`truth_nand2_1`. In the last run of `signoff run signoff/wolay.toml --only faults` it
+failed that row with 2 mismatching vectors at both corners.
