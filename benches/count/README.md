@@ -25,11 +25,16 @@ device lines and still merge to four.
 |---|---|---|---|---|---|
 | inv_1 | 1 | 2 | 2 | 2 | 0 |
 | nand2_1 | 2 | 4 | 4 | 4 | 0 |
+| aoi21_1 | 3 | 6 | 9 | 6 | 0 |
+| oai21_1 | 3 | 6 | 8 | 6 | 0 |
+| aoi31_1 | 4 | 8 | 15 | 8 | 0 |
 | tap_1 | 0 | 0 | 0 | 0 | 0 |
 | fill_1 | 0 | 0 | 0 | 0 | 0 |
 
-These are the figures that `make count` prints for the current cells. tap_1 and fill_1 have
-no rows, and signoff takes their figures without comment.
+The excess column is what `make count` printed for the committed cells, and the device
+lines were counted with `grep -c '^X' build/extracted/CELL.spice` after the same build.
+aoi21_1's three pMOS take two fingers each, which gives its nine lines. tap_1 and fill_1
+have no rows, and signoff takes their figures without comment.
 
 ## Running
 

@@ -37,15 +37,24 @@ prints no figure.
 ## Judging
 
 signoff runs the deck as bench `static` at every corner, and the `static_idd_CELL` rows of
-signoff/wolay.limits.toml hold every figure to at most 100 nA. For reference, the extracted
-cells measured as follows.
+signoff/wolay.limits.toml hold every figure to at most 100 nA. The figures below are from
+`signoff run signoff/wolay.toml` on the committed cells (its run.log under
+build/signoff/wolay/spec/static).
 
 | Cell | tt_025C_1v80 (nA) | ss_100C_1v60 (nA) |
 |---|---|---|
 | inv_1 | 0.323 | 1.816 |
 | nand2_1 | 0.646 | 3.628 |
+| aoi21_1 | 1.291 | 7.253 |
+| oai21_1 | 0.968 | 5.443 |
+| aoi31_1 | 1.936 | 10.879 |
 | tap_1 | 0 | 0 |
 | fill_1 | 0 | 0 |
+
+With the planted fault tests/faults/pull_up_copy.patch, whose pull-up is a copy of the
+pull-down in both the layout and the schematic path, aoi21_1 drew 234 uA and aoi31_1 235 uA
+at tt in the same run's fault check, while nand2_1 and oai21_1 only float and stay at
+leakage.
 
 tap_1 and fill_1 have no devices, so their sources carry no current and their figures are
 exactly 0, which signoff accepts as met.
@@ -54,3 +63,14 @@ The generator refuses a missing or unreadable cell description, a file whose cel
 another name, a cell given twice and names that two cells would both use, and then writes
 no deck. The deck must be regenerated whenever a cell is added, and tests/static.test fails
 until it is.
+
+## Hand check
+
+tests/static.test compares inv_1 at ss_100C_1v60 with single off devices run on their own
+(Vgs = 0, |Vds| = 1.6 V, current read at the source). At A = 1 the 1.475 um pfet_01v8 is
+off, and the cell draws 1.816 nA against the device's 1.812 nA. At A = 0 the 0.42 um
+nfet_01v8_lvt is off and the cell draws 7.87 pA against 5.24 pA, because the cell's current
+also holds the drain junction's leakage to the substrate (2.63 pA in a run of the same
+device with the extracted drain area). The test holds the two vectors to 0.75 to 1.35 and
+1.2 to 1.9 of the device currents, which catches a factor of 2 either way and a swap of the
+vectors.
