@@ -23,6 +23,8 @@ its reviews are kept in `doc/design_review.rst`.
 | `make views` | copies the built LEF into `views/lef`, the committed views that signoff compares |
 | `make wref` | reruns the reference-width sweep and rewrites `wolay/wref.tcl` |
 | `make truth-deck` | rewrites the truth-table bench `benches/truth/truth.sp` from `tests/cases/truth` |
+| `make static-deck` | rewrites the static-current bench `benches/static/static.sp` from `cells/` |
+| `make count` | extracts every cell and prints the device-count bench's figures |
 
 `make test` ends with the sign-off verdict and then a line `tests: N passed, N failed`. CI
 runs `.ci/run`, which installs what is missing and calls `make test`.
@@ -64,6 +66,37 @@ between two pad levels in the channel, because neighbouring poly pads would othe
 than poly.2. Non-rail nets are joined by met1 straps over the rows, and the output's two
 straps meet in a met1 riser one half-site right of the last contact column.
 
+## Folding and placement
+
+A device wider than its row's largest finger is split into the least number of equal fingers
+that fit, each on the 0.005 um grid and no narrower than 0.42 um. Every device has its own
+count, so W = N x Wref holds exactly. aoi21_1's pMOS are 2.95 um and take two fingers each,
+while its B1 nMOS (0.42 um) keeps one. A literal spans as many columns as its wider device has
+fingers, and in the other row the extra columns are empty: they carry diffusion but no gate,
+and the finger's poly ends at its pad bar in the channel. All fingers of a literal are joined
+by one poly bar at the literal's pad level.
+
+Two gates of unequal width must not share a contact, because the diffusion step would sit
+closer to the wider gate than poly.7 allows. An empty column or a diffusion break must lie
+between them. Each literal's empty columns go to whichever side separates it from a wider
+neighbour, and where that is not enough a spacer column with no gate is added.
+
+Every literal order is tried. Each row's trail is found by dynamic programming over the net
+where each device's fingers end (an even count returns to its start net, an odd count
+crosses). The order with the fewest diffusion breaks wins, then the fewest spacer columns,
+then the fewest output contacts, then the fewest inner nets that need a strap, and then the
+lexically first. The strap criterion is ours, added before the lexical tie-break, because
+every strap adds met1 and capacitance to an inner net.
+
+A net left in several pieces, such as the inner node of a folded series stack, is strapped in
+met1 so that the fingers of one device are true parallel devices. Straps that share a level
+must not overlap, and the output takes the innermost level of each row, so that its riser
+crosses no other strap. A strap's mcon lands on contact li1, which can reach only li.3 short of
+the nearest gate pad level. That leaves two strap levels over the n row and four over the p
+row, and an order whose straps need more is refused. A three-high nMOS stack folded in two
+(nand3, `A*B*C`) leaves its two inner nets and the output in overlapping pieces in every
+order, so it needs a third n-row level and cannot be built yet (see signoff/pending).
+
 ## Reference width
 
 Wref,p is the pMOS width at which our inverter, driven by a like inverter and loaded by four,
@@ -83,16 +116,59 @@ from a one-device run (40.6 ps against 48.4 ps).
 
 ## Cells
 
-| Cell | Function | Width (um) | Area (um2) | sky130_fd_sc_hd cell | Its area (um2) |
-|---|---|---|---|---|---|
-| inv_1 | Y = !A | 1.38 | 5.63 | inv_1 | 3.75 |
-| nand2_1 | Y = !(A & B) | 1.84 | 7.51 | nand2_1 | 3.75 |
-| tap_1 | ties the n-well to VPWR and the substrate to VGND | 0.46 | 1.88 | tapvpwrvgnd_1 | 1.25 |
-| fill_1 | none | 0.46 | 1.88 | fill_1 | 1.25 |
+| Cell | Function | Literal order | Width (um) | Area (um2) | sky130_fd_sc_hd cell | Its area (um2) |
+|---|---|---|---|---|---|---|
+| inv_1 | Y = !A | A | 1.38 | 5.63 | inv_1 | 3.75 |
+| nand2_1 | Y = !(A & B) | A B | 1.84 | 7.51 | nand2_1 | 3.75 |
+| aoi21_1 | Y = !((A1 & A2) \| B1) | A2 A1 B1 | 3.68 | 15.01 | a21oi_1 | 5.00 |
+| oai21_1 | Y = !((A1 \| A2) & B1) | A1 A2 B1, one break | 4.14 | 16.89 | o21ai_1 | 5.00 |
+| aoi31_1 | Y = !((A1 & A2 & A3) \| B1) | A2 A3 B1 A1, one break, one spacer | 5.98 | 24.40 | a31oi_1 | 6.26 |
+| tap_1 | ties the n-well to VPWR and the substrate to VGND | | 0.46 | 1.88 | tapvpwrvgnd_1 | 1.25 |
+| fill_1 | none | | 0.46 | 1.88 | fill_1 | 1.25 |
 
-Areas are signoff's `CELL.area_um2` figures from `make test`. Our cells are 1.5 times as tall as
-hd's, and nand2_1 needs one site more than hd's because every gate gets its own contacted
-diffusion on each side.
+Areas are signoff's `CELL.area_um2` figures from `make test`, and the orders are the layout
+path's choices in the same build. Our cells are 1.5 times as tall as hd's, and nand2_1 needs
+one site more than hd's because every gate gets its own contacted diffusion on each side. The
+complex gates are three to four times hd's area, because every series-2 pull-up is 2.95 um and
+folds into two 1.475 um fingers, so each literal spans two columns. aoi31_1 is the NOT(ABC+D)
+gate of the Complex Gates document, with every pMOS at 2 Wref,p by the series rule rather than
+the 1x D device of that document's worked example (section "Practical Understanding").
+oai21_1 has no common trail in any order: its A1 and A2 pMOS have even finger counts and
+return to their start nets, so B1 cannot join them. aoi31_1's three-high nMOS stack folds in
+two, its inner nets need two strap levels, and B1's one 0.42 um nMOS finger sits between two
+0.63 um ones, which costs a spacer column.
+
+## Benches
+
+Our own benches run on the extracted netlists at tt_025C_1v80 and ss_100C_1v60 and are judged
+by signoff's spec rows.
+
+| Bench | What it prints | Row |
+|---|---|---|
+| `truth` (benches/truth) | vectors whose output disagrees with a hand-written truth table | truth_CELL, 0 |
+| `static` (benches/static) | the largest supply current over every input vector, in nA | static_idd_CELL, at most 100 nA |
+| `count` (benches/count) | merged extracted devices less 2N from the cell description | devices_CELL, exactly 0 |
+
+| Cell | idd at tt (nA) | idd at ss (nA) |
+|---|---|---|
+| inv_1 | 0.32 | 1.82 |
+| nand2_1 | 0.65 | 3.63 |
+| aoi21_1 | 1.29 | 7.25 |
+| oai21_1 | 0.97 | 5.44 |
+| aoi31_1 | 1.94 | 10.88 |
+
+The idd figures are from the spec check of `signoff run signoff/wolay.toml` on the committed
+cells, and every cell's device count is exact. The planted faults are [[fault]] entries in
+signoff/wolay.toml, each a patch under tests/faults.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| the pull-up is a copy of the pull-down, in both paths | pull_up_copy.patch | static_idd_aoi21_1 (234 uA at tt) and static_idd_aoi31_1 (235 uA) |
+| OR binds tighter than AND in the layout path alone | precedence_slip.patch | lvs of aoi21_1 |
+| nand2_1 described as A+B | nand_as_nor.patch | truth_nand2_1 (2 vectors) |
+
+Under the pull-up copy, nand2_1 and oai21_1 only float and stay at leakage, which signoff's
+logic check will see once the Liberty and Verilog exist.
 
 ## Build and CI times
 
