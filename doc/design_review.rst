@@ -1,9 +1,10 @@
 Design review
 =============
 
-Two sets of findings against the plan are kept here. The first came with the plan itself, in
-its design review. The second is a set of cases found later by reading the plan and the
-specification, with nothing simulated. Each row below gives the failing case, how bad it is,
+Three sets of findings against the plan are kept here. The first came with the plan itself,
+in its design review. The second is a set of cases found later by reading the plan and the
+specification, with nothing simulated. The third holds cases met while the complex gates
+were built, each shown by the build or test named in its row. Each row below gives the failing case, how bad it is,
 what was done about it, the test or run that shows it, and where it stands. A row stays open
 until the named step has landed and its test runs in CI.
 
@@ -27,10 +28,14 @@ First review
      - One fold count per stage splits aoi21_1's 0.42 um B1 nMOS into fingers under the least
        width, because its 2.95 um pMOS devices need two fingers.
      - high
-     - Each device folds by its own count, and the nwell edge is placed so that the p row holds
-       Wref,p in one finger (``wolay::rules::place_rows``). inv_1 and nand2_1 need no folding.
-     - Folding tests and the aoi21_1 and aoi31_1 layouts in signoff drc and lvs.
-     - open, complex gates (step 1)
+     - Each device folds by its own count (``wolay::fold``), and the nwell edge is placed so
+       that the p row holds Wref,p in one finger (``wolay::rules::place_rows``). A literal
+       spans its wider device's fingers, the other row's extra columns are empty, and inner
+       nets left in pieces are strapped in met1.
+     - ``tests/folding.test``: the folds of aoi21_1, aoi31_1 and a three-high pMOS stack (no
+       finger under 0.42 um, fingers summing to W, every piece of an inner net on its
+       strap); signoff drc, lvs and the devices rows for aoi21_1, oai21_1 and aoi31_1.
+     - done
    * - 2
      - An n-tap under a full-width PSDM row is written as a p-tap, so tap_1 would leave the
        well untied.
@@ -62,9 +67,10 @@ First review
      - ``wolay/schematic.tcl`` has its own parser, dual and series rule. The pull-up fault
        goes into both paths and is caught by the static-current rows, and a precedence slip
        in the layout path alone must fail lvs.
-     - ``tests/parser.test``, ``tests/networks.test`` and ``tests/schematic.test`` now, the two
-       planted faults later.
-     - schematic path done, faults open (step 1)
+     - ``tests/parser.test``, ``tests/networks.test`` and ``tests/schematic.test``; the
+       [[fault]] entries pull_up_copy_aoi21_1 and pull_up_copy_aoi31_1 (caught by the
+       static_idd rows) and precedence_slip (caught by lvs of aoi21_1).
+     - done
    * - 6
      - Six dual-rail cells built on a template that no router has tried.
      - medium
@@ -97,8 +103,8 @@ First review
        layout alone never reaches a bench.
      - medium
      - Faults meant for a bench are planted where both paths read them.
-     - The pull-up fault (step 1) and the nand_as_nor fault below.
-     - done for nand_as_nor, open for the pull-up fault (step 1)
+     - The pull-up fault and the nand_as_nor fault, both [[fault]] entries.
+     - done
 
 Second review
 -------------
@@ -123,8 +129,8 @@ Second review
        corner. For the WDDL cells a vector counts as an evaluation error unless the expected
        rail is above 90% of VDD and the other below 10%, and the swap fault is planted on
        both rails.
-     - spec rows truth_inv_1 and truth_nand2_1, and the fault nand_as_nor, which must fail
-       truth_nand2_1.
+     - spec rows truth_CELL for every built logic cell, and the fault nand_as_nor, which
+       fails truth_nand2_1.
      - fixed for the built cells, open for the WDDL cells (step 3)
    * - S2
      - With data launched by the edge that ends precharge, wddl_pre_1's false rail rises and
@@ -136,3 +142,45 @@ Second review
        rise at any time.
      - The dual-rail bench and the key-add testbench (step 3).
      - not built yet, listed in ``signoff/pending``
+
+Complex gates
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - C1
+     - In aoi21_1's n row, A1 (0.84 um) and B1 (0.42 um) share a contact. The diffusion must
+       step between them, and a step beside the wider gate leaves it less diffusion than
+       poly.7 asks for.
+     - high
+     - Unequal gates never share a contact. An empty column of either literal is placed
+       between them, or else a spacer column, and the order search prefers fewer spacers.
+       An empty column takes the height of its lower neighbour.
+     - ``tests/folding.test`` (empties and heights in both orders); signoff drc on aoi21_1
+       and aoi31_1, which has one spacer.
+     - done
+   * - C2
+     - Only two met1 strap levels fit over the n row, because contact li1 must stay li.3
+       below the lower gate pads. nand3 (``A*B*C``) folds its 1.26 um stack in two, and its
+       two inner nets and the output then need three overlapping straps in every order.
+     - high
+     - The order search refuses orders whose straps do not fit and stops with an error.
+       wddl_and3_1 has this stack, so it needs another way to join its pieces before it
+       can be built.
+     - ``tests/folding.test`` strap-too-many.
+     - open, listed in ``signoff/pending`` (step 3)
+   * - C3
+     - The planted precedence slip turns aoi31_1 into ``A1*A2*(A3+B1)``, which has the
+       stack of C2, so a whole rebuild under the fault stops.
+     - low
+     - The fault's build remakes aoi21_1 alone, which is the cell its lvs item names.
+     - The [[fault]] entry precedence_slip.
+     - done
