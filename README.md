@@ -174,13 +174,16 @@ logic check will see once the Liberty and Verilog exist.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| `make` (4 cells, one Magic session) | 0.6 s | 0.4 s |
+| `make` (7 cells, one Magic session) | 1.0 s | 1.0 s |
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
-| `.ci/run` on a clean clone with an empty HOME | 53 s | 50 s |
+| `.ci/run` on a clean clone with an empty HOME | 105 s | 118 s |
 
-The times were taken with `/usr/bin/time` and bash's `time` on this machine, for a clone of
-the commit that added the table. Most of `.ci/run` is serial: `tests/wref.test` (17 s, mostly
-loading models in ngspice), `tests/truth.test` (10 s) and the signoff run (about 20 s).
+The `make` and `.ci/run` times were taken with `/usr/bin/time` on this machine for the commit
+that added the complex gates, while other ngspice jobs ran on the machine, and the `make wref`
+times are from the first landing. Most of `.ci/run` is serial: the unit tests (about 60 s, of
+which `tests/wref.test` takes 17 s, `tests/static.test` 14 s and `tests/truth.test` 10 s,
+mostly loading models in ngspice), the signoff run (about 10 s) and its four planted faults
+(about 16 s).
 
 ## Open items
 
