@@ -182,8 +182,8 @@ The `make` and `.ci/run` times were taken with `/usr/bin/time` on this machine f
 that added the complex gates, while other ngspice jobs ran on the machine, and the `make wref`
 times are from the first landing. Most of `.ci/run` is serial: the unit tests (about 60 s, of
 which `tests/wref.test` takes 17 s, `tests/static.test` 14 s and `tests/truth.test` 10 s,
-mostly loading models in ngspice), the signoff run (about 10 s) and its four planted faults
-(about 16 s).
+mostly loading models in ngspice) and the signoff run, whose checks run side by side and
+whose longest are the four planted faults (12 s) and abutment (10 s).
 
 ## Open items
 
