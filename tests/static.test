@@ -64,50 +64,6 @@ proc static_cell_deck {deck cell} {
     return [join [list [lindex $lines 0] $supply {*}$block .control op {*}$control .endc .end] \n]\n
 }
 
-# ngspice run
-# One single-threaded batch process in its own folder. Returns a dict of the
-# figures printed as "name = value" and of the lines that report an error.
-
-proc static_simulate {directory deck} {
-    file mkdir $directory
-    set channel [open [file join $directory deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10"
-    close $channel
-
-    set saved [array get ::env OMP_NUM_THREADS]
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $directory
-    set status 0
-    try {
-        exec ngspice -b deck.sp >& ngspice.log
-    } trap CHILDSTATUS {- options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } finally {
-        cd $here
-        unset ::env(OMP_NUM_THREADS)
-        array set ::env $saved
-    }
-
-    set figures {}
-    set errors {}
-    foreach line [split [read_text [file join $directory ngspice.log]] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
-            if {[dict exists $figures $name]} {
-                error "$name is printed twice"
-            }
-            dict set figures $name $value
-        }
-        if {[regexp -nocase {\merror\M} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    return [dict create status $status figures $figures errors $errors]
-}
-
 # A finite figure, or an error when it is missing or not a finite number.
 # Tcl reads nan and inf as doubles, so the text is matched instead.
 proc static_figure {run name} {
@@ -187,7 +143,7 @@ proc static_stand_ins {} {
     global work stand_ins
     if {![info exists stand_ins]} {
         set deck [static_case_deck $work {lowdraw_1 highdraw_1 middraw_1 over_1 under_1}]
-        set stand_ins [static_simulate $work/stand_ins [static_with_prints $deck \
+        set stand_ins [ngspice_run $work/stand_ins [static_with_prints $deck \
             {supply_lowdraw_1_0 supply_lowdraw_1_1 supply_highdraw_1_0 supply_highdraw_1_1
              supply_middraw_1_00 supply_middraw_1_01 supply_middraw_1_10 supply_middraw_1_11}]]
     }
@@ -237,7 +193,7 @@ foreach vector {0 1} {
     test static-nan-$vector "a NaN current at A = $vector is printed as NaN" -body {
         set deck [static_case_deck [fresh_directory static-nan] lowdraw_1]
         set deck [string map [list "i(Vlowdraw_1_$vector)" "(1e308 * 10 - 1e308 * 10)"] $deck]
-        set run [static_simulate $work/nan_$vector $deck]
+        set run [ngspice_run $work/nan_$vector $deck]
         set value [dict get $run figures idd_lowdraw_1]
         list [dict get $run errors] [string trimleft [string tolower $value] +-] \
             [regexp {^[-+]?[0-9.]+(e[-+]?[0-9]+)?$} $value]
@@ -248,7 +204,7 @@ foreach vector {0 1} {
 # prints no figure at all.
 test static-no-op "a deck whose analysis did not run prints no figure" -body {
     set deck [regsub -line {^op$} [static_case_deck [fresh_directory static-no-op] {lowdraw_1 over_1}] {}]
-    set run [static_simulate $work/no_op $deck]
+    set run [ngspice_run $work/no_op $deck]
     list [dict keys [dict get $run figures]] [expr {[llength [dict get $run errors]] > 0}]
 } -result {{} 1}
 
@@ -287,10 +243,10 @@ proc static_hand_runs {} {
     if {![file isfile $netlist]} {
         error "no $netlist; run signoff extract signoff/wolay.toml first"
     }
-    set devices [static_simulate $work/devices [static_device_deck]]
+    set devices [ngspice_run $work/devices [static_device_deck]]
     set header [list ".param vdd=1.6" {*}[static_models ss 100] ".include [file normalize $netlist]"]
     set deck [static_cell_deck [read_text benches/static/static.sp] inv_1]
-    set cell [static_simulate $work/inv_1 [static_with_header \
+    set cell [ngspice_run $work/inv_1 [static_with_header \
         [static_with_prints $deck {supply_inv_1_0 supply_inv_1_1}] $header]]
     set hand_runs [dict create devices $devices cell $cell]
     return $hand_runs

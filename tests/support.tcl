@@ -133,3 +133,47 @@ proc fresh_directory {name} {
     file mkdir $directory
     return $directory
 }
+
+# ngspice run
+# One single-threaded batch process in its own folder. Returns a dict of the
+# figures printed as "name = value" and of the lines that report an error.
+
+proc ngspice_run {directory deck} {
+    file mkdir $directory
+    set channel [open [file join $directory deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10"
+    close $channel
+
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $directory
+    set status 0
+    try {
+        exec ngspice -b deck.sp >& ngspice.log
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+        unset ::env(OMP_NUM_THREADS)
+        array set ::env $saved
+    }
+
+    set figures {}
+    set errors {}
+    foreach line [split [read_text [file join $directory ngspice.log]] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            if {[dict exists $figures $name]} {
+                error "$name is printed twice"
+            }
+            dict set figures $name $value
+        }
+        if {[regexp -nocase {\merror\M} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    return [dict create status $status figures $figures errors $errors]
+}
