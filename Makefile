@@ -13,7 +13,10 @@ SOURCES    := $(wildcard wolay/*.tcl)
 
 TRUTH_CELLS := $(basename $(notdir $(sort $(wildcard tests/cases/truth/*.truth))))
 
-.PHONY: all cells schematics layouts extract count views wref truth-deck static-deck unit signoff test clean
+CORNERS   := tt_025C_1v80 ss_100C_1v60
+LIBRARIES := $(CORNERS:%=build/lib/wolay__%.lib)
+
+.PHONY: all cells schematics layouts extract count lib verilog views wref truth-deck static-deck unit signoff test clean
 
 all: cells
 
@@ -41,9 +44,26 @@ extract: cells
 count: extract
 	tclsh benches/count/count.tcl build/extracted/*.spice
 
+# Liberty from the characteriser's results, one library per corner. The rule is a static
+# pattern because a plain one would pass over a missing result where an old library is left.
+lib: $(LIBRARIES)
+
+$(LIBRARIES): build/lib/wolay__%.lib: build/char/%/result.tcl char/liberty.tcl char/function.tcl wolay/network.tcl wolay/templates.tcl $(CELL_FILES)
+	tclsh char/liberty.tcl -result $< -out $@
+
+# Verilog models come from the committed typical Liberty, never from a fresh run.
+verilog:
+	rm -rf build/verilog
+	tclsh char/verilog.tcl -lib views/lib/wolay__tt_025C_1v80.lib -out build/verilog
+
 # Committed views are refreshed on purpose only; signoff's rebuilt check compares them.
-views: layouts
+# The Verilog is made after the new Liberty is in views/lib, because it is read from there.
+views: layouts lib
 	cp build/lef/*.lef views/lef/
+	mkdir -p views/lib views/verilog
+	cp $(LIBRARIES) views/lib/
+	$(MAKE) verilog
+	cp build/verilog/*.v views/verilog/
 
 # Generated inputs, committed with their generators
 wref:

@@ -1,0 +1,3 @@
+cell fill_1 {
+    template fill
+}

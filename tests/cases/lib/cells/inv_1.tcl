@@ -1,0 +1,3 @@
+cell inv_1 {
+    stage Y {A}
+}

@@ -1,0 +1,3 @@
+cell nand2_1 {
+    stage Y {A*B}
+}

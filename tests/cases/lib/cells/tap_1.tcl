@@ -1,0 +1,3 @@
+cell tap_1 {
+    template tap
+}
