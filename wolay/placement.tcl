@@ -104,7 +104,6 @@ proc wolay::strap_y {row level} {
 # the column count. Returns a dict, or an empty string where the straps do not fit.
 proc wolay::arrange_stage {stage candidate} {
     set order [dict get $candidate order]
-    set output [dict get $stage output]
     set trails [dict create n [dict get $candidate down] p [dict get $candidate up]]
 
     # fingers, spans and breaks
@@ -129,174 +128,202 @@ proc wolay::arrange_stage {stage candidate} {
     }
     lassign [wolay::place_empties $order $spans $rows] spacers placement
 
-    # columns and position nets
-    set literals {}
+    lassign [wolay::stage_columns $stage $order $trails $rows $spans $spacers $placement] literals kinds nets
+    set result [dict create order $order columns [llength $literals] literals $literals \
+        spacers [tcl::mathop::+ 0 {*}$spacers] straps 0]
     foreach row {n p} {
-        set kinds($row) {}
-        set nets($row) [list [lindex [dict get $trails $row] 0 0]]
+        lassign [wolay::trim_empties [dict get $kinds $row]] rowKinds heights
+        lassign [wolay::row_contacts $rowKinds $heights [dict get $nets $row] \
+            [dict get $stage $row rail] [dict get $stage output]] rowNets contacts
+        set straps [wolay::assign_straps $row $contacts [dict get $stage $row rail] [dict get $stage output]]
+        if {$straps eq ""} {
+            return ""
+        }
+        dict incr result straps [expr {[llength $straps] - 1}]
+        dict set result $row [dict create kinds $rowKinds heights $heights nets $rowNets \
+            contacts $contacts straps $straps rail [dict get $stage $row rail]]
     }
+    return $result
+}
+
+# Columns and position nets
+# Returns {literals kinds nets}: the literal of each column ("" for a break or a
+# spacer), and for each row the kind of each column (a gate with its finger width,
+# empty or gap) and the net at each position ("" where a break leaves none).
+proc wolay::stage_columns {stage order trails rows spans spacers placement} {
+    set literals {}
+    set kinds {n {} p {}}
+    set nets [dict create n [list [lindex [dict get $trails n] 0 0]] p [list [lindex [dict get $trails p] 0 0]]]
     foreach index $order step_n [dict get $trails n] step_p [dict get $trails p] \
             choice $placement position [lsearch -all $order *] {
+        set steps [dict create n $step_n p $step_p]
         set broken [expr {[lindex [dict get $rows n breaks] $position] || [lindex [dict get $rows p breaks] $position]}]
         if {$broken} {
-            foreach row {n p} step [list $step_n $step_p] {
+            foreach row {n p} {
                 if {[lindex [dict get $rows $row breaks] $position]} {
-                    lappend kinds($row) gap gap
-                    lappend nets($row) "" [lindex $step 0]
+                    dict lappend kinds $row gap gap
+                    dict lappend nets $row "" [lindex [dict get $steps $row] 0]
                 } else {
-                    lappend kinds($row) empty empty
-                    lappend nets($row) [lindex $nets($row) end] [lindex $nets($row) end]
+                    set last [lindex [dict get $nets $row] end]
+                    dict lappend kinds $row empty empty
+                    dict lappend nets $row $last $last
                 }
             }
             lappend literals "" ""
         } elseif {$position > 0 && [lindex $spacers [expr {$position - 1}]]} {
             foreach row {n p} {
-                lappend kinds($row) empty
-                lappend nets($row) [lindex $nets($row) end]
+                dict lappend kinds $row empty
+                dict lappend nets $row [lindex [dict get $nets $row] end]
             }
             lappend literals ""
         }
+
         set span [dict get $spans $index]
-        foreach row {n p} step [list $step_n $step_p] left $choice {
-            lassign $step start finish
+        foreach row {n p} left $choice {
+            lassign [dict get $steps $row] start finish
             set count [dict get $rows $row count $index]
             set edge [lsearch -inline -index 0 [dict get $stage $row edges] $index]
             set fingerNets [wolay::finger_nets [lindex $edge 3] [lindex $edge 4] $start $count]
             for {set column 0} {$column < $left} {incr column} {
-                lappend kinds($row) empty
-                lappend nets($row) $start
+                dict lappend kinds $row empty
+                dict lappend nets $row $start
             }
             foreach net [lrange $fingerNets 1 end] {
-                lappend kinds($row) [list gate [dict get $rows $row finger $index]]
-                lappend nets($row) $net
+                dict lappend kinds $row [list gate [dict get $rows $row finger $index]]
+                dict lappend nets $row $net
             }
             for {set column [expr {$left + $count}]} {$column < $span} {incr column} {
-                lappend kinds($row) empty
-                lappend nets($row) $finish
+                dict lappend kinds $row empty
+                dict lappend nets $row $finish
             }
         }
         lappend literals {*}[lrepeat $span $position]
     }
-    set columns [llength $literals]
+    return [list $literals $kinds $nets]
+}
 
-    # Empty columns outside a diffusion run carry nothing
-    foreach row {n p} {
-        set heights($row) {}
-        for {set column 0} {$column < $columns} {incr column} {
-            set kind [lindex $kinds($row) $column]
-            if {$kind eq "gap"} {
-                lappend heights($row) 0
-                continue
-            }
-            if {[lindex $kind 0] eq "gate"} {
-                lappend heights($row) [lindex $kind 1]
-                continue
-            }
-            set leftGate [wolay::nearest_gate $kinds($row) $column -1]
-            set rightGate [wolay::nearest_gate $kinds($row) $column 1]
-            if {$leftGate eq "" || $rightGate eq ""} {
-                lset kinds($row) $column gap
-                lappend heights($row) 0
-            } else {
-                lappend heights($row) [format %.3f [expr {min($leftGate, $rightGate)}]]
-            }
+# Empty columns outside a diffusion run carry nothing, and the others take the
+# lower of their neighbours' heights. Returns {kinds heights}.
+proc wolay::trim_empties {kinds} {
+    set heights {}
+    for {set column 0} {$column < [llength $kinds]} {incr column} {
+        set kind [lindex $kinds $column]
+        if {$kind eq "gap"} {
+            lappend heights 0
+            continue
         }
-    }
-
-    # pieces, contacts and straps
-    set result [dict create order $order columns $columns literals $literals spacers [tcl::mathop::+ 0 {*}$spacers] straps 0]
-    foreach row {n p} {
-        set rail [dict get $stage $row rail]
-        set pieces {}
-        set piece 0
-        set pieceOf {}
-        for {set position 0} {$position <= $columns} {incr position} {
-            if {$position > 0 && [lindex $kinds($row) [expr {$position - 1}]] ne "empty"} {
-                incr piece
-            }
-            set net [lindex $nets($row) $position]
-            set leftKind [expr {$position > 0 ? [lindex $kinds($row) [expr {$position - 1}]] : "gap"}]
-            set rightKind [expr {$position < $columns ? [lindex $kinds($row) $position] : "gap"}]
-            if {$leftKind eq "gap" && $rightKind eq "gap"} {
-                lset nets($row) $position ""
-                lappend pieceOf ""
-                continue
-            }
-            dict set pieces $net $piece 1
-            lappend pieceOf $piece
+        if {[lindex $kind 0] eq "gate"} {
+            lappend heights [lindex $kind 1]
+            continue
         }
-
-        set contacts {}
-        for {set position 0} {$position <= $columns} {incr position} {
-            set net [lindex $nets($row) $position]
-            if {$net eq ""} {
-                continue
-            }
-            set besideGate 0
-            set height 0
-            foreach column [list [expr {$position - 1}] $position] {
-                if {$column < 0 || $column >= $columns} {
-                    continue
-                }
-                if {[lindex $kinds($row) $column 0] eq "gate"} {
-                    set besideGate 1
-                }
-                set height [expr {max($height, [lindex $heights($row) $column])}]
-            }
-            set pieceCount [dict size [dict get $pieces $net]]
-            if {$besideGate && ($net eq $rail || $net eq $output || $pieceCount > 1)} {
-                lappend contacts [list $position $net $height]
-            }
-        }
-
-        # Straps that share a level must not overlap; the output takes the innermost
-        # level, so that its riser to the other row crosses no other strap.
-        set spans_of {}
-        foreach contact $contacts {
-            lassign $contact position net
-            if {$net ne $rail} {
-                dict lappend spans_of $net $position
-            }
-        }
-        set levelEnds {}
-        set straps {}
-        set inner [lsort -command wolay::by_first_position [lmap net [dict keys $spans_of] {
-            if {$net eq $output} continue
-            list $net [lsort -integer [dict get $spans_of $net]]
-        }]]
-        foreach entry $inner {
-            lassign $entry net positions
-            set level 0
-            while {$level < [llength $levelEnds] && [lindex $levelEnds $level] >= [lindex $positions 0]} {
-                incr level
-            }
-            if {$level == [llength $levelEnds]} {
-                lappend levelEnds [lindex $positions end]
-            } else {
-                lset levelEnds $level [lindex $positions end]
-            }
-            lappend straps [list $net $level $positions]
-        }
-        if {![dict exists $spans_of $output]} {
-            error "output $output has no contact in the $row row"
-        }
-        set positions [lsort -integer [dict get $spans_of $output]]
-        set top [expr {[llength $levelEnds] - 1}]
-        if {$top >= 0 && [lindex $levelEnds $top] < [lindex $positions 0]} {
-            set outputLevel $top
+        set leftGate [wolay::nearest_gate $kinds $column -1]
+        set rightGate [wolay::nearest_gate $kinds $column 1]
+        if {$leftGate eq "" || $rightGate eq ""} {
+            lset kinds $column gap
+            lappend heights 0
         } else {
-            set outputLevel [expr {$top + 1}]
+            lappend heights [format %.3f [expr {min($leftGate, $rightGate)}]]
         }
-        lappend straps [list $output $outputLevel $positions]
-        if {$outputLevel >= [llength [wolay::strap_levels $row]]} {
-            return ""
-        }
-
-        dict incr result straps [llength $inner]
-        dict set result $row [dict create kinds $kinds($row) heights $heights($row) nets $nets($row) \
-            contacts $contacts straps $straps rail $rail]
     }
-    return $result
+    return [list $kinds $heights]
+}
+
+# Pieces and contacts of one row
+# Gates and gaps split a net into pieces, and empty columns join them. A position
+# beside a gate gets a contact when its net is the rail or the output, or lies in
+# more than one piece. Returns {nets contacts}, nets with "" where no diffusion is
+# left, and each contact as {position net height}.
+proc wolay::row_contacts {kinds heights nets rail output} {
+    set columns [llength $kinds]
+    set pieces {}
+    set piece 0
+    for {set position 0} {$position <= $columns} {incr position} {
+        if {$position > 0 && [lindex $kinds [expr {$position - 1}]] ne "empty"} {
+            incr piece
+        }
+        set leftKind [expr {$position > 0 ? [lindex $kinds [expr {$position - 1}]] : "gap"}]
+        set rightKind [expr {$position < $columns ? [lindex $kinds $position] : "gap"}]
+        if {$leftKind eq "gap" && $rightKind eq "gap"} {
+            lset nets $position ""
+            continue
+        }
+        dict set pieces [lindex $nets $position] $piece 1
+    }
+
+    set contacts {}
+    for {set position 0} {$position <= $columns} {incr position} {
+        set net [lindex $nets $position]
+        if {$net eq ""} {
+            continue
+        }
+        set besideGate 0
+        set height 0
+        foreach column [list [expr {$position - 1}] $position] {
+            if {$column < 0 || $column >= $columns} {
+                continue
+            }
+            if {[lindex $kinds $column 0] eq "gate"} {
+                set besideGate 1
+            }
+            set height [expr {max($height, [lindex $heights $column])}]
+        }
+        set pieceCount [dict size [dict get $pieces $net]]
+        if {$besideGate && ($net eq $rail || $net eq $output || $pieceCount > 1)} {
+            lappend contacts [list $position $net $height]
+        }
+    }
+    return [list $nets $contacts]
+}
+
+# Strap levels of one row
+# Straps that share a level must not overlap; the output takes the innermost
+# level, so that its riser to the other row crosses no other strap. Returns each
+# strap as {net level positions}, the output last, or an empty string where the
+# row has too few levels.
+proc wolay::assign_straps {row contacts rail output} {
+    set positionsOf {}
+    foreach contact $contacts {
+        lassign $contact position net
+        if {$net ne $rail} {
+            dict lappend positionsOf $net $position
+        }
+    }
+    if {![dict exists $positionsOf $output]} {
+        error "output $output has no contact in the $row row"
+    }
+
+    set levelEnds {}
+    set straps {}
+    set inner [lsort -command wolay::by_first_position [lmap net [dict keys $positionsOf] {
+        if {$net eq $output} continue
+        list $net [lsort -integer [dict get $positionsOf $net]]
+    }]]
+    foreach entry $inner {
+        lassign $entry net positions
+        set level 0
+        while {$level < [llength $levelEnds] && [lindex $levelEnds $level] >= [lindex $positions 0]} {
+            incr level
+        }
+        if {$level == [llength $levelEnds]} {
+            lappend levelEnds [lindex $positions end]
+        } else {
+            lset levelEnds $level [lindex $positions end]
+        }
+        lappend straps [list $net $level $positions]
+    }
+
+    set positions [lsort -integer [dict get $positionsOf $output]]
+    set top [expr {[llength $levelEnds] - 1}]
+    if {$top >= 0 && [lindex $levelEnds $top] < [lindex $positions 0]} {
+        set outputLevel $top
+    } else {
+        set outputLevel [expr {$top + 1}]
+    }
+    if {$outputLevel >= [llength [wolay::strap_levels $row]]} {
+        return ""
+    }
+    lappend straps [list $output $outputLevel $positions]
+    return $straps
 }
 
 proc wolay::by_first_position {left right} {
