@@ -13,7 +13,10 @@ SOURCES    := $(wildcard wolay/*.tcl)
 
 TRUTH_CELLS := $(basename $(notdir $(sort $(wildcard tests/cases/truth/*.truth))))
 
-.PHONY: all cells schematics layouts extract count views wref truth-deck static-deck unit signoff test clean
+CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+.PHONY: all cells schematics layouts extract count char $(CHAR_CORNERS:%=char-%) views wref truth-deck \
+	static-deck unit signoff test clean
 
 all: cells
 
@@ -40,6 +43,13 @@ extract: cells
 # The device-count bench outside signoff
 count: extract
 	tclsh benches/count/count.tcl build/extracted/*.spice
+
+# Characterisation, one single-threaded ngspice process per corner, side by side
+char: extract
+	$(MAKE) -j2 $(CHAR_CORNERS:%=char-%)
+
+$(CHAR_CORNERS:%=char-%):
+	tclsh char/characterise.tcl -corner $(@:char-%=%)
 
 # Committed views are refreshed on purpose only; signoff's rebuilt check compares them.
 views: layouts

@@ -1,0 +1,262 @@
+# Characteriser: cells, functions, arcs and leakage vectors
+
+namespace eval char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+source [file join $char::root wolay network.tcl]
+source [file join $char::root wolay templates.tcl]
+
+# Cell reading
+# Returns a dict of the name, the template, the stages in order, the inputs and
+# outputs, the ports in the extracted netlist's order and the drive of each output.
+
+proc char::read_cell {path} {
+    if {![file isfile $path]} {
+        error "no cell description $path"
+    }
+    if {[catch {wolay::read_cell $path} description]} {
+        error "$path: $description"
+    }
+    set name [dict get $description name]
+    if {$name ne [file rootname [file tail $path]]} {
+        error "$path: describes cell $name, not [file rootname [file tail $path]]"
+    }
+    set template [dict get $description template]
+    set stages [dict get $description stages]
+    if {$template ne ""} {
+        set inputs {}
+        set outputs {}
+    } else {
+        set ports [wolay::cell_ports $description]
+        set inputs [dict get $ports inputs]
+        set outputs [dict get $ports outputs]
+    }
+    set drives {}
+    foreach stage $stages {
+        if {[dict get $stage output] in $outputs} {
+            dict set drives [dict get $stage output] [dict get $stage drive]
+        }
+    }
+    return [dict create name $name template $template stages $stages inputs $inputs \
+        outputs $outputs ports [wolay::layout_ports $description] drives $drives]
+}
+
+# The one drive that scales the cell's load index. Outputs of unequal drive
+# would need two load indices, which the result cannot hold.
+proc char::cell_drive {cell} {
+    set drives [lsort -unique [dict values [dict get $cell drives]]]
+    if {[llength $drives] > 1} {
+        error "cell [dict get $cell name]: outputs of unequal drive ([dict get $cell drives]) need more than one load index"
+    }
+    if {![llength $drives]} {
+        return 1
+    }
+    return [lindex $drives 0]
+}
+
+# Logic
+# Stages are evaluated in order, each output the complement of its pull-down.
+# Returns a dict of every stage output's value for a dict of input values.
+
+proc char::tree_value {tree values} {
+    switch -- [lindex $tree 0] {
+        lit {
+            set name [lindex $tree 1]
+            if {![dict exists $values $name]} {
+                error "net $name has no value yet"
+            }
+            return [dict get $values $name]
+        }
+        and {
+            foreach child [lrange $tree 1 end] {
+                if {![char::tree_value $child $values]} {
+                    return 0
+                }
+            }
+            return 1
+        }
+        or {
+            foreach child [lrange $tree 1 end] {
+                if {[char::tree_value $child $values]} {
+                    return 1
+                }
+            }
+            return 0
+        }
+    }
+    error "unknown expression node '[lindex $tree 0]'"
+}
+
+proc char::evaluate {cell inputs} {
+    set values $inputs
+    foreach stage [dict get $cell stages] {
+        dict set values [dict get $stage output] [expr {![char::tree_value [dict get $stage tree] $values]}]
+    }
+    return $values
+}
+
+# Functions in Liberty syntax
+# Nets driven inside the cell are replaced by their own function, and a double
+# complement is dropped, so buf_2's X reads A rather than !(!A).
+
+proc char::liberty_tree {tree functions} {
+    switch -- [lindex $tree 0] {
+        lit {
+            set name [lindex $tree 1]
+            if {[dict exists $functions $name]} {
+                return [dict get $functions $name]
+            }
+            return [list lit $name]
+        }
+        and - or {
+            return [list [lindex $tree 0] {*}[lmap child [lrange $tree 1 end] {char::liberty_tree $child $functions}]]
+        }
+    }
+    error "unknown expression node '[lindex $tree 0]'"
+}
+
+proc char::liberty_text {tree {inside ""}} {
+    switch -- [lindex $tree 0] {
+        lit {
+            return [lindex $tree 1]
+        }
+        not {
+            set child [lindex $tree 1]
+            if {[lindex $child 0] eq "lit"} {
+                return "![lindex $child 1]"
+            }
+            return "!([char::liberty_text $child])"
+        }
+        and - or {
+            set operator [dict get {and & or |} [lindex $tree 0]]
+            set text [join [lmap child [lrange $tree 1 end] {char::liberty_text $child [lindex $tree 0]}] $operator]
+            if {$inside ne ""} {
+                return "($text)"
+            }
+            return $text
+        }
+    }
+    error "unknown function node '[lindex $tree 0]'"
+}
+
+proc char::functions {cell} {
+    set functions {}
+    foreach stage [dict get $cell stages] {
+        set inner [char::liberty_tree [dict get $stage tree] $functions]
+        if {[lindex $inner 0] eq "not"} {
+            set tree [lindex $inner 1]
+        } else {
+            set tree [list not $inner]
+        }
+        dict set functions [dict get $stage output] $tree
+    }
+    set result {}
+    foreach output [dict get $cell outputs] {
+        dict set result $output [char::liberty_text [dict get $functions $output]]
+    }
+    return $result
+}
+
+# Input vectors
+# Values are listed in the given input order, each 0 or 1, counting up.
+
+proc char::vectors {inputs} {
+    set width [llength $inputs]
+    set vectors {}
+    for {set index 0} {$index < (1 << $width)} {incr index} {
+        set vector {}
+        set position $width
+        foreach input $inputs {
+            incr position -1
+            dict set vector $input [expr {($index >> $position) & 1}]
+        }
+        lappend vectors $vector
+    }
+    return $vectors
+}
+
+# Liberty condition, every input in the cell's order: !A1&A2&!B1
+proc char::when {inputs vector} {
+    return [join [lmap input $inputs {
+        expr {[dict get $vector $input] ? $input : "!$input"}
+    }] &]
+}
+
+# Arcs
+# One arc per output, related input and side state of the other inputs in which
+# that input switches the output. Each arc records the output value after the
+# related input rises (high) and after it falls (low).
+
+proc char::arcs {cell} {
+    set inputs [dict get $cell inputs]
+    set arcs {}
+    foreach output [dict get $cell outputs] {
+        foreach related $inputs {
+            set others [lsearch -all -inline -exact -not $inputs $related]
+            foreach state [char::vectors $others] {
+                set low [dict get [char::evaluate $cell [dict merge $state [dict create $related 0]]] $output]
+                set high [dict get [char::evaluate $cell [dict merge $state [dict create $related 1]]] $output]
+                if {$low != $high} {
+                    lappend arcs [dict create cell [dict get $cell name] output $output related $related \
+                        state $state low $low high $high]
+                }
+            }
+        }
+    }
+    return $arcs
+}
+
+# Sense of one output and input over all of its arcs
+proc char::sense {arcs output related} {
+    set senses {}
+    foreach arc $arcs {
+        if {[dict get $arc output] eq $output && [dict get $arc related] eq $related} {
+            lappend senses [expr {[dict get $arc high] ? "positive_unate" : "negative_unate"}]
+        }
+    }
+    set senses [lsort -unique $senses]
+    if {![llength $senses]} {
+        error "output $output does not depend on $related"
+    }
+    if {[llength $senses] > 1} {
+        return non_unate
+    }
+    return [lindex $senses 0]
+}
+
+# Output values of an arc's instance after each input edge, for every output
+proc char::arc_levels {cell arc} {
+    set related [dict get $arc related]
+    set levels {}
+    foreach {edge value} {start 0 rise 1 fall 0} {
+        set values [char::evaluate $cell [dict merge [dict get $arc state] [dict create $related $value]]]
+        dict set levels $edge [lmap output [dict get $cell outputs] {dict get $values $output}]
+    }
+    return $levels
+}
+
+# Area from the LEF SIZE statement, in um2
+proc char::lef_area {path name} {
+    if {![file isfile $path]} {
+        error "no LEF view $path"
+    }
+    set text [fileutil::cat $path]
+    set inside 0
+    set sizes {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line - macro]} {
+            set inside [expr {$macro eq $name}]
+        } elseif {$inside && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line - width height]} {
+            lappend sizes [list $width $height]
+        }
+    }
+    if {[llength $sizes] != 1} {
+        error "$path: [llength $sizes] SIZE statements for macro $name, expected 1"
+    }
+    lassign [lindex $sizes 0] width height
+    if {![string is double -strict $width] || ![string is double -strict $height] || $width <= 0 || $height <= 0} {
+        error "$path: SIZE $width BY $height of $name is not a size"
+    }
+    return [format %.6g [expr {$width * $height}]]
+}

@@ -1,0 +1,270 @@
+# Characteriser: the deck, its windows and the commands of each grid point
+
+namespace eval char {
+    # Index grid: 20-80% input slews in ns and drive-1 loads in pF
+    variable slews {0.01 0.023 0.0531 0.1223 0.2821 0.6507 1.5}
+    variable loads {0.0005 0.0013 0.0035 0.0094 0.0254 0.0686 0.185}
+
+    # Window of one edge: the ramp, then a settling time that grows with the
+    # load. At ss_100C_1v60 the slowest arc (aoi31_1's B1) came within 2% of
+    # its rail 0.41 ns after a fast edge into the least load and 4.3 ns into
+    # the largest. The window gives about twice that at large loads, so the
+    # supply current has died away before the next edge's quiet interval.
+    variable settle_base 0.5e-9
+    variable settle_per_farad 45e3
+
+    # Largest time step: a tenth of the fastest output edge expected at the
+    # grid point, estimated from the smallest load or the input ramp
+    variable edge_base 10e-12
+    variable edge_per_farad 5e3
+    variable edge_ramp_share 0.07
+    variable steps_per_edge 10
+
+    # The quiet interval before each edge, as a share of the window
+    variable quiet_share 0.02
+
+    # Settled: within this share of VDD from the expected rail
+    variable settle_limit 0.02
+
+    # Reruns of one grid point, each with twice the window
+    variable reruns 3
+}
+
+# Windows
+# A grid point's edges and stop time, in s, from its slew and its smallest and
+# largest loads in pF. The input rises at rise and falls at fall, each ramp
+# lasting ramp; each edge's window is width long.
+
+proc char::ramp {slew} {
+    return [expr {$slew * 1e-9 / 0.6}]
+}
+
+proc char::window {slew least most {scale 1}} {
+    variable settle_base
+    variable settle_per_farad
+    variable edge_base
+    variable edge_per_farad
+    variable edge_ramp_share
+    variable steps_per_edge
+    variable quiet_share
+    set ramp [format %.6g [char::ramp $slew]]
+    set width [expr {$scale * [format %.6g [expr {$ramp + $settle_base + $settle_per_farad * $most * 1e-12}]]}]
+    set edge [expr {max($edge_base + $edge_per_farad * $least * 1e-12, $edge_ramp_share * $ramp)}]
+    set quiet [format %.6g [expr {$quiet_share * $width}]]
+    set rise $quiet
+    set fall [expr {$rise + $width}]
+    set stop [expr {$fall + $width}]
+    return [dict create ramp $ramp width $width quiet $quiet rise $rise fall $fall stop $stop \
+        step [format %.6g [expr {$edge / $steps_per_edge}]]]
+}
+
+proc char::number {value} {
+    return [format %.6g $value]
+}
+
+# Times carry more digits, so that a window starts on the time point that
+# ngspice places at the source corner.
+proc char::time {value} {
+    return [format %.12g $value]
+}
+
+# Input pulse: low, a rising ramp at rise, high until fall, a falling ramp
+proc char::pulse {vdd window} {
+    dict with window {}
+    return [list 0 $vdd [char::time $rise] [char::time $ramp] [char::time $ramp] \
+        [char::time [expr {$width - $ramp}]] [char::time [expr {4 * $stop}]]]
+}
+
+# Names
+# Arcs and leakage vectors are numbered from 1 in the order given, so names stay
+# short and never clash between cells.
+
+proc char::node {kind index {port ""}} {
+    if {$port eq ""} {
+        return ${kind}_$index
+    }
+    return ${kind}_${index}_[string tolower $port]
+}
+
+# Nodes of one instance, in the cell's port order. Inputs at 1 are tied to the
+# common supply vpwr, which no measurement reads.
+proc char::connect {cell supply values outputs} {
+    set nodes {}
+    foreach port [dict get $cell ports] {
+        if {$port in {VGND VNB}} {
+            lappend nodes 0
+        } elseif {$port in {VPB VPWR}} {
+            lappend nodes $supply
+        } elseif {[dict exists $outputs $port]} {
+            lappend nodes [dict get $outputs $port]
+        } elseif {[dict exists $values $port]} {
+            set value [dict get $values $port]
+            lappend nodes [expr {$value eq "0" ? "0" : ($value eq "1" ? "vpwr" : $value)}]
+        } else {
+            error "cell [dict get $cell name]: port $port is not connected"
+        }
+    }
+    return [join $nodes]
+}
+
+# Charge meters
+# The charge through a source, integrated by ngspice itself: a CCCS copies the
+# source's current into 1 pF, so the node's voltage is the charge in pC drawn
+# from the source. We do not integrate the printed current (meas integ)
+# because ngspice's trapezoidal rule rings on the settled output nodes, by
+# microamperes from one time point to the next, and takes a first-order step
+# after each source corner. An integral that starts or ends at such a step
+# picks up half the ringing current times the step, far more than the
+# nanoamperes of leakage that the quiet interval should show. The meter's
+# capacitor takes the same steps as the cell's own charges and stays exact.
+# The transient's operating point holds the meter at 0 (.ic), and the 10 GOhm
+# resistor gives it a DC path for the leakage operating point. The resistor
+# takes less than 1e-4 of any charge within the longest window.
+
+proc char::integrator {kind index} {
+    set node q${kind}_$index
+    return [list "F${kind}_$index $node 0 v${kind}_$index 1" "C${kind}_$index $node 0 1p" "R${kind}_$index $node 0 10G" \
+        ".ic v($node)=0"]
+}
+
+# Deck
+# arcs: the arc dicts, each with its cell dict under key cell_data. leaks: dicts
+# of cell (name), cell_data and vector.
+
+proc char::deck {title corner options netlists arcs leaks vdd} {
+    set lines [list "* $title" \
+        ".lib [char::model_library] [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=$vdd"]
+    if {$options ne ""} {
+        lappend lines ".options $options"
+    }
+    foreach netlist $netlists {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    lappend lines "" "Vpwr vpwr 0 {vdd}"
+
+    set index 0
+    foreach leak $leaks {
+        incr index
+        set cell [dict get $leak cell_data]
+        set name [dict get $cell name]
+        set vector [dict get $leak vector]
+        set outputs {}
+        foreach output [dict get $cell outputs] {
+            dict set outputs $output [char::node leak $index $output]
+        }
+        lappend lines "" "* leakage $index: $name [char::when [dict get $cell inputs] $vector]" \
+            "Vleak_$index [char::node leak $index] 0 {vdd}" \
+            "Xleak_$index [char::connect $cell [char::node leak $index] $vector $outputs] $name"
+    }
+
+    set index 0
+    foreach arc $arcs {
+        incr index
+        set cell [dict get $arc cell_data]
+        set name [dict get $cell name]
+        set related [dict get $arc related]
+        set outputs {}
+        foreach output [dict get $cell outputs] {
+            dict set outputs $output [char::node arc $index $output]
+        }
+        set values [dict merge [dict get $arc state] [dict create $related [char::node in $index]]]
+        lappend lines "" "* arc $index: $name [dict get $arc output] from $related\
+                [char::when [dict keys [dict get $arc state]] [dict get $arc state]]" \
+            "Vsup_$index [char::node sup $index] 0 {vdd}" \
+            "Vin_$index [char::node in $index] 0 PULSE(0 {vdd} 1n 10p 10p 1n 10n)" \
+            "Xarc_$index [char::connect $cell [char::node sup $index] $values $outputs] $name" \
+            "Cload_$index [char::node arc $index [dict get $arc output]] 0 1f" \
+            {*}[char::integrator sup $index] {*}[char::integrator in $index]
+    }
+    lappend lines "" ".end"
+    return [join $lines \n]\n
+}
+
+proc char::model_library {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $path]} {
+        error "no model library at $path"
+    }
+    return $path
+}
+
+# Leakage commands
+# One operating point, then each instance's supply current in A, drawn
+# current positive.
+
+proc char::leakage_commands {count} {
+    set lines [list op]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "let leak_$index = 0 - i(vleak_$index)"
+    }
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "print leak_$index"
+    }
+    return $lines
+}
+
+proc char::leakage_names {count} {
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names leak_$index
+    }
+    return $names
+}
+
+# Grid point commands
+# Loads in pF for each arc. The charge meters are read by meas, whose figures
+# carry six digits, and their differences are printed in full, because the
+# meter of a leaking instance sits at up to a hundred volts.
+
+proc char::point_commands {arcs slew loads window vdd} {
+    set half [char::number [expr {$vdd / 2.0}]]
+    set low [char::number [expr {0.2 * $vdd}]]
+    set high [char::number [expr {0.8 * $vdd}]]
+    set pulse [char::pulse $vdd $window]
+    dict with window {}
+    set lines {}
+    set index 0
+    foreach arc $arcs load $loads {
+        incr index
+        lappend lines "alter @vin_$index\[pulse\] = \[ $pulse \]" \
+            "alter cload_$index = [char::number [expr {$load * 1e-12}]]"
+    }
+    lappend lines "tran $step [char::time [expr {$stop + $quiet}]] 0 $step"
+
+    set index 0
+    foreach arc $arcs {
+        incr index
+        set input [char::node in $index]
+        set output [char::node arc $index [dict get $arc output]]
+        foreach edge {rise fall} start [list $rise $fall] {
+            set tag ${index}_$edge
+            set from [char::time $start]
+            set direction [expr {[dict get $arc [expr {$edge eq "rise" ? "high" : "low"}]] ? "rise" : "fall"}]
+            lassign [expr {$direction eq "rise" ? [list $low $high] : [list $high $low]}] first second
+            lappend lines \
+                "meas tran delay_$tag trig v($input) val=$half $edge=1 td=$from targ v($output) val=$half $direction=1 td=$from" \
+                "meas tran slew_$tag trig v($output) val=$first $direction=1 td=$from targ v($output) val=$second $direction=1 td=$from"
+        }
+        foreach {meter time at} [list sup 0 0 sup 1 $rise sup 2 [expr {$fall - $quiet}] sup 3 $fall sup 4 $stop \
+                in 1 $rise in 3 $fall in 4 $stop] {
+            lappend lines "meas tran ${meter}_${index}_$time find v(q${meter}_$index) at=[char::time $at]"
+        }
+        foreach {kind edge meter later earlier} {quiet rise sup 1 0 drawn rise sup 3 1 quiet fall sup 3 2
+                drawn fall sup 4 3 input rise in 3 1 input fall in 3 4} {
+            set name ${kind}_${index}_$edge
+            lappend lines "let $name = ${meter}_${index}_$later - ${meter}_${index}_$earlier" "print $name"
+        }
+        foreach output [dict get $arc cell_data outputs] {
+            set node [char::node arc $index $output]
+            foreach {edge at} [list start $rise rise $fall fall $stop] {
+                lappend lines "meas tran level_${index}_${edge}_[string tolower $output] find v($node) at=[char::time $at]"
+            }
+        }
+    }
+    return $lines
+}

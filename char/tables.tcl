@@ -1,0 +1,231 @@
+# Characteriser: figures of each grid point, tables and the result file
+
+namespace eval char {
+    # Pin capacitance is taken at the grid point nearest these, in ns and pF
+    variable capacitance_slew 0.1
+    variable capacitance_load 0.01
+}
+
+# Settling
+# Every output of every arc instance must be within the limit of its expected
+# rail before the rising edge, before the falling edge and at the stop time.
+# Returns the outputs that are not, as text.
+
+proc char::unsettled {arcs values vdd} {
+    variable settle_limit
+    set late {}
+    set index 0
+    foreach arc $arcs {
+        incr index
+        set cell [dict get $arc cell_data]
+        set levels [char::arc_levels $cell $arc]
+        set position 0
+        foreach output [dict get $cell outputs] {
+            foreach edge {start rise fall} {
+                set name level_${index}_${edge}_[string tolower $output]
+                if {![dict exists $values $name]} {
+                    error "measurement $name is missing"
+                }
+                set expected [expr {[lindex [dict get $levels $edge] $position] * $vdd}]
+                set level [dict get $values $name]
+                if {abs($level - $expected) > $settle_limit * $vdd} {
+                    lappend late "arc $index ([dict get $arc cell] $output from [dict get $arc related]) at $level V after $edge, expected $expected V"
+                }
+            }
+            incr position
+        }
+    }
+    return $late
+}
+
+# Energy of one output edge in pJ. drawn is the charge in C taken from the
+# instance's supply over the window, quiet the charge over the quiet interval
+# before the edge. The load's C V^2 is taken off where the output rises.
+proc char::edge_energy {vdd drawn quiet quiet_time width load rises} {
+    set leakage [expr {$quiet / $quiet_time * $width}]
+    set energy [expr {$vdd * ($drawn - $leakage)}]
+    if {$rises} {
+        set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+    }
+    return [expr {$energy * 1e12}]
+}
+
+# Figures of one arc at one grid point: for each output edge its delay and
+# transition in ns and energy in pJ, and the input's capacitance in pF for
+# each input edge. Charges come from the meters in pC, positive where drawn
+# from the source.
+proc char::arc_figures {index arc values vdd window load} {
+    set figures {}
+    foreach edge {rise fall} {
+        set rises [dict get $arc [expr {$edge eq "rise" ? "high" : "low"}]]
+        set output [expr {$rises ? "rise" : "fall"}]
+        set tag ${index}_$edge
+        dict set figures $output delay [expr {[dict get $values delay_$tag] * 1e9}]
+        dict set figures $output transition [expr {[dict get $values slew_$tag] * 1e9}]
+        dict set figures $output energy [char::edge_energy $vdd \
+            [expr {[dict get $values drawn_$tag] * 1e-12}] [expr {[dict get $values quiet_$tag] * 1e-12}] \
+            [dict get $window quiet] [dict get $window width] $load $rises]
+    }
+    set rise [expr {[dict get $values input_${index}_rise] / $vdd}]
+    set fall [expr {[dict get $values input_${index}_fall] / $vdd}]
+    if {$rise <= 0 || $fall <= 0} {
+        error "arc $index ([dict get $arc cell] from [dict get $arc related]): input charge of the wrong sign, rise $rise pF, fall $fall pF"
+    }
+    dict set figures capacitance [dict create rise $rise fall $fall]
+    return $figures
+}
+
+# Slowest side state
+# candidates: dicts with at least a delay. The first of equal delays is kept.
+
+proc char::slowest {candidates} {
+    if {![llength $candidates]} {
+        error "no side state to choose from"
+    }
+    set chosen [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[dict get $candidate delay] > [dict get $chosen delay]} {
+            set chosen $candidate
+        }
+    }
+    return $chosen
+}
+
+proc char::nearest {values target} {
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {abs([lindex $values $index] - $target) < abs([lindex $values $best] - $target)} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+# Tables of one cell
+# figures: dict of arc index (in the run's arc list) to a dict of "row column"
+# to that arc's figures. Returns the result's entry for the cell.
+
+proc char::cell_result {cell area leakage arcs figures vdd} {
+    variable slews
+    variable loads
+    variable capacitance_slew
+    variable capacitance_load
+    set name [dict get $cell name]
+    set drive [char::cell_drive $cell]
+    set own_loads [lmap load $loads {char::number [expr {$load * $drive}]}]
+
+    set mine {}
+    set index 0
+    foreach arc $arcs {
+        incr index
+        if {[dict get $arc cell] eq $name} {
+            dict set mine $index $arc
+        }
+    }
+
+    # Capacitance
+    set point "[char::nearest $slews $capacitance_slew] [char::nearest $own_loads $capacitance_load]"
+    set capacitance {}
+    foreach input [dict get $cell inputs] {
+        set largest {}
+        dict for {index arc} $mine {
+            if {[dict get $arc related] ne $input} {
+                continue
+            }
+            foreach edge {rise fall} {
+                set value [dict get $figures $index $point capacitance $edge]
+                if {![dict exists $largest $edge] || $value > [dict get $largest $edge]} {
+                    dict set largest $edge $value
+                }
+            }
+        }
+        if {![dict size $largest]} {
+            error "cell $name: input $input switches no output"
+        }
+        dict set capacitance $input [dict create rise [char::number [dict get $largest rise]] \
+            fall [char::number [dict get $largest fall]]]
+    }
+
+    # Timing and energy tables
+    set tables {}
+    foreach output [dict get $cell outputs] {
+        foreach related [dict get $cell inputs] {
+            set states [dict keys [dict filter $mine script {index arc} {
+                expr {[dict get $arc output] eq $output && [dict get $arc related] eq $related}
+            }]]
+            if {![llength $states]} {
+                continue
+            }
+            set entry [dict create output $output related $related \
+                sense [char::sense [dict values $mine] $output $related]]
+            foreach edge {rise fall} {
+                set delay {}
+                set transition {}
+                set energy {}
+                for {set row 0} {$row < [llength $slews]} {incr row} {
+                    set delays {}
+                    set transitions {}
+                    set energies {}
+                    for {set column 0} {$column < [llength $loads]} {incr column} {
+                        set chosen [char::slowest [lmap index $states {
+                            dict get $figures $index "$row $column" $edge
+                        }]]
+                        lappend delays [char::number [dict get $chosen delay]]
+                        lappend transitions [char::number [dict get $chosen transition]]
+                        lappend energies [char::number [dict get $chosen energy]]
+                    }
+                    lappend delay $delays
+                    lappend transition $transitions
+                    lappend energy $energies
+                }
+                dict set entry cell_$edge $delay
+                dict set entry ${edge}_transition $transition
+                dict set entry ${edge}_power $energy
+            }
+            lappend tables $entry
+        }
+    }
+
+    return [dict create area $area inputs [dict get $cell inputs] outputs [dict get $cell outputs] \
+        functions [char::functions $cell] capacitance $capacitance leakage $leakage \
+        loads [expr {[llength [dict get $cell inputs]] ? $own_loads : {}}] arcs $tables]
+}
+
+# Result file
+# One dict. Its first key says how it was made, so the first line names the
+# command and the file still reads as a dict.
+
+proc char::result_text {command corner options cells} {
+    variable slews
+    variable loads
+    set lines [list "generated [list "by $command; do not edit"]" \
+        "corner [dict get $corner name]" \
+        "process [dict get $corner process]" \
+        "vdd [dict get $corner vdd]" \
+        "temp [dict get $corner temp]" \
+        "options [list $options]" \
+        "slews [list $slews]" \
+        "loads [list $loads]" \
+        "cells \{"]
+    dict for {name result} $cells {
+        lappend lines "  $name \{"
+        dict for {key value} $result {
+            if {$key eq "arcs"} {
+                lappend lines "    arcs \{"
+                foreach arc $value {
+                    lappend lines "      \{"
+                    dict for {field table} $arc {
+                        lappend lines "        $field [list $table]"
+                    }
+                    lappend lines "      \}"
+                }
+                lappend lines "    \}"
+            } else {
+                lappend lines "    $key [list $value]"
+            }
+        }
+        lappend lines "  \}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
