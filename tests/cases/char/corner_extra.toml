@@ -1,0 +1,7 @@
+# A corner with a key that the characteriser does not apply
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+res = "high"

@@ -1,0 +1,6 @@
+# A corner whose temperature line has lost its equals sign
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp 25

@@ -1,0 +1,4 @@
+cell split_1 {
+    stage Y {A}
+    stage Z {A} -drive 2
+}
