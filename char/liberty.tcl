@@ -119,6 +119,11 @@ proc liberty::read_result {path} {
         error "no result file $path"
     }
     set result [fileutil::cat $path]
+
+    # The characteriser heads its result with how it was made
+    if {![catch {dict exists $result generated} present] && $present} {
+        dict unset result generated
+    }
     liberty::keys $result {corner process vdd temp options slews loads cells} "the result"
     liberty::check_corner $result
     set slews [liberty::axis [dict get $result slews] slews]

@@ -143,6 +143,63 @@ Second review
      - The dual-rail bench and the key-add testbench (step 3).
      - not built yet, listed in ``signoff/pending``
 
+Step 2 review
+-------------
+
+These are findings 9 to 13 of the step 2 review of the plan (characterisation, Liberty and
+Verilog, buf_2 and conb_1, the platform and the first block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 9
+     - The flow's remove_buffers deletes buf_2 on internal nets and repair_design swaps cells
+       to the size that suits their load, so a row cell can vanish from the routed block.
+     - high
+     - Every instance of the structural netlist is dont_touch before the floorplan.
+     - signoff routed with every row cell, and a count of each cell's instances in the final
+       netlist against the structural one.
+     - open, first routed block (step 2)
+   * - 10
+     - One block for every configuration cannot pass LVS, because each configuration's
+       routed check takes subcircuits only from its own cells.
+     - medium
+     - Each configuration signs off a block of the row cells it lists.
+     - The later configurations' routed checks.
+     - open (step 5)
+   * - 11
+     - A generator that wrote over the committed views would make signoff's rebuilt check
+       compare a file with itself.
+     - medium
+     - Generators write under build/, and only ``make views`` copies into views/.
+     - [[rebuilt]] entries for views/lef, views/lib and views/verilog against build/.
+     - done for LEF, Liberty and Verilog, open for the datasheets (step 4)
+   * - 12
+     - At the default gmin of 1e-12 S, inv_1's leakage at A = 0 at tt is about three times
+       a lone off nfet_01v8_lvt's, and signoff re-simulates with the same options.
+     - medium
+     - The [spice] options of signoff/wolay.toml set gmin=1e-15, and the characteriser uses
+       them as they are.
+     - ``tests/char.test``: inv_1 at A = 0 against a lone 0.42 um nfet_01v8_lvt within 1.35
+       at gmin=1e-15, and outside it at the default.
+     - done
+   * - 13
+     - The characterisation budget counted transients, while time goes with arc instances
+       times grid points.
+     - low
+     - Each grid point's transient ends once its slowest arc has settled, and the time per
+       corner is measured.
+     - Characterisation time per corner in the README, on 8 cores and under
+       ``taskset -c 0,1``.
+     - done
+
 Complex gates
 -------------
 
