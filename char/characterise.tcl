@@ -154,11 +154,15 @@ proc char::run {corner options cells directory {points all} {command char::run}}
             error "[dict get $entry netlist]: ports {$ports}, expected {[dict get $cell ports]}"
         }
         lappend netlists [dict get $entry netlist]
+        set first ""
         foreach arc [char::arcs $cell] {
             lappend arcs [dict merge $arc [dict create cell_data $cell drive [char::cell_drive $cell]]]
+            if {$first eq ""} {
+                set first [llength $arcs]
+            }
         }
         foreach vector [char::vectors [dict get $cell inputs]] {
-            lappend leaks [dict create cell $name cell_data $cell vector $vector]
+            lappend leaks [dict create cell $name cell_data $cell vector $vector arc $first]
         }
     }
 
@@ -166,7 +170,7 @@ proc char::run {corner options cells directory {points all} {command char::run}}
     set session [char::session_open $directory [char::deck $title $corner $options $netlists $arcs $leaks $vdd]]
     try {
         # Leakage
-        set reply [char::session_exchange session [char::leakage_commands [llength $leaks]]]
+        set reply [char::session_exchange session [char::leakage_commands $leaks $arcs $vdd]]
         set leakage [char::parse_measures $reply [char::leakage_names [llength $leaks]]]
 
         # Grid points

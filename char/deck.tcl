@@ -145,8 +145,13 @@ proc char::deck {title corner options netlists arcs leaks vdd} {
     lappend lines "" "Vpwr vpwr 0 {vdd}"
 
     set index 0
+    set designated {}
     foreach leak $leaks {
         incr index
+        if {[dict get $leak arc] ne ""} {
+            dict set designated [dict get $leak arc] 1
+            continue
+        }
         set cell [dict get $leak cell_data]
         set name [dict get $cell name]
         set vector [dict get $leak vector]
@@ -170,8 +175,15 @@ proc char::deck {title corner options netlists arcs leaks vdd} {
             dict set outputs $output [char::node arc $index $output]
         }
         set values [dict merge [dict get $arc state] [dict create $related [char::node in $index]]]
+        set sides {}
+        if {[dict exists $designated $index]} {
+            dict for {pin value} [dict get $arc state] {
+                dict set values $pin [char::node side $index $pin]
+                lappend sides "Vside_${index}_[string tolower $pin] [char::node side $index $pin] 0 DC [expr {$value ? $vdd : 0}]"
+            }
+        }
         lappend lines "" "* arc $index: $name [dict get $arc output] from $related\
-                [char::when [dict keys [dict get $arc state]] [dict get $arc state]]" \
+                [char::when [dict keys [dict get $arc state]] [dict get $arc state]]" {*}$sides \
             "Vsup_$index [char::node sup $index] 0 {vdd}" \
             "Vin_$index [char::node in $index] 0 PULSE(0 {vdd} 1n 10p 10p 1n 10n)" \
             "Xarc_$index [char::connect $cell [char::node sup $index] $values $outputs] $name" \
@@ -197,13 +209,59 @@ proc char::model_library {} {
 # One operating point, then each instance's supply current in A, drawn
 # current positive.
 
-proc char::leakage_commands {count} {
-    set lines [list op]
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "let leak_$index = 0 - i(vleak_$index)"
+# Leakage
+# A cell with arcs is held at each of its input vectors by its first arc's own
+# instance, whose side inputs sit on sources of their own for this, with one
+# operating point for each vector over every such cell, each printed before the
+# next operating point starts a new plot. That keeps the leakage states out of the
+# transients, where idle instances would only cost time. A cell without arcs has
+# one instance of its own. Afterwards the side sources go back to their arcs' states.
+
+proc char::leakage_commands {leaks arcs vdd} {
+    set byVector {}
+    set restore {}
+    set index 0
+    foreach leak $leaks {
+        incr index
+        set arc [dict get $leak arc]
+        if {$arc eq ""} {
+            dict lappend byVector 0 [list $index "" {}]
+            continue
+        }
+        set cell [dict get $leak cell_data]
+        set number 0
+        set settings {}
+        dict for {pin bit} [dict get $leak vector] {
+            set number [expr {2 * $number + $bit}]
+            set level [expr {$bit ? $vdd : 0}]
+            set arcData [lindex $arcs [expr {$arc - 1}]]
+            if {$pin eq [dict get $arcData related]} {
+                lappend settings "alter @vin_$arc\[pulse\] = \[ $level $level 1e-09 1e-11 1e-11 1e-09 1e-08 \]"
+            } else {
+                lappend settings "alter vside_${arc}_[string tolower $pin] dc = $level"
+                dict set restore "vside_${arc}_[string tolower $pin]" \
+                    [expr {[dict get $arcData state $pin] ? $vdd : 0}]
+            }
+        }
+        dict lappend byVector $number [list $index "vsup_$arc" $settings]
     }
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "print leak_$index"
+
+    set lines {}
+    foreach number [lsort -integer [dict keys $byVector]] {
+        foreach entry [dict get $byVector $number] {
+            lappend lines {*}[lindex $entry 2]
+        }
+        lappend lines op
+        foreach entry [dict get $byVector $number] {
+            lassign $entry index source
+            if {$source eq ""} {
+                set source vleak_$index
+            }
+            lappend lines "let leak_$index = 0 - i($source)" "print leak_$index"
+        }
+    }
+    dict for {source level} $restore {
+        lappend lines "alter $source dc = $level"
     }
     return $lines
 }

@@ -635,4 +635,20 @@ foreach directory [glob -nocomplain -directory [temporaryDirectory] char-*] {
     file delete -force $directory
 }
 
+# Leakage states
+# nand2_1's first arc (A, with B held at 1) holds the cell at each vector, and a
+# cell without arcs keeps an instance of its own.
+test char-leakage-commands "one operating point per vector, each state read before the next" -body {
+    set cell [char::read_cell cells/nand2_1.tcl]
+    set arc [lindex [char::arcs $cell] 0]
+    set leaks {}
+    foreach vector [char::vectors [dict get $cell inputs]] {
+        lappend leaks [dict create cell nand2_1 cell_data $cell vector $vector arc 1]
+    }
+    lappend leaks [dict create cell tap_1 cell_data [char::read_cell cells/tap_1.tcl] vector {} arc ""]
+    set commands [char::leakage_commands $leaks [list $arc] 1.8]
+    list [dict get $arc related] [dict get $arc state] [llength [lsearch -all $commands op]] \
+        [lrange $commands 0 5] [lindex $commands end]
+} -result {A {B 1} 4 {{alter @vin_1[pulse] = [ 0 0 1e-09 1e-11 1e-11 1e-09 1e-08 ]} {alter vside_1_b dc = 0} op {let leak_1 = 0 - i(vsup_1)} {print leak_1} {let leak_5 = 0 - i(vleak_5)}} {alter vside_1_b dc = 1.8}}
+
 cleanupTests

@@ -30,7 +30,7 @@ of signoff/wolay.toml, and writes its folder build/char/CORNER/:
 
 | File | Contents |
 |---|---|
-| deck.sp | the circuit: models, netlists, leakage and arc instances |
+| deck.sp | the circuit: models, netlists, arc instances, and one instance for each cell without arcs |
 | .spiceinit | ngspice settings, one thread |
 | commands.txt | every command sent to ngspice, in order |
 | ngspice.log | everything ngspice printed |
@@ -67,7 +67,7 @@ from the same state. Rising and falling outputs choose their states independentl
 | Delay, transition | ns | as above, per output edge |
 | Energy | pJ | VDD times the charge drawn from the arc instance's own supply over the edge's window, less the leakage over the window, less C_load VDD^2 where the output rises |
 | Capacitance | pF | charge drawn from the input source over the input's rising (or falling) ramp and its settling, over VDD; the largest over the pin's arcs, at the grid point nearest 100 ps and 10 fF |
-| Leakage | nW | VDD times the current drawn by one instance per input vector, from an operating point before the transients |
+| Leakage | nW | VDD times the current drawn by the cell's first arc instance, held at each input vector in turn by operating points before the transients |
 
 The leakage of the energy figure is the instance's supply current in a quiet interval just
 before the edge (2% of the window), times the window. Energy of a falling output is often
