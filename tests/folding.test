@@ -231,11 +231,11 @@ proc empties {order} {
 
 test empties-wide-narrow "after a full literal, the narrow one puts its empty column on the left" -body {
     empties {0 1}
-} -result {0 {{0 0} {1 0}}}
+} -result {{0 0} {{0 0} {1 0}}}
 
 test empties-narrow-wide "before a full literal, the narrow one puts its empty column on the right" -body {
     empties {1 0}
-} -result {0 {{0 0} {0 0}}}
+} -result {{0 0} {{0 0} {0 0}}}
 
 test empties-between "a narrow literal between two full ones needs one spacer" -body {
     tcl::mathop::+ {*}[lindex [empties {0 1 2}] 0]
@@ -243,14 +243,14 @@ test empties-between "a narrow literal between two full ones needs one spacer" -
 
 test empties-equal "literals of equal fingers need no spacer" -body {
     lindex [empties {0 3 2}] 0
-} -result {0 0}
+} -result {0 0 0}
 
 test empties-break "a break separates unequal fingers without a spacer" -body {
     set rows [dict create \
         n [dict create count {0 2 1 1} finger {0 0.840 1 0.420} breaks {0 1}] \
         p [dict create count {0 2 1 2} finger {0 1.475 1 1.475} breaks {0 0}]]
     $::layout eval [list wolay::place_empties {0 1} {0 2 1 2} $rows]
-} -result {0 {{0 0} {0 0}}}
+} -result {{0 0} {{0 0} {0 0}}}
 
 test spacer-aoi31 "aoi31_1 in the chosen order has one spacer column" -body {
     set arrangement [$::layout eval {arrangement_of A1*A2*A3+B1 {A2 A3 B1 A1}}]

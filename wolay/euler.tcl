@@ -64,8 +64,10 @@ proc wolay::count_of {counts index} {
 # Best trail through one row for a fixed device order, by dynamic programming over
 # the net where each device's fingers end. Each device either continues from that
 # net or breaks the diffusion. The cost is {breaks output_contacts}, compared in
-# that order, and ties go to the lower net name.
-proc wolay::row_trail {edges order output {counts {}}} {
+# that order, and ties go to the lower net name. bounds may ask for a start net and
+# an end net, where a neighbouring stage is to share a contact; the first device
+# then starts there when it can, and a trail that ends there is preferred.
+proc wolay::row_trail {edges order output {counts {}} {bounds {}}} {
     foreach edge $edges {
         set byIndex([lindex $edge 0]) $edge
     }
@@ -73,11 +75,15 @@ proc wolay::row_trail {edges order output {counts {}}} {
     foreach index $order {
         lassign $byIndex($index) - - - from to
         set count [wolay::count_of $counts $index]
+        set starts [list $from $to]
+        if {$index eq [lindex $order 0] && [dict exists $bounds start] && [dict get $bounds start] in $starts} {
+            set starts [list [dict get $bounds start]]
+        }
         set next {}
         foreach end [lsort [dict keys $states]] {
             lassign [dict get $states $end] cost path
             lassign $cost breaks outputs
-            foreach start [list $from $to] {
+            foreach start $starts {
                 set nets [wolay::finger_nets $from $to $start $count]
                 set stepBreaks $breaks
                 if {$start eq $end} {
@@ -91,6 +97,9 @@ proc wolay::row_trail {edges order output {counts {}}} {
             }
         }
         set states $next
+    }
+    if {[dict exists $bounds end] && [dict exists $states [dict get $bounds end]]} {
+        return [dict get $states [dict get $bounds end]]
     }
     set best ""
     foreach end [lsort [dict keys $states]] {
@@ -135,11 +144,12 @@ proc wolay::permutations {items} {
 # folds gives each row's {count finger} by device index. Each order's trails go to
 # the command arrange, which places the columns and routes them, and returns a dict
 # with its own cost terms spacers and straps, or an empty string where the order
-# cannot be routed. The cost is {breaks spacers output_contacts straps}, then the
-# lexically first order wins. Returns the winning candidate: a dict with order,
+# cannot be routed. The cost is {breaks spacers output_contacts straps}, where a
+# boundary that bounds asks to share and the arrangement cannot counts as a break,
+# and then the lexically first order wins. Returns the winning candidate: a dict with order,
 # names, label, cost, the trail of each row (down, up) as a list of {start end}
 # steps, one per device, and the arrangement.
-proc wolay::common_order {downEdges upEdges output folds arrange} {
+proc wolay::common_order {downEdges upEdges output folds arrange {bounds {}}} {
     set indices [lsort -integer [lmap edge $downEdges {lindex $edge 0}]]
     if {[llength $indices] > 6} {
         error "stage $output has [llength $indices] literals, more than the six the order search takes"
@@ -157,8 +167,14 @@ proc wolay::common_order {downEdges upEdges output folds arrange} {
     set best ""
     set tried 0
     foreach order [wolay::permutations $indices] {
-        lassign [wolay::row_trail $downEdges $order $output [dict get $counts n]] downCost downPath
-        lassign [wolay::row_trail $upEdges $order $output [dict get $counts p]] upCost upPath
+        set rowBounds [dict create n {} p {}]
+        foreach row {n p} {
+            if {[dict exists $bounds $row]} {
+                dict set rowBounds $row [dict get $bounds $row]
+            }
+        }
+        lassign [wolay::row_trail $downEdges $order $output [dict get $counts n] [dict get $rowBounds n]] downCost downPath
+        lassign [wolay::row_trail $upEdges $order $output [dict get $counts p] [dict get $rowBounds p]] upCost upPath
         set label [join [lmap index $order {string cat $names($index) "#" $index}] " "]
         set candidate [dict create order $order label $label down $downPath up $upPath \
             names [lmap index $order {set names($index)}]]
@@ -167,7 +183,7 @@ proc wolay::common_order {downEdges upEdges output folds arrange} {
         if {$arrangement eq ""} {
             continue
         }
-        set cost [list [expr {[lindex $downCost 0] + [lindex $upCost 0]}] \
+        set cost [list [expr {[lindex $downCost 0] + [lindex $upCost 0] + [dict get $arrangement misses]}] \
                        [dict get $arrangement spacers] \
                        [expr {[lindex $downCost 1] + [lindex $upCost 1]}] \
                        [dict get $arrangement straps]]

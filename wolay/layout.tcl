@@ -62,8 +62,10 @@ proc wolay::frame {layoutName width kind} {
     dict set layout hints STDCELL [list 0 0 $width $height]
 }
 
-# Stage plan: networks, sizes, folds and the chosen order with its arrangement
-proc wolay::plan_stage {description stage} {
+# Stage plan: networks, sizes, folds and the chosen order with its arrangement.
+# context may hold riser (left or right), bounds (the nets each row should start or
+# end with, to share a contact) and before (the widths of a neighbour's gates).
+proc wolay::plan_stage {description stage {context {}}} {
     set cell [dict get $description name]
     set output [dict get $stage output]
     lassign [wolay::stage_networks $cell $stage] down up
@@ -84,9 +86,154 @@ proc wolay::plan_stage {description stage} {
         }
     }
     set folds [dict create n [dict get $rows n folds] p [dict get $rows p folds]]
+    set rows [dict merge $rows $context]
+    set bounds [expr {[dict exists $context bounds] ? [dict get $context bounds] : {}}]
     set chosen [wolay::common_order [dict get $rows n edges] [dict get $rows p edges] $output \
-        $folds [list wolay::arrange_stage $rows]]
+        $folds [list wolay::arrange_stage $rows] $bounds]
     return [dict merge $rows [dict create order $chosen]]
+}
+
+# Cell plan
+# Stages are placed left to right in the order given. Neighbours share a rail
+# contact where both rows allow it, and are parted by a break of two columns where
+# they do not. Each stage's output has a met1 riser joining its two rows: the last
+# stage's sits right of it, the first stage's left of it, and any other stage's in
+# a break after it. An internal net runs in met1 along its consumer's pad track
+# from its riser to the consumer's gate pad.
+proc wolay::place_cell {description} {
+    set cell [dict get $description name]
+    set stages [dict get $description stages]
+    set last [expr {[llength $stages] - 1}]
+    set ports [wolay::cell_ports $description]
+    set half [wolay::rule column_pitch]
+
+    set kinds {n {} p {}}
+    set heights {n {} p {}}
+    set nets {n {} p {}}
+    set contacts {n {} p {}}
+    set straps {n {} p {}}
+    set literals {}
+    set names {}
+    set risers {}
+    set offset 0
+    set breakAfter 0
+    foreach stage $stages index [lsearch -all $stages *] {
+        set context [dict create riser right]
+        if {$index == 0 && $last > 0} {
+            dict set context riser left
+            dict set context bounds [dict create n {end VGND} p {end VPWR}]
+        }
+        set shareLeft [expr {$index > 0 && !$breakAfter}]
+        if {$shareLeft} {
+            dict set context bounds [dict merge [expr {[dict exists $context bounds] ? [dict get $context bounds] : {}}] \
+                [dict create n {start VGND} p {start VPWR}]]
+            set before {}
+            foreach row {n p} {
+                set kind [lindex [dict get $kinds $row] end]
+                if {[lindex $kind 0] eq "gate"} {
+                    dict set before $row [lindex $kind 1]
+                }
+            }
+            dict set context before $before
+        }
+        set plan [wolay::plan_stage $description $stage $context]
+        set arrangement [dict get $plan order arrangement]
+        set shared [expr {$shareLeft && [dict get $arrangement shares start]}]
+
+        # columns of the whole cell
+        if {$index > 0 && !$shared} {
+            foreach row {n p} {
+                dict lappend kinds $row gap gap
+                dict lappend heights $row 0 0
+                dict lappend nets $row ""
+            }
+            lappend literals "" ""
+            incr offset 2
+        }
+        set base [llength $names]
+        lappend names {*}[dict get $plan order names]
+        foreach literal [dict get $arrangement literals] {
+            lappend literals [expr {$literal eq "" ? "" : $base + $literal}]
+        }
+        foreach row {n p} {
+            set rowInfo [dict get $arrangement $row]
+            dict lappend kinds $row {*}[dict get $rowInfo kinds]
+            dict lappend heights $row {*}[dict get $rowInfo heights]
+            set stageNets [dict get $rowInfo nets]
+            if {$shared} {
+                set stageNets [lrange $stageNets 1 end]
+            }
+            dict lappend nets $row {*}$stageNets
+            foreach contact [dict get $rowInfo contacts] {
+                lassign $contact position net height
+                set position [expr {$position + $offset}]
+                set existing [lsearch -inline -index 0 [dict get $contacts $row] $position]
+                if {$existing ne ""} {
+                    if {[lindex $existing 1] ne $net} {
+                        error "cell $cell: two nets meet at one contact"
+                    }
+                    continue
+                }
+                dict lappend contacts $row [list $position $net $height]
+            }
+            foreach strap [dict get $rowInfo straps] {
+                lassign $strap net level positions
+                dict lappend straps $row [list $net $level [lmap position $positions {expr {$position + $offset}}]]
+            }
+        }
+
+        # the stage's riser
+        set output [dict get $plan output]
+        set columns [dict get $arrangement columns]
+        if {[dict get $arrangement riser] eq "left"} {
+            set riserX [expr {[wolay::position_x $offset] - $half}]
+        } else {
+            set riserX [expr {[wolay::position_x [expr {$offset + $columns}]] + $half}]
+        }
+        lappend risers [list $output $riserX]
+        set breakAfter [expr {$index > 0 && $index < $last}]
+        incr offset $columns
+    }
+    if {[llength [dict get $nets n]] != $offset + 1} {
+        error "cell $cell: [llength [dict get $nets n]] positions for $offset columns"
+    }
+
+    # internal nets to their consumers' pads
+    set routes {}
+    foreach riser $risers {
+        lassign $riser net riserX
+        if {$net in [dict get $ports outputs]} {
+            continue
+        }
+        foreach name $names literal [lsearch -all $names *] {
+            if {$name ne $net} {
+                continue
+            }
+            set padX [expr {[wolay::position_x [lsearch -exact $literals $literal]] + $half}]
+            set level [lindex {pad_lower pad_upper} [expr {$literal % 2}]]
+            foreach other $names otherLiteral [lsearch -all $names *] {
+                set otherX [expr {[wolay::position_x [lsearch -exact $literals $otherLiteral]] + $half}]
+                if {$other in [dict get $ports inputs] && $otherLiteral % 2 == $literal % 2
+                        && $otherX > min($riserX, $padX) && $otherX < max($riserX, $padX)} {
+                    error "cell $cell: net $net would cross the pad of input $other"
+                }
+            }
+            foreach otherRiser $risers {
+                set otherX [lindex $otherRiser 1]
+                if {[lindex $otherRiser 0] ne $net && $otherX > min($riserX, $padX) && $otherX < max($riserX, $padX)} {
+                    error "cell $cell: net $net would cross the riser of [lindex $otherRiser 0]"
+                }
+            }
+            lappend routes [list $net $riserX $padX $level]
+        }
+    }
+
+    set arrangement [dict create columns $offset literals $literals names $names risers $risers routes $routes]
+    foreach row {n p} rail {VGND VPWR} {
+        dict set arrangement $row [dict create kinds [dict get $kinds $row] heights [dict get $heights $row] \
+            nets [dict get $nets $row] contacts [dict get $contacts $row] straps [dict get $straps $row] rail $rail]
+    }
+    return $arrangement
 }
 
 # Row geometry: the diffusion of a finger of height h spans y0 to y1
@@ -102,20 +249,15 @@ proc wolay::position_x {position} {
 }
 
 proc wolay::build_stage_cell {description} {
-    set stages [dict get $description stages]
-    if {[llength $stages] != 1} {
-        error "cell [dict get $description name]: multi-stage cells are not placed yet"
-    }
-    set plan [wolay::plan_stage $description [lindex $stages 0]]
-    set arrangement [dict get $plan order arrangement]
+    set arrangement [wolay::place_cell $description]
     set columns [dict get $arrangement columns]
     set width [format %.3f [expr {[wolay::position_x $columns] + [wolay::rule site_width]}]]
 
     set layout [dict create name [dict get $description name] shapes {} pins {} hints {}]
     wolay::frame layout $width logic
     wolay::paint_diffusion layout $arrangement
-    wolay::paint_gates layout $description $plan
-    wolay::paint_contacts layout $plan
+    wolay::paint_gates layout $description $arrangement
+    wolay::paint_contacts layout $description $arrangement
     return $layout
 }
 
@@ -151,11 +293,11 @@ proc wolay::paint_diffusion {layoutName arrangement} {
 # Each literal's fingers are joined by a poly bar at its pad level, and the levels
 # alternate from literal to literal. A finger that has no gate in one row ends at
 # the bar, so its poly never crosses that row's diffusion.
-proc wolay::paint_gates {layoutName description plan} {
+proc wolay::paint_gates {layoutName description arrangement} {
     upvar 1 $layoutName layout
-    set arrangement [dict get $plan order arrangement]
-    set names [dict get $plan order names]
+    set names [dict get $arrangement names]
     set literals [dict get $arrangement literals]
+    set ports [wolay::cell_ports $description]
     set overhang [wolay::rule poly_overhang]
     set padHalf [expr {[wolay::rule pad_poly_height] / 2.0}]
     set inputs {}
@@ -190,27 +332,32 @@ proc wolay::paint_gates {layoutName description plan} {
         set liHigh [wolay::rule ${levelName}_li_high]
         wolay::shape layout li [expr {$first - $liHalfWidth}] $liLow [expr {$first + $liHalfWidth}] $liHigh
         if {$name in $inputs} {
-            error "cell [dict get $description name]: input $name drives two gates, which needs routing that is not built yet"
+            error "cell [dict get $description name]: $name drives two gates, which needs routing that is not built yet"
         }
         lappend inputs $name
-        wolay::pin layout $name li [expr {$first - $liHalfWidth}] $liLow [expr {$first + $liHalfWidth}] $liHigh signal input
+        if {$name in [dict get $ports inputs]} {
+            wolay::pin layout $name li [expr {$first - $liHalfWidth}] $liLow [expr {$first + $liHalfWidth}] $liHigh signal input
+        }
     }
 }
 
 # Diffusion contacts, met1 straps and the output riser
 # Rail contacts run to the rail in li1. Every other contact carries an mcon at its
 # net's strap level, and its li1 is stretched to cover that mcon.
-proc wolay::paint_contacts {layoutName plan} {
+proc wolay::paint_contacts {layoutName description arrangement} {
     upvar 1 $layoutName layout
-    set arrangement [dict get $plan order arrangement]
-    set output [dict get $plan output]
+    set outputs [dict get [wolay::cell_ports $description] outputs]
     set half [expr {[wolay::rule licon_size] / 2.0}]
     set end [wolay::rule licon_diff_end]
     set liEnd [wolay::rule li_end]
     set mcon [wolay::rule mcon_size]
     set strapHeight [wolay::rule strap_height]
     set endOver [expr {$mcon / 2.0 + [wolay::rule m1_mcon_end]}]
-    set riserX [expr {[wolay::position_x [dict get $arrangement columns]] + [wolay::rule column_pitch]}]
+    set riserOf {}
+    set pinned {}
+    foreach riser [dict get $arrangement risers] {
+        dict set riserOf {*}$riser
+    }
     foreach row {n p} contact {ndiffc pdiffc} {
         set info [dict get $arrangement $row]
         set rail [dict get $info rail]
@@ -238,9 +385,9 @@ proc wolay::paint_contacts {layoutName plan} {
                 wolay::centred layout mcon $x $y $mcon $mcon
             }
             wolay::shape layout li [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop
-            if {$net eq $output && $row eq "n" && ![info exists outputPin]} {
-                set outputPin 1
-                wolay::pin layout $output li [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop signal output
+            if {$net in $outputs && $row eq "n" && ![dict exists $pinned $net]} {
+                dict set pinned $net 1
+                wolay::pin layout $net li [expr {$x - $half}] $liBottom [expr {$x + $half}] $liTop signal output
             }
         }
         foreach strap [dict get $info straps] {
@@ -248,14 +395,27 @@ proc wolay::paint_contacts {layoutName plan} {
             set y [wolay::strap_y $row $level]
             set left [expr {[wolay::position_x [lindex $positions 0]] - $endOver}]
             set right [expr {[wolay::position_x [lindex $positions end]] + $endOver}]
-            if {$net eq $output} {
+            if {[dict exists $riserOf $net]} {
+                set riserX [dict get $riserOf $net]
+                set left [expr {min($left, $riserX - [wolay::rule riser_width] / 2.0)}]
                 set right [expr {max($right, $riserX + [wolay::rule riser_width] / 2.0)}]
-                dict set outputY $row $y
+                dict set riserY $net $row $y
             }
             wolay::shape layout metal1 $left [expr {$y - $strapHeight / 2.0}] $right [expr {$y + $strapHeight / 2.0}]
         }
     }
+
+    # risers, and internal nets along their consumers' pad tracks
     set halfRiser [expr {[wolay::rule riser_width] / 2.0}]
-    wolay::shape layout metal1 [expr {$riserX - $halfRiser}] [expr {[dict get $outputY n] - $strapHeight / 2.0}] \
-        [expr {$riserX + $halfRiser}] [expr {[dict get $outputY p] + $strapHeight / 2.0}]
+    dict for {net riserX} $riserOf {
+        wolay::shape layout metal1 [expr {$riserX - $halfRiser}] [expr {[dict get $riserY $net n] - $strapHeight / 2.0}] \
+            [expr {$riserX + $halfRiser}] [expr {[dict get $riserY $net p] + $strapHeight / 2.0}]
+    }
+    foreach route [dict get $arrangement routes] {
+        lassign $route net riserX padX level
+        set y [wolay::rule ${level}_track]
+        wolay::shape layout metal1 [expr {min($riserX - $halfRiser, $padX - $endOver)}] [expr {$y - $strapHeight / 2.0}] \
+            [expr {max($riserX + $halfRiser, $padX + $endOver)}] [expr {$y + $strapHeight / 2.0}]
+        wolay::centred layout mcon $padX $y $mcon $mcon
+    }
 }

@@ -101,33 +101,42 @@ proc wolay::description_template {kind} {
 }
 
 # Ports
-# A name that starts with an upper-case letter is a port, any other name is an internal net.
+# A stage output that a later stage reads is an internal net, and every other stage
+# output is a port. A name that no stage drives is an input port. Ports take the
+# kit's style and start with an upper-case letter.
 
 proc wolay::is_port {name} {
     return [string is upper [string index $name 0]]
 }
 
 proc wolay::cell_ports {description} {
-    set outputs {}
+    set cell [dict get $description name]
     set driven {}
-    set inputs {}
+    set read {}
     foreach stage [dict get $description stages] {
-        set output [dict get $stage output]
-        lappend driven $output
-        if {[wolay::is_port $output]} {
+        lappend driven [dict get $stage output]
+        lappend read {*}[wolay::literals [dict get $stage tree]]
+    }
+    set outputs {}
+    foreach output $driven {
+        if {$output ni $read} {
+            if {![wolay::is_port $output]} {
+                error "cell $cell: output '$output' is read by no stage and is not a port name"
+            }
             lappend outputs $output
         }
     }
+    set inputs {}
     foreach stage [dict get $description stages] {
         foreach name [wolay::literals [dict get $stage tree]] {
             if {$name in $driven} {
                 continue
             }
             if {$name in $::wolay::port_rails} {
-                error "cell [dict get $description name]: supply $name is used as an input"
+                error "cell $cell: supply $name is used as an input"
             }
             if {![wolay::is_port $name]} {
-                error "cell [dict get $description name]: internal net '$name' has no driver"
+                error "cell $cell: internal net '$name' has no driver"
             }
             lappend inputs $name
         }
@@ -140,7 +149,7 @@ proc wolay::cell_ports {description} {
     foreach name [lsort -unique [concat $::wolay::port_rails $inputs $driven]] {
         set key [string tolower $name]
         if {[dict exists $folded $key]} {
-            error "cell [dict get $description name]: $name and [dict get $folded $key] differ only in case"
+            error "cell $cell: $name and [dict get $folded $key] differ only in case"
         }
         dict set folded $key $name
     }

@@ -8,10 +8,11 @@ namespace eval wolay {}
 # cannot share a contact, because a step in the diffusion next to a gate breaks
 # poly.7, so an empty column or a break must lie between them. Each literal's empty
 # columns go to its left or right, and where neither row can be helped a spacer
-# column with no gate is added. Returns {spacers placement}: a 0 or 1 for each
-# boundary between literals, and for each literal {left_n left_p}, the empty columns
-# on its left in each row.
-proc wolay::place_empties {order spans rows} {
+# column with no gate is added. before gives, for a row, the width of a gate just
+# left of the first literal (a neighbouring stage that shares its contact). Returns
+# {spacers placement}: for each literal a 0 or 1, a spacer on its left, and
+# {left_n left_p}, its empty columns on the left in each row.
+proc wolay::place_empties {order spans rows {before {}}} {
     set options {}
     foreach index $order {
         set spareN [expr {[dict get $spans $index] - [dict get $rows n count $index]}]
@@ -26,9 +27,17 @@ proc wolay::place_empties {order spans rows} {
     }
 
     # Dynamic programming over literals, keyed by the previous literal's choice
+    set first [lindex $order 0]
     set states {}
     foreach choice [lindex $options 0] {
-        dict set states $choice [list 0 [list $choice] {}]
+        set needed 0
+        foreach row {n p} side {0 1} {
+            if {[dict exists $before $row] && [lindex $choice $side] == 0
+                    && [dict get $before $row] != [dict get $rows $row finger $first]} {
+                set needed 1
+            }
+        }
+        dict set states $choice [list $needed [list $choice] [list $needed]]
     }
     for {set position 1} {$position < [llength $order]} {incr position} {
         set left [lindex $order [expr {$position - 1}]]
@@ -126,16 +135,20 @@ proc wolay::arrange_stage {stage candidate} {
         }
         dict set rows $row breaks $breaks
     }
-    lassign [wolay::place_empties $order $spans $rows] spacers placement
+    set before [expr {[dict exists $stage before] ? [dict get $stage before] : {}}]
+    set bounds [expr {[dict exists $stage bounds] ? [dict get $stage bounds] : {}}]
+    set side [expr {[dict exists $stage riser] ? [dict get $stage riser] : "right"}]
+    lassign [wolay::place_empties $order $spans $rows $before] spacers placement
 
     lassign [wolay::stage_columns $stage $order $trails $rows $spans $spacers $placement] literals kinds nets
     set result [dict create order $order columns [llength $literals] literals $literals \
-        spacers [tcl::mathop::+ 0 {*}$spacers] straps 0]
+        spacers [tcl::mathop::+ 0 {*}$spacers] straps 0 misses 0 riser $side]
     foreach row {n p} {
-        lassign [wolay::trim_empties [dict get $kinds $row]] rowKinds heights
+        set virtual [expr {[dict exists $before $row] ? [dict get $before $row] : ""}]
+        lassign [wolay::trim_empties [dict get $kinds $row] $virtual] rowKinds heights
         lassign [wolay::row_contacts $rowKinds $heights [dict get $nets $row] \
             [dict get $stage $row rail] [dict get $stage output]] rowNets contacts
-        set straps [wolay::assign_straps $row $contacts [dict get $stage $row rail] [dict get $stage output]]
+        set straps [wolay::assign_straps $row $contacts [dict get $stage $row rail] [dict get $stage output] $side]
         if {$straps eq ""} {
             return ""
         }
@@ -143,6 +156,24 @@ proc wolay::arrange_stage {stage candidate} {
         dict set result $row [dict create kinds $rowKinds heights $heights nets $rowNets \
             contacts $contacts straps $straps rail [dict get $stage $row rail]]
     }
+
+    # Contacts shared with neighbouring stages
+    set shares {}
+    foreach end {start end} position [list 0 [llength $literals]] {
+        set asked 0
+        set met 1
+        foreach row {n p} {
+            if {[dict exists $bounds $row $end]} {
+                set asked 1
+                if {[lindex [dict get $result $row nets] $position] ne [dict get $bounds $row $end]} {
+                    set met 0
+                }
+            }
+        }
+        dict set shares $end [expr {$asked && $met}]
+        dict incr result misses [expr {$asked && !$met}]
+    }
+    dict set result shares $shares
     return $result
 }
 
@@ -170,7 +201,7 @@ proc wolay::stage_columns {stage order trails rows spans spacers placement} {
                 }
             }
             lappend literals "" ""
-        } elseif {$position > 0 && [lindex $spacers [expr {$position - 1}]]} {
+        } elseif {[lindex $spacers $position]} {
             foreach row {n p} {
                 dict lappend kinds $row empty
                 dict lappend nets $row [lindex [dict get $nets $row] end]
@@ -203,8 +234,14 @@ proc wolay::stage_columns {stage order trails rows spans spacers placement} {
 }
 
 # Empty columns outside a diffusion run carry nothing, and the others take the
-# lower of their neighbours' heights. Returns {kinds heights}.
-proc wolay::trim_empties {kinds} {
+# lower of their neighbours' heights. before is the width of a neighbouring stage's
+# gate just left of the first column, if there is one. Returns {kinds heights}.
+proc wolay::trim_empties {kinds {before ""}} {
+    if {$before ne ""} {
+        set kinds [linsert $kinds 0 [list gate $before]]
+        lassign [wolay::trim_empties $kinds] kinds heights
+        return [list [lrange $kinds 1 end] [lrange $heights 1 end]]
+    }
     set heights {}
     for {set column 0} {$column < [llength $kinds]} {incr column} {
         set kind [lindex $kinds $column]
@@ -276,11 +313,11 @@ proc wolay::row_contacts {kinds heights nets rail output} {
 }
 
 # Strap levels of one row
-# Straps that share a level must not overlap; the output takes the innermost
-# level, so that its riser to the other row crosses no other strap. Returns each
-# strap as {net level positions}, the output last, or an empty string where the
-# row has too few levels.
-proc wolay::assign_straps {row contacts rail output} {
+# Straps that share a level must not overlap. The output takes the innermost level,
+# so that its riser to the other row crosses no other strap, and its strap runs to
+# the riser on the given side. Returns each strap as {net level positions}, the
+# output last, or an empty string where the row has too few levels.
+proc wolay::assign_straps {row contacts rail output {side right}} {
     set positionsOf {}
     foreach contact $contacts {
         lassign $contact position net
@@ -292,7 +329,7 @@ proc wolay::assign_straps {row contacts rail output} {
         error "output $output has no contact in the $row row"
     }
 
-    set levelEnds {}
+    set levels {}
     set straps {}
     set inner [lsort -command wolay::by_first_position [lmap net [dict keys $positionsOf] {
         if {$net eq $output} continue
@@ -301,23 +338,29 @@ proc wolay::assign_straps {row contacts rail output} {
     foreach entry $inner {
         lassign $entry net positions
         set level 0
-        while {$level < [llength $levelEnds] && [lindex $levelEnds $level] >= [lindex $positions 0]} {
+        while {$level < [llength $levels] && [lindex $levels $level end 1] >= [lindex $positions 0]} {
             incr level
         }
-        if {$level == [llength $levelEnds]} {
-            lappend levelEnds [lindex $positions end]
-        } else {
-            lset levelEnds $level [lindex $positions end]
+        if {$level == [llength $levels]} {
+            lappend levels {}
         }
+        lset levels $level [concat [lindex $levels $level] [list [list [lindex $positions 0] [lindex $positions end]]]]
         lappend straps [list $net $level $positions]
     }
 
     set positions [lsort -integer [dict get $positionsOf $output]]
-    set top [expr {[llength $levelEnds] - 1}]
-    if {$top >= 0 && [lindex $levelEnds $top] < [lindex $positions 0]} {
-        set outputLevel $top
-    } else {
-        set outputLevel [expr {$top + 1}]
+    set outputLevel [llength $levels]
+    if {$outputLevel > 0} {
+        set clear 1
+        foreach span [lindex $levels end] {
+            if {($side eq "right" && [lindex $span 1] >= [lindex $positions 0])
+                    || ($side eq "left" && [lindex $span 0] <= [lindex $positions end])} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            incr outputLevel -1
+        }
     }
     if {$outputLevel >= [llength [wolay::strap_levels $row]]} {
         return ""

@@ -341,7 +341,12 @@ proc schematic::ports {description} {
         fill { return $rails }
     }
 
+    # An output that another stage reads is an internal net
     set driven [dict keys [dict get $description stages]]
+    set read {}
+    dict for {output stage} [dict get $description stages] {
+        lappend read {*}[schematic::leaves [dict get $stage tree]]
+    }
     set inputs {}
     dict for {output stage} [dict get $description stages] {
         foreach name [schematic::leaves [dict get $stage tree]] {
@@ -364,10 +369,16 @@ proc schematic::ports {description} {
         dict set seen $key $name
     }
 
-    set outputs [lmap name $driven {
-        if {![string match {[A-Z]*} $name]} continue
-        set name
-    }]
+    set outputs {}
+    foreach name $driven {
+        if {$name in $read} {
+            continue
+        }
+        if {![string match {[A-Z]*} $name]} {
+            error "cell $cell: output '$name' is read by no stage and is not a port name"
+        }
+        lappend outputs $name
+    }
     return [concat [lsort -dictionary $inputs] $rails [lsort -dictionary $outputs]]
 }
 

@@ -35,13 +35,7 @@ proc static::read_cell {path} {
         error "$path: $ports"
     }
 
-    set outputs {}
-    foreach stage [dict get $description stages] {
-        set output [dict get $stage output]
-        if {[wolay::is_port $output]} {
-            lappend outputs $output
-        }
-    }
+    set outputs [expr {[dict get $description template] eq "" ? [dict get [wolay::cell_ports $description] outputs] : {}}]
     set inputs {}
     foreach port $ports {
         if {$port ni $::wolay::port_rails && $port ni $outputs} {
