@@ -378,7 +378,7 @@ proc wolay::paint_contacts {layoutName description arrangement} {
                 } else {
                     set liTop [wolay::rule height]
                 }
-            } else {
+            } elseif {[dict exists $levelOf $net]} {
                 set y [dict get $levelOf $net]
                 set liBottom [expr {min($liBottom, $y - $mcon / 2.0)}]
                 set liTop [expr {max($liTop, $y + $mcon / 2.0)}]

@@ -2,6 +2,13 @@
 
 namespace eval wolay {
     variable port_rails {VGND VNB VPB VPWR}
+
+    # Pins of the template cells, which no expression gives
+    variable template_pins {
+        tap  {inputs {} outputs {} order {VGND VPWR}}
+        fill {inputs {} outputs {} order {VGND VNB VPB VPWR}}
+        conb {inputs {} outputs {HI LO} order {VGND VNB VPB VPWR HI LO}}
+    }
 }
 
 # Cell description
@@ -90,7 +97,7 @@ proc wolay::description_stage {output expression args} {
 
 proc wolay::description_template {kind} {
     set cell [dict get $::wolay::reading name]
-    if {$kind ni {tap fill}} {
+    if {![dict exists $::wolay::template_pins $kind]} {
         error "cell $cell: unknown template '$kind'"
     }
     if {[dict get $::wolay::reading template] ne ""} {
@@ -111,6 +118,9 @@ proc wolay::is_port {name} {
 
 proc wolay::cell_ports {description} {
     set cell [dict get $description name]
+    if {[dict get $description template] ne ""} {
+        return [dict get $::wolay::template_pins [dict get $description template]]
+    }
     set driven {}
     set read {}
     foreach stage [dict get $description stages] {

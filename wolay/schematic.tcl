@@ -8,7 +8,18 @@ namespace eval schematic {
     variable body [dict create n VNB p VPB]
     variable supply [dict create n VGND p VPWR]
     variable channel_length 0.15
-    variable templates {tap fill}
+    # Template cells: ports, and devices as {type drain gate source widths}, the
+    # width a multiple of Wref. conb_1's diode-connected nMOS holds the pMOS gate
+    # low, the pMOS drives HI, and HI holds on the nMOS that drives LO.
+    variable templates {
+        tap  {ports {VGND VPWR} devices {}}
+        fill {ports {VGND VNB VPB VPWR} devices {}}
+        conb {ports {VGND VNB VPB VPWR HI LO} devices {
+            {n hold hold VGND 1}
+            {p HI hold VPWR 1}
+            {n LO HI VGND 1}
+        }}
+    }
     variable description {}
 }
 
@@ -320,7 +331,7 @@ proc schematic::define_template {kind} {
     variable description
     variable templates
     set cell [dict get $description cell]
-    if {$kind ni $templates} {
+    if {![dict exists $templates $kind]} {
         error "cell $cell: unknown template '$kind'"
     }
     if {[dict get $description template] ne ""} {
@@ -336,9 +347,9 @@ proc schematic::define_template {kind} {
 proc schematic::ports {description} {
     variable rails
     set cell [dict get $description cell]
-    switch -- [dict get $description template] {
-        tap  { return {VGND VPWR} }
-        fill { return $rails }
+    variable templates
+    if {[dict get $description template] ne ""} {
+        return [dict get $templates [dict get $description template] ports]
     }
 
     # An output that another stage reads is an internal net
@@ -394,6 +405,16 @@ proc schematic::netlist {description source wref} {
     lappend lines ".subckt $cell [schematic::ports $description]"
 
     set devices [dict create n 0 p 0]
+    variable templates
+    if {[dict get $description template] ne ""} {
+        foreach device [dict get $templates [dict get $description template] devices] {
+            lassign $device type drain gate source multiple
+            set name XM[string toupper $type][dict get $devices $type]
+            dict incr devices $type
+            set w [schematic::width 1 $multiple [dict get $wref $type]]
+            lappend lines "$name $drain $gate $source [dict get $body $type] [dict get $model $type] w=$w l=$channel_length"
+        }
+    }
     dict for {output stage} [dict get $description stages] {
         set network [schematic::pulldown [dict get $stage tree]]
         foreach type {n p} {

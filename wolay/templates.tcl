@@ -7,16 +7,13 @@ proc wolay::cell_layout {description} {
         ""   { return [wolay::build_stage_cell $description] }
         tap  { return [wolay::tap_cell $description] }
         fill { return [wolay::fill_cell $description] }
+        conb { return [wolay::conb_cell $description] }
     }
     error "cell [dict get $description name]: unknown template"
 }
 
 proc wolay::layout_ports {description} {
-    switch -- [dict get $description template] {
-        ""   { return [dict get [wolay::cell_ports $description] order] }
-        tap  { return {VGND VPWR} }
-        fill { return $::wolay::port_rails }
-    }
+    return [dict get [wolay::cell_ports $description] order]
 }
 
 proc wolay::lef_class {description} {
@@ -51,5 +48,44 @@ proc wolay::tap_cell {description} {
 proc wolay::fill_cell {description} {
     set layout [dict create name [dict get $description name] shapes {} pins {} hints {}]
     wolay::frame layout [wolay::rule site_width] fill
+    return $layout
+}
+
+# Tie cell
+# Column 0 holds the diode-connected nMOS (gate and drain on hold) under the pMOS
+# that hold turns on to drive HI, and column 1 the nMOS that HI turns on to drive
+# LO. hold reaches its gate pad through the contact's li1, and HI through an li1
+# bar at the upper pad level, which is also the HI pin.
+proc wolay::conb_cell {description} {
+    set nFinger $::wolay::wref_n
+    set pFinger [format %.3f $::wolay::wref_p]
+    set arrangement [dict create columns 2 literals {0 1} names {hold HI} risers {} routes {} \
+        n [dict create rail VGND kinds [list [list gate $nFinger] [list gate $nFinger]] \
+            heights [list $nFinger $nFinger] nets {hold VGND LO} straps {} \
+            contacts [list [list 0 hold $nFinger] [list 1 VGND $nFinger] [list 2 LO $nFinger]]] \
+        p [dict create rail VPWR kinds [list [list gate $pFinger] gap] \
+            heights [list $pFinger 0] nets {HI VPWR ""} straps {} \
+            contacts [list [list 0 HI $pFinger] [list 1 VPWR $pFinger]]]]
+    set width [format %.3f [expr {[wolay::position_x 2] + [wolay::rule site_width]}]]
+
+    set layout [dict create name [dict get $description name] shapes {} pins {} hints {}]
+    wolay::frame layout $width logic
+    wolay::paint_diffusion layout $arrangement
+    wolay::paint_gates layout $description $arrangement
+    wolay::paint_contacts layout $description $arrangement
+
+    # hold to its pad, HI to its pad
+    set half [expr {[wolay::rule licon_size] / 2.0}]
+    set x [wolay::position_x 0]
+    set liTop [expr {[wolay::rule n_bottom] + $nFinger - [wolay::rule licon_diff_end] + [wolay::rule li_end]}]
+    wolay::shape layout li [expr {$x - $half}] $liTop [expr {$x + $half}] [wolay::rule pad_lower_li_high]
+    set padX [expr {[wolay::position_x 1] + [wolay::rule column_pitch]}]
+    set padHalf [expr {[wolay::rule pad_li_width] / 2.0}]
+    set low [wolay::rule pad_upper_li_low]
+    set high [wolay::rule pad_upper_li_high]
+    set pBottom [expr {[wolay::rule p_top] - $pFinger + [wolay::rule licon_diff_end] - [wolay::rule li_end]}]
+    wolay::shape layout li [expr {$x - $half}] $low [expr {$x + $half}] $pBottom
+    wolay::shape layout li [expr {$x - $half}] $low [expr {$padX + $padHalf}] $high
+    wolay::pin layout HI li [expr {$x - $half}] $low [expr {$padX + $padHalf}] $high signal output
     return $layout
 }

@@ -1,0 +1,3 @@
+cell conb_1 {
+    template conb
+}
