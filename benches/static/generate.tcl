@@ -35,7 +35,7 @@ proc static::read_cell {path} {
         error "$path: $ports"
     }
 
-    set outputs [expr {[dict get $description template] eq "" ? [dict get [wolay::cell_ports $description] outputs] : {}}]
+    set outputs [dict get [wolay::cell_ports $description] outputs]
     set inputs {}
     foreach port $ports {
         if {$port ni $::wolay::port_rails && $port ni $outputs} {

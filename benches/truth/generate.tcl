@@ -51,8 +51,8 @@ proc truth::read_table {path} {
         # Header
         if {$header eq ""} {
             set header [list $left $right]
-            if {![llength $left] || ![llength $right]} {
-                error "$where: the header needs at least one input and one output"
+            if {![llength $right]} {
+                error "$where: the header needs at least one output"
             }
             set names {}
             foreach name [concat $left $right] {
@@ -95,7 +95,7 @@ proc truth::read_table {path} {
     lassign $header inputs outputs
     set width [llength $inputs]
     for {set index 0} {$index < (1 << $width)} {incr index} {
-        set vector [split [format %0*b $width $index] {}]
+        set vector [expr {$width ? [split [format %0*b $width $index] {}] : {}}]
         if {![dict exists $seen $vector]} {
             error "$path: vector {$vector} of {$inputs} is missing"
         }
@@ -134,8 +134,9 @@ proc truth::instances {cell table} {
             dict set expected $name $value
         }
         set input_nodes [lmap value $sorted_vector {expr {$value ? "vpwr" : "0"}}]
-        set output_nodes [lmap name $sorted_outputs {string tolower "${cell}_${tag}_$name"}]
-        lappend lines "X${cell}_$tag [join [concat $input_nodes $rail_nodes $output_nodes]] $cell"
+        set instance [expr {$tag eq "" ? $cell : "${cell}_$tag"}]
+        set output_nodes [lmap name $sorted_outputs {string tolower "${instance}_$name"}]
+        lappend lines "X$instance [join [concat $input_nodes $rail_nodes $output_nodes]] $cell"
         lappend checks [lmap name $sorted_outputs node $output_nodes {
             list $node [dict get $expected $name]
         }]
