@@ -97,10 +97,20 @@ proc wolay::plan_stage {description stage {context {}}} {
 # Stages are placed left to right in the order given. Neighbours share a rail
 # contact where both rows allow it, and are parted by a break of two columns where
 # they do not. Each stage's output has a met1 riser joining its two rows: the last
-# stage's sits right of it, the first stage's left of it, and any other stage's in
-# a break after it. An internal net runs in met1 along its consumer's pad track
-# from its riser to the consumer's gate pad.
+# stage's sits right of it, and any other stage's in a break after it. An internal
+# net runs in met1 along its consumer's pad track from its riser to the consumer's
+# gate pad. The first stage's riser goes to its left instead where that route
+# crosses no input pad at its level, which saves the break.
 proc wolay::place_cell {description} {
+    if {[llength [dict get $description stages]] > 1} {
+        try {
+            return [wolay::place_stages $description 1]
+        } trap {WOLAY CROSSING} {} {}
+    }
+    return [wolay::place_stages $description 0]
+}
+
+proc wolay::place_stages {description firstLeft} {
     set cell [dict get $description name]
     set stages [dict get $description stages]
     set last [expr {[llength $stages] - 1}]
@@ -117,13 +127,14 @@ proc wolay::place_cell {description} {
     set risers {}
     set offset 0
     set breakAfter 0
+    set sharesEnd 0
     foreach stage $stages index [lsearch -all $stages *] {
         set context [dict create riser right]
-        if {$index == 0 && $last > 0} {
+        if {$index == 0 && $firstLeft} {
             dict set context riser left
             dict set context bounds [dict create n {end VGND} p {end VPWR}]
         }
-        set shareLeft [expr {$index > 0 && !$breakAfter}]
+        set shareLeft [expr {$index > 0 && !$breakAfter && $sharesEnd}]
         if {$shareLeft} {
             dict set context bounds [dict merge [expr {[dict exists $context bounds] ? [dict get $context bounds] : {}}] \
                 [dict create n {start VGND} p {start VPWR}]]
@@ -191,7 +202,8 @@ proc wolay::place_cell {description} {
             set riserX [expr {[wolay::position_x [expr {$offset + $columns}]] + $half}]
         }
         lappend risers [list $output $riserX]
-        set breakAfter [expr {$index > 0 && $index < $last}]
+        set breakAfter [expr {$index < $last && [dict get $arrangement riser] eq "right"}]
+        set sharesEnd [dict get $arrangement shares end]
         incr offset $columns
     }
     if {[llength [dict get $nets n]] != $offset + 1} {
@@ -215,13 +227,13 @@ proc wolay::place_cell {description} {
                 set otherX [expr {[wolay::position_x [lsearch -exact $literals $otherLiteral]] + $half}]
                 if {$other in [dict get $ports inputs] && $otherLiteral % 2 == $literal % 2
                         && $otherX > min($riserX, $padX) && $otherX < max($riserX, $padX)} {
-                    error "cell $cell: net $net would cross the pad of input $other"
+                    return -code error -errorcode {WOLAY CROSSING} "cell $cell: net $net would cross the pad of input $other"
                 }
             }
             foreach otherRiser $risers {
                 set otherX [lindex $otherRiser 1]
                 if {[lindex $otherRiser 0] ne $net && $otherX > min($riserX, $padX) && $otherX < max($riserX, $padX)} {
-                    error "cell $cell: net $net would cross the riser of [lindex $otherRiser 0]"
+                    return -code error -errorcode {WOLAY CROSSING} "cell $cell: net $net would cross the riser of [lindex $otherRiser 0]"
                 }
             }
             lappend routes [list $net $riserX $padX $level]
