@@ -1,0 +1,74 @@
+# Tie-cell bench: reading the measures, and a run on the extracted conb_1
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $::root benches tie settle.tcl]
+
+set cases tests/cases/tie
+
+test tie-starts "eight starts, each node at either rail" -body {
+    tie::starts
+} -result {000 001 010 011 100 101 110 111}
+
+test tie-good "every start settled gives 0" -body {
+    tie::unsettled [read_text $cases/good.log] 1.8
+} -result 0
+
+test tie-edges "HI just under 90% and LO just over 10% of VDD each count, the values just inside do not" -body {
+    tie::unsettled [read_text $cases/edges.log] 1.8
+} -result 2
+
+test tie-missing "a missing measure is refused, never read as settled" -body {
+    list [catch {tie::unsettled [read_text $cases/missing.log] 1.8} message] $message
+} -result {1 {no measure lo_101}}
+
+test tie-garbled "a measure that is not a number is refused" -body {
+    list [catch {tie::unsettled [read_text $cases/garbled.log] 1.8} message] $message
+} -result {1 {measure hi_010 is not a number: nan}}
+
+test tie-empty "an empty log is refused" -body {
+    catch {tie::unsettled "" 1.8}
+} -result 1
+
+test tie-deck "the deck starts each instance's nodes from its name" -body {
+    set deck [tie::deck header.sp netlist.sp 1.8]
+    list [regexp {v\(xs101\.hold\)=1\.8 v\(hi_101\)=0 v\(lo_101\)=1\.8} $deck] \
+        [llength [regexp -all -inline -line {^Xs[01]{3} } $deck]]
+} -result {1 8}
+
+# A second simulation: the extracted conb_1 at tt, and a stand-in whose pMOS gate
+# is tied to the supply instead of held low. There nothing drives HI, so the four
+# starts with HI at 0 stay unsettled. Where HI and LO both start at the supply, LO
+# falls and couples the floating HI down to about 1.54 V, under 90%, so only the two
+# starts with HI high and LO low pass.
+proc tie_header {} {
+    set path [file join [temporaryDirectory] tie_header.sp]
+    set channel [open $path w]
+    puts $channel ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.temp 25\n.options gmin=1e-15"
+    close $channel
+    return $path
+}
+
+test tie-extracted "the extracted conb_1 settles from every start at tt" -body {
+    set netlist build/extracted/conb_1.spice
+    if {![file isfile $netlist]} {
+        error "no $netlist; run signoff extract signoff/wolay.toml first"
+    }
+    tie::run [fresh_directory tie-extracted] [tie_header] [file normalize $netlist] 1.8
+} -result 0
+
+test tie-broken "a tie cell whose pMOS gate is tied high never pulls HI up" -body {
+    set netlist [file join [temporaryDirectory] conb_1_broken.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt conb_1 VGND VNB VPB VPWR HI LO
+Xdiode hold hold VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Xup HI VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1.475 l=0.15
+Xdown LO HI VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+.ends"
+    close $channel
+    tie::run [fresh_directory tie-broken] [tie_header] $netlist 1.8
+} -result 6
+
+foreach directory [glob -nocomplain -directory [temporaryDirectory] tie-*] {
+    file delete -force $directory
+}
+cleanupTests
