@@ -16,9 +16,10 @@ TRUTH_CELLS := $(basename $(notdir $(sort $(wildcard tests/cases/truth/*.truth))
 CORNERS   := tt_025C_1v80 ss_100C_1v60
 LIBRARIES := $(CORNERS:%=build/lib/wolay__%.lib)
 
-.PHONY: all cells schematics layouts extract count lib verilog views wref truth-deck static-deck unit signoff test clean
+.PHONY: all cells schematics layouts extract count char $(CORNERS:%=char-%) lib verilog views wref \
+	truth-deck static-deck unit signoff test clean
 
-all: cells
+all: cells char lib verilog
 
 cells: schematics layouts
 
@@ -43,6 +44,13 @@ extract: cells
 # The device-count bench outside signoff
 count: extract
 	tclsh benches/count/count.tcl build/extracted/*.spice
+
+# Characterisation, one single-threaded ngspice process per corner, side by side
+char: extract
+	$(MAKE) -j2 $(CORNERS:%=char-%)
+
+$(CORNERS:%=char-%):
+	tclsh char/characterise.tcl -corner $(@:char-%=%)
 
 # Liberty from the characteriser's results, one library per corner. The rule is a static
 # pattern because a plain one would pass over a missing result where an old library is left.
