@@ -24,14 +24,9 @@ proc char::read_cell {path} {
     }
     set template [dict get $description template]
     set stages [dict get $description stages]
-    if {$template ne ""} {
-        set inputs {}
-        set outputs {}
-    } else {
-        set ports [wolay::cell_ports $description]
-        set inputs [dict get $ports inputs]
-        set outputs [dict get $ports outputs]
-    }
+    set ports [wolay::cell_ports $description]
+    set inputs [dict get $ports inputs]
+    set outputs [dict get $ports outputs]
     set drives {}
     foreach stage $stages {
         if {[dict get $stage output] in $outputs} {
@@ -141,6 +136,11 @@ proc char::liberty_text {tree {inside ""}} {
 }
 
 proc char::functions {cell} {
+    set template [dict get $cell template]
+    if {$template ne ""} {
+        set pins [dict get $::wolay::template_pins $template]
+        return [expr {[dict exists $pins constants] ? [dict get $pins constants] : {}}]
+    }
     set functions {}
     foreach stage [dict get $cell stages] {
         set inner [char::liberty_tree [dict get $stage tree] $functions]

@@ -433,7 +433,7 @@ proc liberty::cell {linesName result name cell described} {
     lappend lines ""
     liberty::emit lines 1 "cell (\"$name\") \{"
     liberty::emit lines 2 "area : [liberty::figure [dict get $cell area]];"
-    if {$template ne ""} {
+    if {$template in {tap fill}} {
         liberty::emit lines 2 "dont_touch : true;"
         liberty::emit lines 2 "dont_use : true;"
         liberty::emit lines 2 "[dict get {tap is_tap_cell fill is_filler_cell} $template] : true;"

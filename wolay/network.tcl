@@ -7,7 +7,7 @@ namespace eval wolay {
     variable template_pins {
         tap  {inputs {} outputs {} order {VGND VPWR}}
         fill {inputs {} outputs {} order {VGND VNB VPB VPWR}}
-        conb {inputs {} outputs {HI LO} order {VGND VNB VPB VPWR HI LO}}
+        conb {inputs {} outputs {HI LO} order {VGND VNB VPB VPWR HI LO} constants {HI 1 LO 0}}
     }
 }
 
