@@ -57,9 +57,10 @@ First review
        check compares.
      - medium
      - Nothing ``make`` builds reads a report. Every committed view is named in
-       ``[[rebuilt]]``. The LEF views are now, and Liberty, Verilog and datasheets will be.
+       ``[[rebuilt]]``. The LEF, Liberty and Verilog views are now, and the datasheets will
+       be.
      - signoff rebuilt on a clean clone.
-     - done for LEF, open for the other views (steps 2 and 4)
+     - done for LEF, Liberty and Verilog, open for the datasheets (step 4)
    * - 5
      - With one front end for both views, a pull-up copied from the pull-down passes LVS,
        and so does a precedence slip.
@@ -83,7 +84,7 @@ First review
      - medium
      - One instance, source and load per arc, all arcs in one transient, ``alter`` only.
      - Characterisation time on 8 and 2 cores in the README.
-     - open (step 2)
+     - done
    * - 8
      - A block and a characterisation of their own for each later group push CI past 60
        minutes.
@@ -194,8 +195,10 @@ Verilog, buf_2 and conb_1, the platform and the first block).
      - The characterisation budget counted transients, while time goes with arc instances
        times grid points.
      - low
-     - Each grid point's transient ends once its slowest arc has settled, and the time per
-       corner is measured.
+     - Each grid point's transient ends once its slowest arc has settled. The leakage
+       states are taken from each cell's first arc instance, held at every vector by
+       operating points, because 40 leakage instances of their own stayed in every
+       transient and took about two thirds of it (9 min 15 s a corner with them).
      - Characterisation time per corner in the README, on 8 cores and under
        ``taskset -c 0,1``.
      - done

@@ -18,9 +18,13 @@ its reviews are kept in `doc/design_review.rst`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell in `cells/` into `build/` (schematic, .mag, GDS and LEF) |
-| `make test` | a rebuild from source, extraction, the unit tests, `signoff run signoff/wolay.toml`, then the open items |
-| `make views` | copies the built LEF into `views/lef`, the committed views that signoff compares |
+| `make` | builds every cell in `cells/` into `build/` (schematic, .mag, GDS and LEF), characterises it and writes the Liberty and the Verilog |
+| `make cells` | the layouts and schematics alone |
+| `make char` | extracts the cells and characterises both corners side by side into `build/char` |
+| `make lib` | writes `build/lib/wolay__CORNER.lib` from the characterisation |
+| `make verilog` | writes `build/verilog/CELL.v` from the committed `views/lib/wolay__tt_025C_1v80.lib` |
+| `make test` | a rebuild from source, extraction, characterisation, the unit tests, `signoff run signoff/wolay.toml`, then the open items |
+| `make views` | copies the built LEF and Liberty into `views/`, then writes the Verilog from the new Liberty into `views/verilog`; these committed views are what signoff compares with a fresh build |
 | `make wref` | reruns the reference-width sweep and rewrites `wolay/wref.tcl` |
 | `make truth-deck` | rewrites the truth-table bench `benches/truth/truth.sp` from `tests/cases/truth` |
 | `make static-deck` | rewrites the static-current bench `benches/static/static.sp` from `cells/` |
@@ -38,6 +42,7 @@ runs `.ci/run`, which installs what is missing and calls `make test`.
 | ngspice | the reference-width sweep and the benches |
 | Python 3 with the klayout module | reading the written GDS in `tests/gds.test` |
 | netgen | LVS, run by signoff |
+| OpenSTA (`sta`), Yosys, Icarus Verilog | reading the Liberty and the Verilog in the unit tests and in signoff |
 | `signoff` | the project's sign-off, installed on the machine |
 
 `signoff run` judges DRC, abutment, LVS, extraction, LEF, originality, the rebuilt views and our
@@ -96,6 +101,40 @@ the nearest gate pad level. That leaves two strap levels over the n row and four
 row, and an order whose straps need more is refused. A three-high nMOS stack folded in two
 (nand3, `A*B*C`) leaves its two inner nets and the output in overlapping pieces in every
 order, so it needs a third n-row level and cannot be built yet (see signoff/pending).
+
+## Multi-stage and template cells
+
+A cell may hold several stages, and they are placed left to right in the order given.
+A stage output that a later stage reads is an internal net (buf_2's X_n), and every other
+stage output is a port. Neighbouring stages share a rail contact where the left stage ends
+on VGND and VPWR and the right one starts there, with an empty column or a spacer between
+gates of unequal width as inside a stage. Where they cannot share, a break of two columns
+parts them. Each stage output has its own met1 riser between its two rows. The last stage's
+sits right of it, and every other stage's in the break after it, from where the net runs
+in met1 along its consumer's pad track to the consumer's gate pad. The first stage's
+riser goes to its left instead when that route crosses no input pad at its level, which
+saves the break. buf_2 is laid out that way:
+
+| Column | 0 | 1 | 2 |
+|---|---|---|---|
+| Literal | A (stage X_n) | X_n (stage X, drive 2) | X_n |
+| p row | 1.475 um gate | 1.475 um gate | 1.475 um gate |
+| n row | 0.42 um gate | empty | 0.84 um gate |
+| Positions 0 to 3, p row | X_n, VPWR, X, VPWR | | |
+| Positions 0 to 3, n row | X_n, VGND, VGND, X | | |
+
+A first stage with two literals (and2_1's `t = !(A*B)`) keeps its riser on the right in a
+break, because a route to the left of it would cross an input pad at each level.
+`tests/stages.test` places such two- and three-stage descriptions.
+
+conb_1 is a template cell, since no expression gives it. A diode-connected nMOS holds the
+gate of a pMOS low (net hold), the pMOS drives HI, and HI holds on an nMOS that drives LO,
+with no resistor. The layout path draws it from the same painting helpers as the logic
+cells, and the schematic path writes its three devices from its own template list. Its
+bench `tie` (benches/tie) starts HI, LO and hold at every combination of 0 and VDD and
+counts the starts from which HI is not above 90% and LO not below 10% of VDD 1 ns later
+(row tie_conb_1, at most 0). Every node of conb_1 then sits at a rail, so its supply
+current is only what gmin passes, about 1e-8 nA, which the static bench prints as it is.
 
 ## Reference width
 
@@ -169,6 +208,55 @@ signoff/wolay.toml, each a patch under tests/faults.
 
 Under the pull-up copy, nand2_1 and oai21_1 only float and stay at leakage, which signoff's
 logic check will see once the Liberty and Verilog exist.
+
+## Characterisation and views
+
+The characteriser (`char/`, described in `char/README.md`) runs one single-threaded
+ngspice process per corner, tt_025C_1v80 and ss_100C_1v60, on the netlists that
+`signoff extract` writes. Every arc (cell, related pin and sensitising side state) has its
+own instance, input source, load and supply source, and all arcs share one transient per
+grid point. Between the 49 points of the 7 by 7 slew and load grid only `alter` changes
+the ramps and loads. Delays are taken at 50%, transitions from 20% to 80%, and each table
+entry holds the slowest side state. The [spice] options of signoff/wolay.toml set
+gmin=1e-15 for the characteriser and for signoff alike, because at tt an off device leaks
+less than the default gmin passes through each junction. inv_1 at A = 0 then draws
+0.832 pA, against 0.829 pA for a lone 0.42 um nfet_01v8_lvt (2.63 pA at the default gmin),
+in `tests/char.test`.
+
+The Liberty writer (`char/liberty.tcl`) turns each corner's result into
+`wolay__CORNER.lib`, and the Verilog writer (`char/verilog.tcl`) reads the committed
+typical library back and writes one model per cell, whose specify delays are the table
+entries at the grid point nearest 100 ps and 10 fF (0.1223 ns and 9.4 fF).
+`char/writers.md` describes both. signoff's liberty, logic and arcs checks pass for every
+logic cell at both corners, and its rebuilt check compares the committed LEF, Liberty and
+Verilog with a fresh build.
+
+| Corner | Cell | Pin | Delay rise / fall (ps) | hd delay rise / fall (ps) | Energy rise + fall (fJ) | hd energy rise + fall (fJ) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | inv_1 | A | 94.4 / 95.8 | 120.3 / 86.6 | 7.99 | 5.34 |
+| tt_025C_1v80 | nand2_1 | A | 98.4 / 79.9 | 129.6 / 105.2 | 10.89 | 5.50 |
+| tt_025C_1v80 | nand2_1 | B | 104.2 / 76.7 | 137.1 / 106.2 | 14.29 | 8.80 |
+| ss_100C_1v60 | inv_1 | A | 110.1 / 137.8 | 158.2 / 133.9 | 6.59 | 4.97 |
+| ss_100C_1v60 | nand2_1 | A | 115.0 / 115.6 | 180.2 / 196.4 | 8.96 | 5.05 |
+| ss_100C_1v60 | nand2_1 | B | 122.2 / 115.6 | 190.8 / 203.7 | 11.68 | 7.47 |
+
+The figures are at 0.1223 ns input slew and 9.4 fF load, from `tclsh char/compare.tcl
+views/lib/wolay__CORNER.lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib
+0.1223 0.0094 inv_1:sky130_fd_sc_hd__inv_1:Y nand2_1:sky130_fd_sc_hd__nand2_1:Y`. Our
+values are the committed Liberty's own entries, and hd's are interpolated bilinearly from
+its tables at the same point. Our rising edges are faster because our pMOS is 1.475 um
+against hd's 1.0 um, and our cells draw more energy for the same reason and for their
+larger diffusion. The energies are the sum of the rise and fall internal energies of the
+pin, as each library defines them, so the kit's figures follow its own convention.
+
+| Step | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| one corner alone (`tclsh char/characterise.tcl -corner tt_025C_1v80`) | 9 min 15 s | 9 min 39 s |
+| both corners side by side (`make -j2 char-tt_025C_1v80 char-ss_100C_1v60`) | 8 min 32 s | 10 min 14 s |
+
+These times were taken with `/usr/bin/time -v` on this machine when the characteriser
+landed. About two thirds of each corner's time goes to the 40 leakage instances, which stay
+in every transient. A run of tt without them took 2 min 52 s.
 
 ## Build and CI times
 

@@ -28,13 +28,17 @@ device lines and still merge to four.
 | aoi21_1 | 3 | 6 | 9 | 6 | 0 |
 | oai21_1 | 3 | 6 | 8 | 6 | 0 |
 | aoi31_1 | 4 | 8 | 15 | 8 | 0 |
+| buf_2 | 2 | 4 | 5 | 4 | 0 |
+| conb_1 | 0 | 0 | 3 | 3 | 3 |
 | tap_1 | 0 | 0 | 0 | 0 | 0 |
 | fill_1 | 0 | 0 | 0 | 0 | 0 |
 
 The excess column is what `make count` printed for the committed cells, and the device
 lines were counted with `grep -c '^X' build/extracted/CELL.spice` after the same build.
-aoi21_1's three pMOS take two fingers each, which gives its nine lines. tap_1 and fill_1
-have no rows, and signoff takes their figures without comment.
+aoi21_1's three pMOS take two fingers each, which gives its nine lines. Template cells have
+no stages, so their figure is their merged device count itself: conb_1 prints 3 for its
+three devices. tap_1, fill_1 and conb_1 have no devices rows, and signoff takes their
+figures without comment.
 
 ## Running
 
