@@ -43,13 +43,20 @@ build/signoff/wolay/spec/static).
 
 | Cell | tt_025C_1v80 (nA) | ss_100C_1v60 (nA) |
 |---|---|---|
-| inv_1 | 0.323 | 1.816 |
-| nand2_1 | 0.646 | 3.628 |
-| aoi21_1 | 1.291 | 7.253 |
-| oai21_1 | 0.968 | 5.443 |
-| aoi31_1 | 1.936 | 10.879 |
+| inv_1 | 0.321 | 1.814 |
+| nand2_1 | 0.642 | 3.625 |
+| aoi21_1 | 1.284 | 7.247 |
+| oai21_1 | 0.963 | 5.438 |
+| aoi31_1 | 1.926 | 10.869 |
+| buf_2 | 0.643 | 3.631 |
+| conb_1 | 1.0e-8 | 1.4e-8 |
 | tap_1 | 0 | 0 |
 | fill_1 | 0 | 0 |
+
+These runs used gmin=1e-15 from the [spice] options. conb_1 holds every node at a rail, so
+no device has a voltage across it and its figure is only what gmin passes. signoff would
+take so small a figure for one printed in the wrong unit, so the bench's `as_printed` names
+it.
 
 With the planted fault tests/faults/pull_up_copy.patch, whose pull-up is a copy of the
 pull-down in both the layout and the schematic path, aoi21_1 drew 234 uA and aoi31_1 235 uA
