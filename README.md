@@ -162,6 +162,8 @@ from a one-device run (40.6 ps against 48.4 ps).
 | aoi21_1 | Y = !((A1 & A2) \| B1) | A2 A1 B1 | 3.68 | 15.01 | a21oi_1 | 5.00 |
 | oai21_1 | Y = !((A1 \| A2) & B1) | A1 A2 B1, one break | 4.14 | 16.89 | o21ai_1 | 5.00 |
 | aoi31_1 | Y = !((A1 & A2 & A3) \| B1) | A2 A3 B1 A1, one break, one spacer | 5.98 | 24.40 | a31oi_1 | 6.26 |
+| buf_2 | X = A, two stages | A, then X_n over two columns | 2.30 | 9.38 | buf_2 | 5.00 |
+| conb_1 | HI = 1, LO = 0 | template | 1.84 | 7.51 | conb_1 | 3.75 |
 | tap_1 | ties the n-well to VPWR and the substrate to VGND | | 0.46 | 1.88 | tapvpwrvgnd_1 | 1.25 |
 | fill_1 | none | | 0.46 | 1.88 | fill_1 | 1.25 |
 
@@ -187,14 +189,17 @@ by signoff's spec rows.
 | `truth` (benches/truth) | vectors whose output disagrees with a hand-written truth table | truth_CELL, 0 |
 | `static` (benches/static) | the largest supply current over every input vector, in nA | static_idd_CELL, at most 100 nA |
 | `count` (benches/count) | merged extracted devices less 2N from the cell description | devices_CELL, exactly 0 |
+| `tie` (benches/tie) | conb_1's starts from which it has not settled 1 ns later | tie_conb_1, 0 |
 
 | Cell | idd at tt (nA) | idd at ss (nA) |
 |---|---|---|
-| inv_1 | 0.32 | 1.82 |
-| nand2_1 | 0.65 | 3.63 |
-| aoi21_1 | 1.29 | 7.25 |
-| oai21_1 | 0.97 | 5.44 |
-| aoi31_1 | 1.94 | 10.88 |
+| inv_1 | 0.32 | 1.81 |
+| nand2_1 | 0.64 | 3.62 |
+| aoi21_1 | 1.28 | 7.25 |
+| oai21_1 | 0.96 | 5.44 |
+| aoi31_1 | 1.93 | 10.87 |
+| buf_2 | 0.64 | 3.63 |
+| conb_1 | 1.0e-8 | 1.4e-8 |
 
 The idd figures are from the spec check of `signoff run signoff/wolay.toml` on the committed
 cells, and every cell's device count is exact. The planted faults are [[fault]] entries in
@@ -235,10 +240,19 @@ Verilog with a fresh build.
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | inv_1 | A | 94.4 / 95.8 | 120.3 / 86.6 | 7.99 | 5.34 |
 | tt_025C_1v80 | nand2_1 | A | 98.4 / 79.9 | 129.6 / 105.2 | 10.89 | 5.50 |
-| tt_025C_1v80 | nand2_1 | B | 104.2 / 76.7 | 137.1 / 106.2 | 14.29 | 8.80 |
+| tt_025C_1v80 | nand2_1 | B | 104.2 / 76.7 | 137.1 / 106.2 | 14.32 | 8.80 |
 | ss_100C_1v60 | inv_1 | A | 110.1 / 137.8 | 158.2 / 133.9 | 6.59 | 4.97 |
 | ss_100C_1v60 | nand2_1 | A | 115.0 / 115.6 | 180.2 / 196.4 | 8.96 | 5.05 |
-| ss_100C_1v60 | nand2_1 | B | 122.2 / 115.6 | 190.8 / 203.7 | 11.68 | 7.47 |
+| ss_100C_1v60 | nand2_1 | B | 122.2 / 115.6 | 190.8 / 203.7 | 11.71 | 7.47 |
+
+buf_2's loads are the library's doubled, so its grid point nearest 100 ps and 10 fF is
+0.1223 ns and 7 fF. At that point hd's buf_2 is interpolated from its own tables in the same
+way (`tclsh char/compare.tcl ... 0.1223 0.007 buf_2:sky130_fd_sc_hd__buf_2:X`).
+
+| Corner | Cell | Pin | Delay rise / fall (ps) | hd delay rise / fall (ps) | Energy rise + fall (fJ) | hd energy rise + fall (fJ) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | buf_2 | A | 110.5 / 116.7 | 135.3 / 160.7 | 35.68 | 26.18 |
+| ss_100C_1v60 | buf_2 | A | 157.9 / 149.7 | 219.8 / 271.5 | 28.77 | 22.25 |
 
 The figures are at 0.1223 ns input slew and 9.4 fF load, from `tclsh char/compare.tcl
 views/lib/wolay__CORNER.lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib
@@ -251,12 +265,13 @@ pin, as each library defines them, so the kit's figures follow its own conventio
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| one corner alone (`tclsh char/characterise.tcl -corner tt_025C_1v80`) | 9 min 15 s | 9 min 39 s |
-| both corners side by side (`make -j2 char-tt_025C_1v80 char-ss_100C_1v60`) | 8 min 32 s | 10 min 14 s |
+| both corners side by side for the nine cells (`make -j2 char-tt_025C_1v80 char-ss_100C_1v60`) | 4 min 10 s | 3 min 40 s |
 
-These times were taken with `/usr/bin/time -v` on this machine when the characteriser
-landed. About two thirds of each corner's time goes to the 40 leakage instances, which stay
-in every transient. A run of tt without them took 2 min 52 s.
+These times were taken with `/usr/bin/time` on this machine for the commit that added
+buf_2 and conb_1. The 8-core run shared the machine with a routing flow (load average
+about 5), which is why it took longer than the one under `taskset`. Each cell's leakage states come from operating points on its first arc
+instance, so no idle instance stays in the transients. With 40 leakage instances of their
+own in the circuit, one corner of seven cells had taken 9 min 15 s.
 
 ## Build and CI times
 
