@@ -86,6 +86,14 @@ proc char::node {kind index {port ""}} {
     return ${kind}_${index}_[string tolower $port]
 }
 
+proc char::output_nodes {cell kind index} {
+    set outputs {}
+    foreach output [dict get $cell outputs] {
+        dict set outputs $output [char::node $kind $index $output]
+    }
+    return $outputs
+}
+
 # Nodes of one instance, in the cell's port order. Inputs at 1 are tied to the
 # common supply vpwr, which no measurement reads.
 proc char::connect {cell supply values outputs} {
@@ -155,10 +163,7 @@ proc char::deck {title corner options netlists arcs leaks vdd} {
         set cell [dict get $leak cell_data]
         set name [dict get $cell name]
         set vector [dict get $leak vector]
-        set outputs {}
-        foreach output [dict get $cell outputs] {
-            dict set outputs $output [char::node leak $index $output]
-        }
+        set outputs [char::output_nodes $cell leak $index]
         lappend lines "" "* leakage $index: $name [char::when [dict get $cell inputs] $vector]" \
             "Vleak_$index [char::node leak $index] 0 {vdd}" \
             "Xleak_$index [char::connect $cell [char::node leak $index] $vector $outputs] $name"
@@ -170,10 +175,7 @@ proc char::deck {title corner options netlists arcs leaks vdd} {
         set cell [dict get $arc cell_data]
         set name [dict get $cell name]
         set related [dict get $arc related]
-        set outputs {}
-        foreach output [dict get $cell outputs] {
-            dict set outputs $output [char::node arc $index $output]
-        }
+        set outputs [char::output_nodes $cell arc $index]
         set values [dict merge [dict get $arc state] [dict create $related [char::node in $index]]]
         set sides {}
         if {[dict exists $designated $index]} {
