@@ -10,19 +10,19 @@ test tie-starts "eight starts, each node at either rail" -body {
 } -result {000 001 010 011 100 101 110 111}
 
 test tie-good "every start settled gives 0" -body {
-    tie::unsettled [read_text $cases/good.log] 1.8
+    tie::unsettled [read_text $cases/good.txt] 1.8
 } -result 0
 
 test tie-edges "HI just under 90% and LO just over 10% of VDD each count, the values just inside do not" -body {
-    tie::unsettled [read_text $cases/edges.log] 1.8
+    tie::unsettled [read_text $cases/edges.txt] 1.8
 } -result 2
 
 test tie-missing "a missing measure is refused, never read as settled" -body {
-    list [catch {tie::unsettled [read_text $cases/missing.log] 1.8} message] $message
+    list [catch {tie::unsettled [read_text $cases/missing.txt] 1.8} message] $message
 } -result {1 {no measure lo_101}}
 
 test tie-garbled "a measure that is not a number is refused" -body {
-    list [catch {tie::unsettled [read_text $cases/garbled.log] 1.8} message] $message
+    list [catch {tie::unsettled [read_text $cases/garbled.txt] 1.8} message] $message
 } -result {1 {measure hi_010 is not a number: nan}}
 
 test tie-empty "an empty log is refused" -body {
