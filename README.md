@@ -277,16 +277,18 @@ own in the circuit, one corner of seven cells had taken 9 min 15 s.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| `make` (7 cells, one Magic session) | 1.0 s | 1.0 s |
+| `make cells` (9 cells, one Magic session) | 1.0 s | 1.0 s |
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
-| `.ci/run` on a clean clone with an empty HOME | 105 s | 118 s |
+| `make char` (both corners side by side) | 4 min 10 s | 3 min 40 s |
+| `.ci/run` on a clean clone with an empty HOME | 8 min 23 s | 7 min 27 s |
 
-The `make` and `.ci/run` times were taken with `/usr/bin/time` on this machine for the commit
-that added the complex gates, while other ngspice jobs ran on the machine, and the `make wref`
-times are from the first landing. Most of `.ci/run` is serial: the unit tests (about 60 s, of
-which `tests/wref.test` takes 17 s, `tests/static.test` 14 s and `tests/truth.test` 10 s,
-mostly loading models in ngspice) and the signoff run, whose checks run side by side and
-whose longest are the four planted faults (12 s) and abutment (10 s).
+The `.ci/run` times were taken with `/usr/bin/time` on this machine for the commit that
+gave conb_1 its LEF class, while a routing flow ran on the machine beside them (load
+average about 5), which is why the 8-core run was the slower. The `make cells` time is from
+the commit that added the complex gates, and the `make wref` times from the first landing.
+`.ci/run` is mostly serial: the characterisation, the unit tests (about 3 minutes, of which
+`tests/char.test` takes the most) and the signoff run, whose checks run side by side and
+whose longest are the four planted faults and abutment (about 12 s each).
 
 ## Open items
 
