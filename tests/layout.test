@@ -143,5 +143,19 @@ test plan-nor2 "a NOR folds its series pMOS and builds" -setup {
     $::layout eval [list cell_width $path]
 } -result 2.760
 
+# LEF classes
+# Every row cell must be CORE, or the placer takes it for a macro.
+foreach {cell class} {inv_1 CORE buf_2 CORE conb_1 CORE tap_1 {CORE WELLTAP} fill_1 {CORE SPACER}} {
+    test lef-class-$cell "$cell is LEF class $class" -body {
+        $::layout eval [list wolay::lef_class [$::layout eval [list wolay::read_cell cells/$cell.tcl]]]
+    } -result $class
+}
+
+test lef-class-unknown "a template with no LEF class is refused" -body {
+    $::layout eval {
+        list [catch {wolay::lef_class [dict create name odd_1 template odd]} message] $message
+    }
+} -result {1 {cell odd_1: unknown template}}
+
 interp delete $::layout
 cleanupTests

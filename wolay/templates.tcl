@@ -21,7 +21,9 @@ proc wolay::lef_class {description} {
         ""   { return CORE }
         tap  { return "CORE WELLTAP" }
         fill { return "CORE SPACER" }
+        conb { return CORE }
     }
+    error "cell [dict get $description name]: unknown template"
 }
 
 # One site with an n-tap under VPWR and a p-tap under VGND, each strapped to its rail
