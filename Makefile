@@ -17,9 +17,9 @@ CORNERS   := tt_025C_1v80 ss_100C_1v60
 LIBRARIES := $(CORNERS:%=build/lib/wolay__%.lib)
 
 .PHONY: all cells schematics layouts extract count char $(CORNERS:%=char-%) lib verilog views wref \
-	truth-deck static-deck unit signoff test clean
+	truth-deck static-deck block unit signoff test clean
 
-all: cells char lib verilog
+all: cells char lib verilog block
 
 cells: schematics layouts
 
@@ -72,6 +72,26 @@ views: layouts lib
 	cp $(LIBRARIES) views/lib/
 	$(MAKE) verilog
 	cp build/verilog/*.v views/verilog/
+
+# keyadd through OpenROAD-flow-scripts on our own platform (blocks/platform). The kit's
+# technology LEF and the flow's RC and KLayout files are copied into build/block/platform,
+# and every run starts from an empty build/block.
+BLOCK_WORK    := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/wolay/keyadd/base
+HD_PLATFORM    = $(FLOW_HOME)/platforms/sky130hd
+FLOW           = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/blocks/keyadd/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK)
+
+block: layouts build/lib/wolay__tt_025C_1v80.lib
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)/platform
+	cp $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef $(BLOCK_WORK)/platform/
+	cp $(HD_PLATFORM)/setRC.tcl $(HD_PLATFORM)/rcx_patterns.rules $(HD_PLATFORM)/sky130hd.lyp $(BLOCK_WORK)/platform/
+	cp $(HD_PLATFORM)/sky130hd.lyt $(BLOCK_WORK)/platform/wolay.lyt
+	tclsh blocks/platform/merge_lef.tcl -out $(BLOCK_WORK)/platform/wolay.lef build/lef/wolay_site.lef $(CELLS:%=build/lef/%.lef)
+	$(FLOW) finish > $(BLOCK_WORK)/flow.log 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; }
+	tclsh blocks/cellcount.tcl blocks/keyadd/keyadd.v $(BLOCK_RESULTS)/6_final.v
 
 # Generated inputs, committed with their generators
 wref:

@@ -165,9 +165,10 @@ Verilog, buf_2 and conb_1, the platform and the first block).
        to the size that suits their load, so a row cell can vanish from the routed block.
      - high
      - Every instance of the structural netlist is dont_touch before the floorplan.
-     - signoff routed with every row cell, and a count of each cell's instances in the final
-       netlist against the structural one.
-     - open, first routed block (step 2)
+     - ``tests/block.test`` (routed-count): each cell's instances in keyadd's routed netlist
+       against ``blocks/keyadd/keyadd.v``, by cell and by instance name, also run at the end
+       of ``make block``; signoff routed on keyadd, which uses every row cell.
+     - done
    * - 10
      - One block for every configuration cannot pass LVS, because each configuration's
        routed check takes subcircuits only from its own cells.

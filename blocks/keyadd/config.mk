@@ -1,0 +1,32 @@
+# keyadd on the wolay platform
+
+export DESIGN_NAME = keyadd
+export PLATFORM    = wolay
+export PLATFORM_DIR = $(abspath $(dir $(DESIGN_CONFIG))../platform)
+export DESIGN_DIR  = $(abspath $(dir $(DESIGN_CONFIG)))
+
+# The structural netlist goes straight to the floorplan, with no synthesis.
+export VERILOG_FILES = $(DESIGN_DIR)/keyadd.v
+export SYNTH_NETLIST_FILES = $(DESIGN_DIR)/keyadd.v
+export SDC_FILE = $(DESIGN_DIR)/keyadd.sdc
+
+# Keep the netlist
+# Every instance and signal net is dont_touch before the floorplan, so no step
+# removes, resizes or buffers a cell. The outputs have their buf_2 already.
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/dont_touch.tcl
+export DONT_BUFFER_PORTS = 1
+
+# Floorplan
+# The core starts one row up and ten sites in, on multiples of 4.08 um and
+# 0.46 um, so the rows are not snapped.
+export DIE_AREA  = 0 0 36.80 32.64
+export CORE_AREA = 4.60 4.08 32.20 28.56
+
+# Threads
+# Global placement of this block took 8 s on 8 threads and under 1 s on 2,
+# with the same result, so the flow gets two whatever the machine has.
+export NUM_CORES = 2
+
+# Seeds and limits
+export OR_SEED = 7
+export DETAILED_ROUTE_END_ITERATION = 20

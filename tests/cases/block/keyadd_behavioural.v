@@ -1,0 +1,5 @@
+// keyadd in behaviour, right at every value
+module keyadd (input [3:0] D, input [3:0] K, output [3:0] Y, output P);
+    assign Y = D ^ K;
+    assign P = ^(D ^ K);
+endmodule

@@ -1,0 +1,8 @@
+// small.v with a port buffer added
+module small (input A, input B, output X);
+    wire n, m;
+    nand2_1 gate_a (.A(A), .B(B), .Y(n));
+    inv_1   gate_b (.A(n), .Y(m));
+    buf_2   gate_c (.A(m), .X(X));
+    buf_2   output1 (.A(X), .X());
+endmodule

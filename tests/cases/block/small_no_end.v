@@ -1,0 +1,6 @@
+// small.v without its endmodule
+module small (input A, input B, output X);
+    wire n, m;
+    nand2_1 gate_a (.A(A), .B(B), .Y(n));
+    inv_1   gate_b (.A(n), .Y(m));
+    buf_2   gate_c (.A(m), .X(X));

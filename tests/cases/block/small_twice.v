@@ -1,0 +1,8 @@
+// small.v with gate_b given twice
+module small (input A, input B, output X);
+    wire n, m;
+    nand2_1 gate_a (.A(A), .B(B), .Y(n));
+    inv_1   gate_b (.A(n), .Y(m));
+    inv_1   gate_b (.A(n), .Y());
+    buf_2   gate_c (.A(m), .X(X));
+endmodule
