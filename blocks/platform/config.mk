@@ -2,8 +2,8 @@
 
 export PROCESS = 130
 
-# Files from the kit, the flow and our cell build, gathered under build/ by
-# `make block` because none of them is committed here
+# make block copies the kit's and the flow's files into PLATFORM_BUILD, and the
+# cells' LEF, Liberty and GDS come from our own build.
 WOLAY_ROOT     ?= $(abspath $(PLATFORM_DIR)/../..)
 export PLATFORM_BUILD = $(WORK_HOME)/platform
 
@@ -20,8 +20,6 @@ export FILL_CELLS = fill_1
 export TIEHI_CELL_AND_PORT = conb_1 HI
 export TIELO_CELL_AND_PORT = conb_1 LO
 export MIN_BUF_CELL_AND_PORTS = buf_2 A X
-export ABC_DRIVER_CELL = buf_2
-export ABC_LOAD_IN_FF = 5
 
 # Floorplan
 export PLACE_SITE = wolay_site

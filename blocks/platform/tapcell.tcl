@@ -1,5 +1,5 @@
-# Taps alternate between rows, so no cell is farther than 13 um from a tap
-# against the kit's 15 um.
+# Taps come 25.76 um apart in a row, and the next row's sit halfway between.
+# signoff's routed check holds every cell to 15 um from a tap.
 tapcell \
   -distance 13 \
   -tapcell_master "$::env(TAP_CELL_NAME)"
