@@ -23,8 +23,9 @@ export DIE_AREA  = 0 0 36.80 32.64
 export CORE_AREA = 4.60 4.08 32.20 28.56
 
 # Threads
-# Global placement of this block took 8 s on 8 threads and under 1 s on 2,
-# with the same result, so the flow gets two whatever the machine has.
+# On 8 threads, global placement took 8 to 10 s while two ngspice jobs shared
+# the machine, against 0.5 s on 2 threads. The result is the same either way,
+# so the flow gets two whatever the machine has.
 export NUM_CORES = 2
 
 # Seeds and limits
