@@ -76,8 +76,8 @@ First review
      - Six dual-rail cells built on a template that no router has tried.
      - medium
      - The central cells, Liberty, Verilog and a first routed block come before the WDDL set.
-     - signoff routed on the first block.
-     - open (step 2)
+     - signoff routed on the single-rail keyadd block, which uses every row cell.
+     - done
    * - 7
      - Characterising all cells in one circuit with ``alterparam`` and ``reset`` takes 34 to
        93 minutes a corner.

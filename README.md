@@ -23,7 +23,8 @@ its reviews are kept in `doc/design_review.rst`.
 | `make char` | extracts the cells and characterises both corners side by side into `build/char` |
 | `make lib` | writes `build/lib/wolay__CORNER.lib` from the characterisation |
 | `make verilog` | writes `build/verilog/CELL.v` from the committed `views/lib/wolay__tt_025C_1v80.lib` |
-| `make test` | a rebuild from source, extraction, characterisation, the unit tests, `signoff run signoff/wolay.toml`, then the open items |
+| `make block` | places and routes the keyadd block into `build/block` with OpenROAD-flow-scripts |
+| `make test` | a rebuild from source, extraction, characterisation, the block, the unit tests, `signoff run signoff/wolay.toml`, then the open items |
 | `make views` | copies the built LEF and Liberty into `views/`, then writes the Verilog from the new Liberty into `views/verilog`; these committed views are what signoff compares with a fresh build |
 | `make wref` | reruns the reference-width sweep and rewrites `wolay/wref.tcl` |
 | `make truth-deck` | rewrites the truth-table bench `benches/truth/truth.sp` from `tests/cases/truth` |
@@ -42,7 +43,8 @@ runs `.ci/run`, which installs what is missing and calls `make test`.
 | ngspice | the reference-width sweep and the benches |
 | Python 3 with the klayout module | reading the written GDS in `tests/gds.test` |
 | netgen | LVS, run by signoff |
-| OpenSTA (`sta`), Yosys, Icarus Verilog | reading the Liberty and the Verilog in the unit tests and in signoff |
+| OpenSTA (`sta`), Yosys, Icarus Verilog | reading the Liberty and the Verilog in the unit tests and in signoff, and the block's testbench |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) | placing and routing the block |
 | `signoff` | the project's sign-off, installed on the machine |
 
 `signoff run` judges DRC, abutment, LVS, extraction, LEF, originality, the rebuilt views and our
@@ -272,6 +274,32 @@ buf_2 and conb_1. The 8-core run shared the machine with a routing flow (load av
 about 5), which is why it took longer than the one under `taskset`. Each cell's leakage states come from operating points on its first arc
 instance, so no idle instance stays in the transients. With 40 leakage instances of their
 own in the circuit, one corner of seven cells had taken 9 min 15 s.
+
+## Routed block
+
+`make block` places and routes keyadd, a single-rail 4-bit key addition with parity
+(Y = D xor K, P = the xor of Y) written by hand from every row cell, with
+OpenROAD-flow-scripts on our own platform in `blocks/platform`. Every instance of the
+structural netlist is dont_touch before the floorplan, so the flow adds only taps and fill,
+and `blocks/cellcount.tcl` checks the routed netlist against the structural one.
+`blocks/README.md` describes the platform, the block and its testbench.
+
+| Figure | Value |
+|---|---|
+| Instances | 26 logic cells as in the netlist (8 nand2_1, 6 oai21_1, 4 inv_1, 5 buf_2, 1 aoi21_1, 1 aoi31_1, 1 conb_1), 8 tap_1, 204 fill_1 |
+| Core | 27.60 x 24.48 um, 675.65 um2, six rows |
+| Utilisation | 43.3% |
+| Detailed routing | 0 violations after 4 iterations, `OR_SEED = 7` |
+| Worst path at tt | 0.821 ns, K[3] to P through 8 cells, OpenSTA with our tt Liberty and the flow's SPEF |
+| `make block` | 57 to 59 s on 8 cores, 54 to 57 s under `taskset -c 0,1` (flow steps 23 to 27 s) |
+
+These figures are from `make block` and `signoff run signoff/wolay.toml --only routed -v`
+in the commit that added the block. signoff's routed check passes: every row cell is used,
+Magic's and KLayout's DRC find nothing and LVS matches 113 devices. The Icarus testbench
+(`tclsh blocks/keyadd/simulate.tcl`) runs the routed netlist with our Verilog models over
+all 256 values of D and K with no mismatch, and fails with 128 mismatches on the planted
+wrong gate of tests/faults/keyadd_wrong_gate.patch (tests/block.test). The locked row
+keyadd_function stays open with a `tool:` reason, given in signoff/pending.
 
 ## Build and CI times
 
