@@ -308,15 +308,17 @@ keyadd_function stays open with a `tool:` reason, given in signoff/pending.
 | `make cells` (9 cells, one Magic session) | 1.0 s | 1.0 s |
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
 | `make char` (both corners side by side) | 4 min 10 s | 3 min 40 s |
-| `.ci/run` on a clean clone with an empty HOME | 8 min 23 s | 7 min 27 s |
+| `make block` | 57 to 59 s | 54 to 57 s |
+| `.ci/run` on a clean clone with an empty HOME | 7 min 45 s | 8 min 46 s |
 
 The `.ci/run` times were taken with `/usr/bin/time` on this machine for the commit that
-gave conb_1 its LEF class, while a routing flow ran on the machine beside them (load
-average about 5), which is why the 8-core run was the slower. The `make cells` time is from
-the commit that added the complex gates, and the `make wref` times from the first landing.
-`.ci/run` is mostly serial: the characterisation, the unit tests (about 3 minutes, of which
-`tests/char.test` takes the most) and the signoff run, whose checks run side by side and
-whose longest are the four planted faults and abutment (about 12 s each).
+added the routed block, while other jobs shared the machine. The `make char` and
+`make block` times are from the commits that added buf_2 and conb_1 and the block, the
+`make cells` time from the commit that added the complex gates, and the `make wref` times
+from the first landing. `.ci/run` is mostly serial: the characterisation, the block, the
+unit tests (about 3 minutes, of which `tests/char.test` takes the most) and the signoff
+run, whose checks run side by side and whose longest are the four planted faults, abutment
+and the routed check (10 to 15 s each).
 
 ## Open items
 
