@@ -61,7 +61,8 @@ proc liberty::table {rows width height what {least ""}} {
     return $rows
 }
 
-proc liberty::keys {value wanted what} {
+# Every wanted key must be there, an optional one may be, and no other is allowed.
+proc liberty::keys {value wanted what {optional {}}} {
     if {[catch {dict size $value}]} {
         error "$what is not a dict"
     }
@@ -71,7 +72,7 @@ proc liberty::keys {value wanted what} {
         }
     }
     foreach key [dict keys $value] {
-        if {$key ni $wanted} {
+        if {$key ni $wanted && $key ni $optional} {
             error "$what has an unknown key '$key'"
         }
     }
@@ -119,12 +120,7 @@ proc liberty::read_result {path} {
         error "no result file $path"
     }
     set result [fileutil::cat $path]
-
-    # The characteriser heads its result with how it was made
-    if {![catch {dict exists $result generated} present] && $present} {
-        dict unset result generated
-    }
-    liberty::keys $result {corner process vdd temp options slews loads cells} "the result"
+    liberty::keys $result {corner process vdd temp options slews loads cells} "the result" {generated}
     liberty::check_corner $result
     set slews [liberty::axis [dict get $result slews] slews]
     set loads [liberty::axis [dict get $result loads] loads]
