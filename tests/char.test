@@ -261,25 +261,37 @@ test char-nearest "grid points nearest 100 ps and 10 fF, for drive 1 and 2" -bod
 
 # Settling
 
-proc char_inv_arcs {} {
-    set cell [char_cell inv_1]
-    return [lmap arc [char::arcs $cell] {dict merge $arc [dict create cell_data $cell drive 1]}]
+proc char_cell_arcs {name} {
+    set cell [char_cell $name]
+    return [lmap arc [char::arcs $cell] {dict merge $arc [dict create cell_data $cell drive [char::cell_drive $cell]]}]
 }
 
 test char-settled-within "outputs 1.9% of VDD from their rails are settled" -body {
-    char::unsettled [char_inv_arcs] {level_1_start_y 1.7658 level_1_rise_y 0.0342 level_1_fall_y 1.7658} 1.8
+    char::unsettled [char_cell_arcs inv_1] {level_1_start_y 1.7658 level_1_rise_y 0.0342 level_1_fall_y 1.7658} 1.8
+} -result {}
+
+test char-settled-start-within "an output 1.9% of VDD above its low rail at the start is settled" -body {
+    char::unsettled [char_cell_arcs buf_2] {level_1_start_x 0.0342 level_1_rise_x 1.8 level_1_fall_x 0.0} 1.8
 } -result {}
 
 test char-settled-low-past "an output 2.1% of VDD above its low rail is late" -body {
-    char::unsettled [char_inv_arcs] {level_1_start_y 1.8 level_1_rise_y 0.0378 level_1_fall_y 1.8} 1.8
+    char::unsettled [char_cell_arcs inv_1] {level_1_start_y 1.8 level_1_rise_y 0.0378 level_1_fall_y 1.8} 1.8
 } -result {{arc 1 (inv_1 Y from A) at 0.0378 V after rise, expected 0.0 V}}
 
 test char-settled-high-past "an output 2.1% of VDD below its high rail is late" -body {
-    char::unsettled [char_inv_arcs] {level_1_start_y 1.8 level_1_rise_y 0.0 level_1_fall_y 1.7622} 1.8
+    char::unsettled [char_cell_arcs inv_1] {level_1_start_y 1.8 level_1_rise_y 0.0 level_1_fall_y 1.7622} 1.8
 } -result {{arc 1 (inv_1 Y from A) at 1.7622 V after fall, expected 1.8 V}}
 
+test char-settled-start-high-past "an output 2.1% of VDD below its high rail at the start is late" -body {
+    char::unsettled [char_cell_arcs inv_1] {level_1_start_y 1.7622 level_1_rise_y 0.0 level_1_fall_y 1.8} 1.8
+} -result {{arc 1 (inv_1 Y from A) at 1.7622 V after start, expected 1.8 V}}
+
+test char-settled-start-low-past "an output 2.1% of VDD above its low rail at the start is late" -body {
+    char::unsettled [char_cell_arcs buf_2] {level_1_start_x 0.0378 level_1_rise_x 1.8 level_1_fall_x 0.0} 1.8
+} -result {{arc 1 (buf_2 X from A) at 0.0378 V after start, expected 0.0 V}}
+
 test char-settled-missing "a missing level fails" -body {
-    error_of {char::unsettled [char_inv_arcs] {level_1_start_y 1.8 level_1_fall_y 1.8} 1.8}
+    error_of {char::unsettled [char_cell_arcs inv_1] {level_1_start_y 1.8 level_1_fall_y 1.8} 1.8}
 } -result {measurement level_1_rise_y is missing}
 
 # Windows
@@ -312,11 +324,18 @@ test char-energy-falling "a falling output's energy keeps the load out of it" -b
 } -result 0.034200
 
 test char-capacitance-sign "input charge of the wrong sign fails" -body {
-    set arc [lindex [char_inv_arcs] 0]
+    set arc [lindex [char_cell_arcs inv_1] 0]
     set values {delay_1_rise 1e-10 slew_1_rise 1e-10 drawn_1_rise 0 quiet_1_rise 0
         delay_1_fall 1e-10 slew_1_fall 1e-10 drawn_1_fall 0.02 quiet_1_fall 0 input_1_rise -0.0049 input_1_fall 0.0049}
     error_of {char::arc_figures 1 $arc $values 1.8 [char::window 0.1223 0.0094 0.0094] 0.0094}
 } -result {arc 1 (inv_1 from A): input charge of the wrong sign, rise -0.0027222222222222222 pF, fall 0.0027222222222222222 pF}
+
+test char-capacitance-sign-fall "input charge of the wrong sign on the falling edge alone fails" -body {
+    set arc [lindex [char_cell_arcs inv_1] 0]
+    set values {delay_1_rise 1e-10 slew_1_rise 1e-10 drawn_1_rise 0 quiet_1_rise 0
+        delay_1_fall 1e-10 slew_1_fall 1e-10 drawn_1_fall 0.02 quiet_1_fall 0 input_1_rise 0.0049 input_1_fall -0.0049}
+    error_of {char::arc_figures 1 $arc $values 1.8 [char::window 0.1223 0.0094 0.0094] 0.0094}
+} -result {arc 1 (inv_1 from A): input charge of the wrong sign, rise 0.0027222222222222222 pF, fall -0.0027222222222222222 pF}
 
 # Configuration
 
@@ -431,9 +450,11 @@ test char-ramps "every input ramp's 20-80% time matches its slew" -body {
 } -result {}
 
 # ngspice runs of inv_1
-# One characteriser run at grid point 3 3 (slew 0.1223 ns, load 0.0094 pF) at
+# One characteriser run at grid point 4 2 (slew 0.2821 ns, load 0.0035 pF) at
 # tt_025C_1v80 with gmin=1e-15, one with ngspice's default gmin and no grid
-# point, and hand decks of our own.
+# point, and hand decks of our own. The point is off the diagonal, so a run
+# that took the slew by column and the load by row would simulate 0.0531 ns
+# into 0.0254 pF instead and fail the comparisons.
 
 set work [fresh_directory char-ngspice]
 
@@ -489,12 +510,12 @@ proc char_inv_leakage {run vector} {
 
 # Leakage against one off device
 # The cell at A = 0 leaks through its off nMOS. With gmin=1e-15 it drew 0.83 pA
-# when we ran it, and the device 0.84 pA. ngspice's default gmin of 1e-12 S
+# when we ran it, and so did the device. ngspice's default gmin of 1e-12 S
 # across each reverse-biased junction adds 1.8 pA at the drain, so the same
 # comparison comes to about 3.
 
 test char-leakage-gmin "inv_1 at A = 0 draws about the off nfet's current with gmin=1e-15" -body {
-    set nanowatts [char_inv_leakage [char_inv_run point gmin=1e-15 {{3 3}}] !A]
+    set nanowatts [char_inv_leakage [char_inv_run point gmin=1e-15 {{4 2}}] !A]
     char_ratio [expr {$nanowatts * 1e-9 / 1.8}] [char_off_nfet nfet_small_gmin gmin=1e-15] [expr {1 / 1.35}] 1.35
 } -result {within 0.7407407407407407 to 1.35}
 
@@ -505,7 +526,7 @@ test char-leakage-default-gmin "at ngspice's default gmin the same comparison ex
 } -result {1 1}
 
 test char-leakage-vectors "inv_1 has one leakage entry per input vector, in order" -body {
-    lmap entry [char::cell_leakage [char_cell inv_1] [dict get [char_inv_run point gmin=1e-15 {{3 3}}] leakage] 1.8] {
+    lmap entry [char::cell_leakage [char_cell inv_1] [dict get [char_inv_run point gmin=1e-15 {{4 2}}] leakage] 1.8] {
         lindex $entry 0
     }
 } -result {!A A}
@@ -515,23 +536,27 @@ test char-leakage-vectors "inv_1 has one leakage entry per input vector, in orde
 # delays, transitions and the charges drawn from its supply and its input
 # source over each edge's window (meas integ). By hand, the rising output's
 # energy is VDD times the supply charge less C V^2 of the load, and the falling
-# output's is VDD times its charge. Leakage times the window (0.3 nA x 1.5 ns x
-# 1.8 V) is below 1e-6 pJ and is left out. When we ran it the rising output's
-# energy came to 0.00892 pJ by hand, 39.4 fJ from the supply less 30.5 fJ of
-# C V^2, and 0.00894 pJ from the characteriser, so a factor of 2 or a swapped
+# output's is VDD times its charge. Leakage times the window (0.32 nA x 1.13 ns
+# x 1.8 V) is below 1e-6 pJ and is left out. When we ran it the rising output's
+# energy came to 0.010060 pJ by hand, 21.40 fJ from the supply less 11.34 fJ of
+# C V^2, and 0.010059 pJ from the characteriser, so a factor of 2 or a swapped
 # edge shows at once. Delays and transitions agreed to the last digit and the
-# capacitance to 0.03%. The input rising at A makes Y fall, so the output's
+# capacitance to 0.005%. The input rising at A makes Y fall, so the output's
 # falling delay is taken from the input's rising edge.
+# The point is lightly loaded on purpose. At 2 4 (0.0254 pF) the time step is
+# 13.7 ps, and there meas integ came 2.4% short of the characteriser's rising
+# energy and 0.8% short of its capacitance on the input's fall. It approached
+# the characteriser's figures only with a finer step. Here the step is 3.3 ps.
 
 proc char_hand {} {
     global work hand
     if {[info exists hand]} {
         return $hand
     }
-    set window [char::window 0.1223 0.0094 0.0094]
+    set window [char::window 0.2821 0.0035 0.0035]
     set lines [list "* inv_1 by hand" {*}[char_models] ".options gmin=1e-15" \
         ".include [file normalize build/extracted/inv_1.spice]" \
-        "Vsup sup 0 1.8" "Vin in 0 PULSE([char::pulse 1.8 $window])" "Xinv in 0 0 sup sup out inv_1" "Cload out 0 9.4f" .end]
+        "Vsup sup 0 1.8" "Vin in 0 PULSE([char::pulse 1.8 $window])" "Xinv in 0 0 sup sup out inv_1" "Cload out 0 3.5f" .end]
     set session [char::session_open [file join $work hand] [join $lines \n]\n]
     set step [dict get $window step]
     set rise [char::time [dict get $window rise]]
@@ -552,7 +577,7 @@ proc char_hand {} {
         delay_output_falling delay_output_rising slew_output_falling slew_output_rising}]
     dict with values {}
     set hand [dict create \
-        rise [dict create energy [expr {(1.8 * -$supply_input_falling - 9.4e-15 * 1.8 * 1.8) * 1e12}] \
+        rise [dict create energy [expr {(1.8 * -$supply_input_falling - 3.5e-15 * 1.8 * 1.8) * 1e12}] \
             delay [expr {$delay_output_rising * 1e9}] transition [expr {$slew_output_rising * 1e9}]] \
         fall [dict create energy [expr {1.8 * -$supply_input_rising * 1e12}] \
             delay [expr {$delay_output_falling * 1e9}] transition [expr {$slew_output_falling * 1e9}]] \
@@ -561,7 +586,7 @@ proc char_hand {} {
 }
 
 proc char_inv_figure {args} {
-    return [dict get [char_inv_run point gmin=1e-15 {{3 3}}] figures 1 {3 3} {*}$args]
+    return [dict get [char_inv_run point gmin=1e-15 {{4 2}}] figures 1 {4 2} {*}$args]
 }
 
 test char-energy-rise-hand "inv_1's rising-output energy is the hand calculation's within 3%" -body {
@@ -602,6 +627,8 @@ test char-edges-apart "the output's rise and fall differ by more than 0.5% in de
 
 # Reruns
 # Without settling time the window is the ramp alone, which no output meets.
+# Both runs sit off the diagonal, so the slew that the failure names shows
+# that rows index the slews.
 
 proc char_with_window {base per_farad reruns script} {
     set saved [list $char::settle_base $char::settle_per_farad $char::reruns]
@@ -617,18 +644,18 @@ proc char_with_window {base per_farad reruns script} {
 
 test char-run-unsettled "a grid point still unsettled after its reruns fails" -body {
     char_with_window 0 0 1 {
-        set message [error_of {char_inv_run unsettled gmin=1e-15 {{0 0}}}]
+        set message [error_of {char_inv_run unsettled gmin=1e-15 {{0 1}}}]
     }
     regsub {: .*} $message {}
-} -result {grid point 0 0 (slew 0.01 ns) has not settled after 1 reruns} -match glob \
-    -output "char: grid point 0 0 not settled (* outputs), rerun with 2 times the window\n"
+} -result {grid point 0 1 (slew 0.01 ns) has not settled after 1 reruns} -match glob \
+    -output "char: grid point 0 1 not settled (* outputs), rerun with 2 times the window\n"
 
 test char-run-rerun "a grid point that settles on a rerun gives its figures" -body {
     char_with_window 0.03e-9 0 3 {
-        set run [char_inv_run rerun gmin=1e-15 {{0 0}}]
+        set run [char_inv_run rerun gmin=1e-15 {{0 1}}]
     }
-    expr {[dict get $run figures 1 {0 0} rise delay] > 0}
-} -result 1 -match glob -output "char: grid point 0 0 not settled*rerun with 2 times the window\n*"
+    expr {[dict get $run figures 1 {0 1} rise delay] > 0}
+} -result 1 -match glob -output "char: grid point 0 1 not settled*rerun with 2 times the window\n*"
 
 file delete -force $work
 foreach directory [glob -nocomplain -directory [temporaryDirectory] char-*] {

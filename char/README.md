@@ -145,7 +145,7 @@ missing. Besides the arc enumeration, parser, table and configuration cases, it 
 | Test | Compared with | When we ran it |
 |---|---|---|
 | char-ramps | each slew, within 1% | every source alone |
-| char-energy-rise-hand, char-energy-sum-hand | VDD times the supply charge from `meas integ` in a deck of our own, less C V^2, within 3% | inv_1 at 0.1223 ns and 9.4 fF: 0.008936 pJ against 0.008922 pJ |
+| char-energy-rise-hand, char-energy-sum-hand | VDD times the supply charge from `meas integ` in a deck of our own, less C V^2, within 3% | inv_1 at 0.2821 ns and 3.5 fF (grid point 4 2): 0.010059 pJ against 0.010060 pJ |
 | char-leakage-gmin | a lone 0.42 um nfet_01v8_lvt at Vgs = 0, Vds = 1.8 V, read at its source, within 1.35 | inv_1 at A = 0: 0.832 pA against 0.829 pA |
 | char-leakage-default-gmin | the same, at ngspice's default gmin, must exceed 1.35 | 2.63 pA against 0.829 pA |
 
