@@ -57,8 +57,8 @@ test compare-missing-cell "a missing cell is refused" -body {
 } -result {1 1}
 
 test compare-missing-file "a missing file is refused" -body {
-    catch {compare::cell_text tests/cases/compare/absent.lib two_1}
-} -result 1
+    list [catch {compare::cell_text tests/cases/compare/absent.lib two_1} message] $message
+} -result {1 {no Liberty file tests/cases/compare/absent.lib}}
 
 # The kit's own inv_1 at tt, against a hand interpolation of its cell_rise table
 # between slews 0.0531329 and 0.122474 ns and loads 0.00356533 and 0.00952062 pF:

@@ -108,6 +108,11 @@ set refusals {
     unknown_line {inv_1 {count: tests/cases/count/unknown_line.spice:5: unknown line: D0 VNB A sky130_fd_pr__diode_pw2nd_05v5 area=0.2}}
     other_model {inv_1 {count: tests/cases/count/other_model.spice:5: no sky130_fd_pr__ nfet or pfet model: X2 VNB A sky130_fd_pr__diode_pw2nd_05v5 area=0.2}}
     bad_value {inv_1 {count: tests/cases/count/bad_value.spice:5: a parasitic needs two nets and a value: Cw0 A VGND}}
+    garbled_value {inv_1 {count: tests/cases/count/garbled_value.spice:5: 'abc' is not a value: Cw0 A VGND abc}}
+    parasitic_word {inv_1 {count: tests/cases/count/parasitic_word.spice:5: 'abc' after the value: Cw0 A VGND 2.081e-17 m=1 abc}}
+    parasitic_parameter {inv_1 {count: tests/cases/count/parasitic_parameter.spice:5: parameter 'm=' is not key=value: Cw0 A VGND 2.081e-17 m=}}
+    device_word {inv_1 {count: tests/cases/count/device_word.spice:4: 'abc' after the parameters: X1 VGND A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 abc}}
+    device_parameter {inv_1 {count: tests/cases/count/device_parameter.spice:4: parameter 'm=1=2' is not key=value: X1 VGND A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1=2}}
     no_ends {inv_1 {count: tests/cases/count/no_ends.spice: subcircuit inv_1 has no .ends} {count: inv_1: no readable subcircuit inv_1 in the netlists}}
     outside {inv_1 {count: tests/cases/count/outside.spice:5: 'X1 VGND A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15' is outside any subcircuit} {count: inv_1: no readable subcircuit inv_1 in the netlists}}
     twice {inv_1 {count: tests/cases/count/twice.spice:6: subcircuit inv_1 is defined twice} {count: inv_1: no readable subcircuit inv_1 in the netlists}}
@@ -139,18 +144,19 @@ test count-refuse-descriptions "descriptions that cannot be read give no figure"
 } -result {1 {} {{count: garbled_1: cell garbled_1, stage Y, column 3: expected a name at the end of the expression} {count: misnamed_1: tests/cases/count/cells/misnamed_1.tcl describes cell inv_1, not misnamed_1}}}
 
 test count-refuse-no-descriptions "a folder without descriptions is refused" -body {
-    lrange [count_run -cells [fresh_directory count-empty] $cases/inv_1.spice] 0 1
-} -result {1 {}}
+    count_run -cells [fresh_directory count-empty] $cases/inv_1.spice
+} -result [list 1 {} [list "count: no cell descriptions in [temporaryDirectory]/count-empty" \
+    "count: inv_1: no description inv_1.tcl in [temporaryDirectory]/count-empty"]]
 
 test count-refuse-no-netlist "no netlist and no SIGNOFF_NETLIST is refused" -body {
     set saved [array get ::env SIGNOFF_NETLIST]
     unset -nocomplain ::env(SIGNOFF_NETLIST)
     try {
-        lrange [count_run -cells [count_cells inv_1]] 0 1
+        count_run -cells [count_cells inv_1]
     } finally {
         array set ::env $saved
     }
-} -result {1 {}}
+} -result {1 {} {{count: usage: tclsh benches/count/count.tcl ?-cells FOLDER? ?NETLIST...? (without a netlist, SIGNOFF_NETLIST must be set)}}}
 
 # Hand count on the extracted nand2_1
 # build/extracted/nand2_1.spice, from make cells and signoff extract, holds four

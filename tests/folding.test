@@ -129,8 +129,8 @@ test fold-past-least "fingers under the least width are refused" -body {
 
 test fold-off-grid "fingers off the 0.005 um grid are refused" -body {
     # 1.475 um in two fingers is 0.7375 um; three are under the grid as well
-    catch {$::layout eval {wolay::fold 1.475 0.92 0.42}}
-} -result 1
+    list [catch {$::layout eval {wolay::fold 1.475 0.92 0.42}} message] $message
+} -result {1 {a device of 1.475 um has no equal fingers of 0.42 to 0.92 um on the 0.005 um grid}}
 
 # Each device folds by its own count
 test fold-aoi21 "aoi21_1: every pMOS takes two fingers, every nMOS one" -body {

@@ -108,8 +108,8 @@ test schematic-wref-missing "a missing wref file exits 1" -body {
 } -result [list 1 "schematic: reference width file $cases/absent_wref.tcl not found"]
 
 test schematic-wref-half "one width on the command line still needs the file" -body {
-    lindex [run_schematic -wref $cases/absent_wref.tcl -wref_n 0.42 -out [fresh_directory schematic-half] cells/inv_1.tcl] 0
-} -result 1
+    run_schematic -wref $cases/absent_wref.tcl -wref_n 0.42 -out [fresh_directory schematic-half] cells/inv_1.tcl
+} -result [list 1 "schematic: reference width file $cases/absent_wref.tcl not found"]
 
 test schematic-wref-partial "a wref file that sets one width exits 1" -body {
     run_schematic -wref $cases/wref_partial.tcl -out [fresh_directory schematic-partial-wref] cells/inv_1.tcl
@@ -124,12 +124,12 @@ test schematic-wref-value "a width that is not positive exits 1" -body {
 } -result {1 {schematic: wref_p '-1.42' is not a positive width in um}}
 
 test schematic-option "an unknown option exits 1" -body {
-    lindex [run_schematic -wref_n 0.42 -wref_p 1.42 -kit nokit cells/inv_1.tcl] 0
-} -result 1
+    run_schematic -wref_n 0.42 -wref_p 1.42 -kit nokit cells/inv_1.tcl
+} -result {1 {schematic: unknown option -kit}}
 
 test schematic-no-cell "no cell file exits 1" -body {
-    lindex [run_schematic -wref_n 0.42 -wref_p 1.42] 0
-} -result 1
+    run_schematic -wref_n 0.42 -wref_p 1.42
+} -result {1 {schematic: usage: tclsh wolay/schematic.tcl ?-wref FILE? ?-wref_n W? ?-wref_p W? ?-out DIR? CELLFILE...}}
 
 test schematic-cell-missing "a missing cell file exits 1" -body {
     run_schematic -wref_n 0.42 -wref_p 1.42 -out [fresh_directory schematic-nofile] $cases/absent_1.tcl

@@ -17,6 +17,29 @@ test tie-edges "HI just under 90% and LO just over 10% of VDD each count, the va
     tie::unsettled [read_text $cases/edges.txt] 1.8
 } -result 2
 
+# Each boundary on its own, so that two thresholds moved the same way cannot
+# cancel: one start of the good log is set just inside or just past its share
+# of the 1.8 V supply (1.62 V for HI, 0.18 V for LO).
+proc tie_one_edge {measure value} {
+    set text [read_text $::cases/good.txt]
+    set count [regsub -line "^$measure\\s*=.*$" $text "$measure = $value" text]
+    if {$count != 1} {
+        error "good.txt has $count lines for $measure"
+    }
+    return [tie::unsettled $text 1.8]
+}
+
+foreach {measure value expected} {
+    hi_010 1.621 0
+    hi_010 1.619 1
+    lo_100 0.179 0
+    lo_100 0.181 1
+} {
+    test tie-edge-$measure-$value "$measure at $value V alone gives $expected" -body {
+        tie_one_edge $measure $value
+    } -result $expected
+}
+
 test tie-missing "a missing measure is refused, never read as settled" -body {
     list [catch {tie::unsettled [read_text $cases/missing.txt] 1.8} message] $message
 } -result {1 {no measure lo_101}}
@@ -26,8 +49,8 @@ test tie-garbled "a measure that is not a number is refused" -body {
 } -result {1 {measure hi_010 is not a number: nan}}
 
 test tie-empty "an empty log is refused" -body {
-    catch {tie::unsettled "" 1.8}
-} -result 1
+    list [catch {tie::unsettled "" 1.8} message] $message
+} -result {1 {no measure hi_000}}
 
 test tie-deck "the deck starts each instance's nodes from its name" -body {
     set deck [tie::deck header.sp netlist.sp 1.8]

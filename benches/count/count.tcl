@@ -77,9 +77,7 @@ proc count::device {words} {
 
     set length ""
     foreach parameter $parameters {
-        if {![regexp {^([^=]+)=([^=]+)$} $parameter - key value]} {
-            error "parameter '$parameter' is not key=value"
-        }
+        lassign [count::parameter $parameter] key value
         if {[string tolower $key] eq "l"} {
             if {![string is double -strict $value]} {
                 error "l=$value is not a plain number"
@@ -94,6 +92,13 @@ proc count::device {words} {
     return [list $model $gate $length $bulk [lsort [list $drain $source]]]
 }
 
+proc count::parameter {word} {
+    if {![regexp {^([^=]+)=([^=]+)$} $word - key value]} {
+        error "parameter '$word' is not key=value"
+    }
+    return [list $key $value]
+}
+
 proc count::parasitic {words} {
     variable value
     if {[llength $words] < 4} {
@@ -106,6 +111,7 @@ proc count::parasitic {words} {
         if {[string first = $word] < 0} {
             error "'$word' after the value"
         }
+        count::parameter $word
     }
 }
 

@@ -1,0 +1,6 @@
+* inv_1 with a device parameter that is not key=value
+.subckt inv_1 A VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1.475 l=0.15
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1=2
+Cw0 A VGND 2.081e-17
+.ends inv_1
