@@ -51,9 +51,8 @@ layout.write(sys.argv\[2\])
 } -result 5.6304
 
 test marker-no-file "a missing GDS is an error" -body {
-    list [catch {marker_report [file join $::scratch absent.gds]} message] \
-        [string match "*Unable to open file: [file join $::scratch absent.gds] *" $message]
-} -result {1 1}
+    list [catch {marker_report [file join $::scratch absent.gds]} message] $message
+} -result [list 1 "no GDS [file join $::scratch absent.gds]"]
 
 # device kinds after extraction
 foreach cell [lsearch -all -inline -not -regexp $built_cells {^(tap|fill)_}] {

@@ -1,4 +1,5 @@
 """Prints how much of a cell's outline the areaid.standardc marker leaves uncovered."""
+import os
 import sys
 
 import klayout.db as db
@@ -15,6 +16,8 @@ def region(layout, cell, layer):
 
 
 def main(path):
+    if not os.path.isfile(path):
+        raise SystemExit(f"no GDS {path}")
     layout = db.Layout()
     layout.read(path)
     tops = layout.top_cells()
