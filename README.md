@@ -309,10 +309,13 @@ keyadd_function stays open with a `tool:` reason, given in signoff/pending.
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
 | `make char` (both corners side by side) | 4 min 10 s | 3 min 40 s |
 | `make block` | 57 to 59 s | 54 to 57 s |
-| `.ci/run` on a clean clone with an empty HOME | 7 min 45 s | 8 min 46 s |
+| `.ci/run` on a clean clone with an empty HOME | 5 min 32 s | 5 min 41 s |
 
 The `.ci/run` times were taken with `/usr/bin/time` on this machine for the commit that
-added the routed block, while other jobs shared the machine. The `make char` and
+moved the characteriser's hand deck off the grid diagonal, with 591 tests passing. During
+the `taskset` run other test runs used the remaining cores. For the commit that added the
+routed block, on a machine shared with other jobs, they had been 7 min 45 s and 8 min 46 s.
+The `make char` and
 `make block` times are from the commits that added buf_2 and conb_1 and the block, the
 `make cells` time from the commit that added the complex gates, and the `make wref` times
 from the first landing. `.ci/run` is mostly serial: the characterisation, the block, the
