@@ -57,6 +57,69 @@ test stages-single "a one-stage cell places as before, its riser on the right" -
     list [dict get $cell sites] [dict get $cell risers] [dict get $cell routes]
 } -result {4 Y {}}
 
+# Mirrored WDDL halves
+# Each riser is given by the site it stands in, counted from 0 at the left edge.
+
+$::layout eval {
+    proc riser_sites {path} {
+        set arrangement [wolay::place_cell [wolay::read_cell $path]]
+        set sites {}
+        foreach riser [dict get $arrangement risers] {
+            lassign $riser net x
+            lappend sites $net [expr {int(floor($x / [wolay::rule site_width]))}]
+        }
+        return $sites
+    }
+}
+
+proc riser_sites {text} {
+    $::layout eval [list riser_sites [makeFile $text stage_cell.tcl]]
+}
+
+test stages-mirrored-and2 "wddl_and2_1 places Y_T, t, f, Y_F with t's riser on its left and f's on its right" -body {
+    set cell [placed [read_text cells/wddl_and2_1.tcl]]
+    list [dict get $cell sites] [riser_sites [read_text cells/wddl_and2_1.tcl]] \
+        [dict get $cell n] [dict get $cell p] [dict get $cell routes]
+} -result {16 {Y_T 0 t 3 f 12 Y_F 15} {Y_T VGND {} t t_n1 VGND {} VGND VGND f f VGND {} VGND Y_F}\
+    {Y_T VPWR {} VPWR t VPWR {} f_p1 f f_p1 VPWR f_p1 {} VPWR Y_F} {t f}}
+
+test stages-mirrored-drive2 "wddl_and2_2's output stages are mirror images, with one output contact in each p row" -body {
+    set cell [placed [read_text cells/wddl_and2_2.tcl]]
+    set n [dict get $cell n]
+    set p [dict get $cell p]
+    list [dict get $cell sites] [riser_sites [read_text cells/wddl_and2_2.tcl]] \
+        [lrange $n 0 2] [lrange $n end-2 end] [lrange $p 0 2] [lrange $p end-2 end]
+} -result {18 {Y_T 0 t 4 f 13 Y_F 17} {Y_T VGND {}} {{} VGND Y_F} {VPWR Y_T VPWR} {VPWR Y_F VPWR}}
+
+test stages-mirrored-ao21 "wddl_ao21_1 keeps the mirrored order with its three-literal halves" -body {
+    riser_sites [read_text cells/wddl_ao21_1.tcl]
+} -result {Y_T 0 t 3 f 19 Y_F 22}
+
+test stages-mirrored-order-free "the halves may be described in either order of their stages" -body {
+    riser_sites "cell and2_pair {\n stage f {A_F+B_F}\n stage t {A_T*B_T}\n stage Y_F {f}\n stage Y_T {t}\n}"
+} -result {Y_F 0 f 3 t 12 Y_T 15}
+
+test stages-trail-leaning "an inverter's trail leans to the asked end only among trails of equal cost" -body {
+    $::layout eval {
+        set edge {{0 A 0.42 Y VGND}}
+        set pair {{0 A 0.84 Y VPWR}}
+        list [lindex [wolay::row_trail $edge 0 Y] 1] \
+            [lindex [wolay::row_trail $edge 0 Y {} {near_end Y}] 1] \
+            [lindex [wolay::row_trail $edge 0 Y {} {near_start Y}] 1] \
+            [lindex [wolay::row_trail $pair 0 Y {0 2} {near_end Y}] 1]
+    }
+} -result {{{Y VGND}} {{VGND Y}} {{Y VGND}} {{VPWR VPWR}}}
+
+test stages-halves-share-input "halves that share an input are not mirrored" -body {
+    $::layout eval [list wolay::mirrored_halves [wolay::read_cell [makeFile \
+        "cell xor_half {\n stage t {A_T*B_F}\n stage Y_T {t}\n stage f {A_T*B_T}\n stage Y_F {f}\n}" xor_half.tcl]]]
+} -result {}
+
+test stages-one-chain-not-mirrored "a cell of one chain with two outputs is not mirrored" -body {
+    $::layout eval [list wolay::mirrored_halves [wolay::read_cell [makeFile \
+        "cell two_out {\n stage t {A*B}\n stage Y {t}\n stage Z {t}\n}" two_out.tcl]]]
+} -result {}
+
 # Ports of multi-stage cells
 test ports-internal "a stage output that another stage reads is no port, whatever its case" -body {
     $::layout eval {dict get [wolay::cell_ports [wolay::read_cell cells/buf_2.tcl]] order}

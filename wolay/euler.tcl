@@ -104,11 +104,25 @@ proc wolay::row_trail {edges order output {counts {}} {bounds {}}} {
     set best ""
     foreach end [lsort [dict keys $states]] {
         lassign [dict get $states $end] cost path
-        if {$best eq "" || [wolay::cost_less $cost [lindex $best 0]]} {
-            set best [list $cost $path]
+        set rank [concat $cost [wolay::trail_leaning $path $bounds]]
+        if {$best eq "" || [wolay::cost_less $rank [lindex $best 2]]} {
+            set best [list $cost $path $rank]
         }
     }
-    return $best
+    return [lrange $best 0 1]
+}
+
+# Among trails of equal cost, bounds may lean towards one that starts (near_start)
+# or ends (near_end) on a given net, as an output stage at a cell's end does.
+# Returns 0 where the trail does so or nothing is asked, else 1.
+proc wolay::trail_leaning {path bounds} {
+    if {[dict exists $bounds near_start] && [lindex $path 0 0] ne [dict get $bounds near_start]} {
+        return 1
+    }
+    if {[dict exists $bounds near_end] && [lindex $path end 1] ne [dict get $bounds near_end]} {
+        return 1
+    }
+    return 0
 }
 
 proc wolay::keep_state {statesName end cost path} {

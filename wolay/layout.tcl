@@ -94,28 +94,106 @@ proc wolay::plan_stage {description stage {context {}}} {
 }
 
 # Cell plan
-# Stages are placed left to right in the order given. Neighbours share a rail
-# contact where both rows allow it, and are parted by a break of two columns where
-# they do not. Each stage's output has a met1 riser joining its two rows: the last
-# stage's sits right of it, and any other stage's in a break after it. An internal
-# net runs in met1 along its consumer's pad track from its riser to the consumer's
-# gate pad. The first stage's riser goes to its left instead where that route
-# crosses no input pad at its level, which saves the break.
+# Stages are placed left to right. Neighbours share a rail contact where both rows
+# allow it, and are parted by a break of two columns where they do not. Each stage's
+# output has a met1 riser joining its two rows, on the side where its consumer lies,
+# and a riser between two stages sits in a break. An internal net runs in met1 along
+# its consumer's pad track from its riser to the consumer's gate pad.
+#
+# A cell of one chain keeps the order given, each riser on the right of its stage,
+# except that the first stage's riser goes to its left where that route crosses no
+# input pad at its level, which saves the break. A WDDL cell whose two halves share
+# no input is mirrored: the first half reversed with its risers on the left, then
+# the second half with its risers on the right (Y_T, t, f, Y_F), so the two output
+# stages are alike at the two ends of the cell.
 proc wolay::place_cell {description} {
-    if {[llength [dict get $description stages]] > 1} {
+    set halves [wolay::mirrored_halves $description]
+    if {$halves ne ""} {
+        lassign $halves first second
+        set plan {}
+        foreach stage [lreverse $first] {
+            lappend plan [list $stage left]
+        }
+        foreach stage $second {
+            lappend plan [list $stage right]
+        }
+        return [wolay::place_stages $description $plan 1]
+    }
+    set stages [dict get $description stages]
+    set plan [lmap stage $stages {list $stage right}]
+    if {[llength $stages] > 1} {
         try {
-            return [wolay::place_stages $description 1]
+            return [wolay::place_stages $description [lreplace $plan 0 0 [list [lindex $stages 0] left]]]
         } trap {WOLAY CROSSING} {} {}
     }
-    return [wolay::place_stages $description 0]
+    return [wolay::place_stages $description $plan]
 }
 
-proc wolay::place_stages {description firstLeft} {
-    set cell [dict get $description name]
+# Halves of a cell whose stages fall into two chains, each joined by internal nets
+# only, each ending in one output port and sharing no input with the other. Returns
+# the two chains' stages in the order given, or an empty string for any other cell.
+proc wolay::mirrored_halves {description} {
+    if {[dict get $description template] ne ""} {
+        return ""
+    }
     set stages [dict get $description stages]
-    set last [expr {[llength $stages] - 1}]
+    set ports [wolay::cell_ports $description]
+    if {[llength [dict get $ports outputs]] != 2} {
+        return ""
+    }
+    set chains {}
+    set producer {}
+    foreach stage $stages {
+        set joined {}
+        foreach name [wolay::literals [dict get $stage tree]] {
+            if {[dict exists $producer $name]} {
+                lappend joined [dict get $producer $name]
+            }
+        }
+        set joined [lsort -unique $joined]
+        if {![llength $joined]} {
+            set chain [llength $chains]
+            lappend chains {}
+        } elseif {[llength $joined] == 1
+                && [lindex $joined 0 1] == [llength [lindex $chains [lindex $joined 0 0]]] - 1} {
+            set chain [lindex $joined 0 0]
+        } else {
+            return ""
+        }
+        dict set producer [dict get $stage output] [list $chain [llength [lindex $chains $chain]]]
+        lset chains $chain [concat [lindex $chains $chain] [list $stage]]
+    }
+    if {[llength $chains] != 2} {
+        return ""
+    }
+    set inputs {}
+    foreach chain $chains position {0 1} {
+        set last [dict get [lindex $chain end] output]
+        if {$last ni [dict get $ports outputs]} {
+            return ""
+        }
+        foreach stage $chain {
+            foreach name [wolay::literals [dict get $stage tree]] {
+                if {$name in [dict get $ports inputs]} {
+                    dict set inputs $name $position 1
+                }
+            }
+        }
+    }
+    dict for {name halves} $inputs {
+        if {[dict size $halves] > 1} {
+            return ""
+        }
+    }
+    return $chains
+}
+
+proc wolay::place_stages {description sequence {mirrored 0}} {
+    set cell [dict get $description name]
+    set last [expr {[llength $sequence] - 1}]
     set ports [wolay::cell_ports $description]
     set half [wolay::rule column_pitch]
+    set sides [lmap entry $sequence {lindex $entry 1}]
 
     set kinds {n {} p {}}
     set heights {n {} p {}}
@@ -128,16 +206,38 @@ proc wolay::place_stages {description firstLeft} {
     set offset 0
     set breakAfter 0
     set sharesEnd 0
-    foreach stage $stages index [lsearch -all $stages *] {
-        set context [dict create riser right]
-        if {$index == 0 && $firstLeft} {
-            dict set context riser left
-            dict set context bounds [dict create n {end VGND} p {end VPWR}]
+    foreach entry $sequence index [lsearch -all $sequence *] {
+        lassign $entry stage side
+        set context [dict create riser $side]
+        set bounds {}
+
+        # A riser between two stages forces a break there; otherwise each row
+        # should end on its rail so that the next stage can share the contact.
+        set forced [expr {$index < $last && ($side eq "right" || [lindex $sides [expr {$index + 1}]] eq "left")}]
+        if {$index < $last && !$forced} {
+            dict set bounds n end VGND
+            dict set bounds p end VPWR
+        }
+        # In a mirrored cell the two output stages put their outputs at the cell's
+        # ends beside their risers, and the second half's empty columns go to the
+        # left, so that the two ends are mirror images.
+        if {$mirrored && $index == 0} {
+            set output [dict get $stage output]
+            dict set bounds n near_start $output
+            dict set bounds p near_start $output
+        }
+        if {$mirrored && $index == $last} {
+            set output [dict get $stage output]
+            dict set bounds n near_end $output
+            dict set bounds p near_end $output
+        }
+        if {$mirrored && $side eq "right"} {
+            dict set context empties left
         }
         set shareLeft [expr {$index > 0 && !$breakAfter && $sharesEnd}]
         if {$shareLeft} {
-            dict set context bounds [dict merge [expr {[dict exists $context bounds] ? [dict get $context bounds] : {}}] \
-                [dict create n {start VGND} p {start VPWR}]]
+            dict set bounds n start VGND
+            dict set bounds p start VPWR
             set before {}
             foreach row {n p} {
                 set kind [lindex [dict get $kinds $row] end]
@@ -146,6 +246,9 @@ proc wolay::place_stages {description firstLeft} {
                 }
             }
             dict set context before $before
+        }
+        if {[dict size $bounds]} {
+            dict set context bounds $bounds
         }
         set plan [wolay::plan_stage $description $stage $context]
         set arrangement [dict get $plan order arrangement]
@@ -202,7 +305,7 @@ proc wolay::place_stages {description firstLeft} {
             set riserX [expr {[wolay::position_x [expr {$offset + $columns}]] + $half}]
         }
         lappend risers [list $output $riserX]
-        set breakAfter [expr {$index < $last && [dict get $arrangement riser] eq "right"}]
+        set breakAfter $forced
         set sharesEnd [dict get $arrangement shares end]
         incr offset $columns
     }

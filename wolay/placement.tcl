@@ -9,10 +9,11 @@ namespace eval wolay {}
 # poly.7, so an empty column or a break must lie between them. Each literal's empty
 # columns go to its left or right, and where neither row can be helped a spacer
 # column with no gate is added. before gives, for a row, the width of a gate just
-# left of the first literal (a neighbouring stage that shares its contact). Returns
-# {spacers placement}: for each literal a 0 or 1, a spacer on its left, and
-# {left_n left_p}, its empty columns on the left in each row.
-proc wolay::place_empties {order spans rows {before {}}} {
+# left of the first literal (a neighbouring stage that shares its contact). Among
+# placements with equally few spacers, the empty columns go to the side given
+# (right by default). Returns {spacers placement}: for each literal a 0 or 1, a
+# spacer on its left, and {left_n left_p}, its empty columns on the left in each row.
+proc wolay::place_empties {order spans rows {before {}} {side right}} {
     set options {}
     foreach index $order {
         set spareN [expr {[dict get $spans $index] - [dict get $rows n count $index]}]
@@ -22,6 +23,9 @@ proc wolay::place_empties {order spans rows {before {}}} {
             for {set leftP 0} {$leftP <= $spareP} {incr leftP} {
                 lappend choices [list $leftN $leftP]
             }
+        }
+        if {$side eq "left"} {
+            set choices [lreverse $choices]
         }
         lappend options $choices
     }
@@ -138,7 +142,8 @@ proc wolay::arrange_stage {stage candidate} {
     set before [expr {[dict exists $stage before] ? [dict get $stage before] : {}}]
     set bounds [expr {[dict exists $stage bounds] ? [dict get $stage bounds] : {}}]
     set side [expr {[dict exists $stage riser] ? [dict get $stage riser] : "right"}]
-    lassign [wolay::place_empties $order $spans $rows $before] spacers placement
+    set empties [expr {[dict exists $stage empties] ? [dict get $stage empties] : "right"}]
+    lassign [wolay::place_empties $order $spans $rows $before $empties] spacers placement
 
     lassign [wolay::stage_columns $stage $order $trails $rows $spans $spacers $placement] literals kinds nets
     set result [dict create order $order columns [llength $literals] literals $literals \
