@@ -132,56 +132,49 @@ proc wolay::place_cell {description} {
 # Halves of a cell whose stages fall into two chains, each joined by internal nets
 # only, each ending in one output port and sharing no input with the other. Returns
 # the two chains' stages in the order given, or an empty string for any other cell.
+# Stages must come after the stage that drives what they read. A net read by two
+# stages of one chain leaves an unread output at the end of one branch, so such a
+# cell has more than two outputs and is refused by their count.
 proc wolay::mirrored_halves {description} {
-    if {[dict get $description template] ne ""} {
-        return ""
-    }
-    set stages [dict get $description stages]
     set ports [wolay::cell_ports $description]
     if {[llength [dict get $ports outputs]] != 2} {
         return ""
     }
     set chains {}
     set producer {}
-    foreach stage $stages {
+    set readers {}
+    foreach stage [dict get $description stages] {
+        set names [wolay::literals [dict get $stage tree]]
         set joined {}
-        foreach name [wolay::literals [dict get $stage tree]] {
+        foreach name $names {
             if {[dict exists $producer $name]} {
                 lappend joined [dict get $producer $name]
+            } elseif {$name ni [dict get $ports inputs]} {
+                return ""
             }
         }
         set joined [lsort -unique $joined]
         if {![llength $joined]} {
             set chain [llength $chains]
             lappend chains {}
-        } elseif {[llength $joined] == 1
-                && [lindex $joined 0 1] == [llength [lindex $chains [lindex $joined 0 0]]] - 1} {
-            set chain [lindex $joined 0 0]
+        } elseif {[llength $joined] == 1} {
+            set chain [lindex $joined 0]
         } else {
             return ""
         }
-        dict set producer [dict get $stage output] [list $chain [llength [lindex $chains $chain]]]
+        dict set producer [dict get $stage output] $chain
         lset chains $chain [concat [lindex $chains $chain] [list $stage]]
+        foreach name $names {
+            if {$name in [dict get $ports inputs]} {
+                dict set readers $name $chain 1
+            }
+        }
     }
     if {[llength $chains] != 2} {
         return ""
     }
-    set inputs {}
-    foreach chain $chains position {0 1} {
-        set last [dict get [lindex $chain end] output]
-        if {$last ni [dict get $ports outputs]} {
-            return ""
-        }
-        foreach stage $chain {
-            foreach name [wolay::literals [dict get $stage tree]] {
-                if {$name in [dict get $ports inputs]} {
-                    dict set inputs $name $position 1
-                }
-            }
-        }
-    }
-    dict for {name halves} $inputs {
-        if {[dict size $halves] > 1} {
+    dict for {name chainsOf} $readers {
+        if {[dict size $chainsOf] > 1} {
             return ""
         }
     }
