@@ -57,6 +57,25 @@ set refusals {
     garbled         {generate: tests/cases/truth_bad/garbled.truth:4: expected 'inputs : outputs', found '0 1 1'}
     columns         {generate: tests/cases/truth_bad/columns.truth:5: expected 2 inputs and 1 outputs, found 1 and 1}
     absent          {generate: no truth table tests/cases/truth_bad/absent.truth}
+
+    dual_input_high         {generate: tests/cases/truth_bad/dual_input_high.truth:7: input rails B_T and B_F are both high}
+    dual_partly_precharged  {generate: tests/cases/truth_bad/dual_partly_precharged.truth:7: vector {1 0 0 0} is partly precharged, with both rails of B low}
+    dual_precharge_true     {generate: tests/cases/truth_bad/dual_precharge_true.truth:4: output Y_T is high in precharge}
+    dual_precharge_false    {generate: tests/cases/truth_bad/dual_precharge_false.truth:4: output Y_F is high in precharge}
+    dual_output_both        {generate: tests/cases/truth_bad/dual_output_both.truth:8: output rails Y_T and Y_F are both high}
+    dual_output_neither     {generate: tests/cases/truth_bad/dual_output_neither.truth:5: neither Y_T nor Y_F is high in evaluation}
+    dual_missing_evaluation {generate: tests/cases/truth_bad/dual_missing_evaluation.truth: vector {1 0 0 1} of {A_T A_F B_T B_F} is missing}
+    dual_missing_first      {generate: tests/cases/truth_bad/dual_missing_first.truth: vector {0 1 0 1} of {A_T A_F B_T B_F} is missing}
+    dual_missing_last       {generate: tests/cases/truth_bad/dual_missing_last.truth: vector {1 0 1 0} of {A_T A_F B_T B_F} is missing}
+    dual_missing_precharge  {generate: tests/cases/truth_bad/dual_missing_precharge.truth: vector {0 0 0 0} of {A_T A_F B_T B_F} is missing}
+    dual_repeated           {generate: tests/cases/truth_bad/dual_repeated.truth:7: vector {0 1 1 0} is listed again, first at line 6}
+    dual_unpaired_input     {generate: tests/cases/truth_bad/dual_unpaired_input.truth:3: B_T has no partner B_F among the inputs}
+    dual_unpaired_output    {generate: tests/cases/truth_bad/dual_unpaired_output.truth:3: Y_T has no partner Y_F among the outputs}
+    dual_split_pair         {generate: tests/cases/truth_bad/dual_split_pair.truth:3: B_T has no partner B_F among the inputs}
+    dual_not_rail           {generate: tests/cases/truth_bad/dual_not_rail.truth:3: B is not a rail name (X_T or X_F) in a dual-rail table}
+    dual_no_inputs          {generate: tests/cases/truth_bad/dual_no_inputs.truth:3: a dual-rail table needs at least one input pair}
+    dual_twice              {generate: tests/cases/truth_bad/dual_twice.truth:3: dual-rail is given twice}
+    dual_late               {generate: tests/cases/truth_bad/dual_late.truth:3: expected 'inputs : outputs', found 'dual-rail'}
 }
 foreach {table message} $refusals {
     test truth-refuse-$table "the generator refuses $table" -body {
@@ -206,6 +225,74 @@ test truth-columns-by-name "input columns are wired to ports by name, not by col
     set run [ngspice_run $work/follow_run $deck]
     list [dict get $run status] [dict get $run errors] [truth_count $run mismatches_follow_1]
 } -result {0 {} 0}
+
+# Dual-rail columns out of port order
+# A stand-in dual_follow_1 copies A_T to Y_T and A_F to Y_F and ignores B. Its
+# table lists B before A and the true rail of A last, so a deck that wired the
+# columns in the table's order would miss at A=0 B=0 and A=1 B=1, and one that
+# compared outputs by column would miss at every evaluation vector.
+
+test truth-dual-columns-by-name "dual-rail columns are wired to ports by name, not by column" -body {
+    set table {
+        "dual-rail"
+        "B_T B_F A_F A_T : Y_T Y_F"
+        "0 0 0 0 : 0 0"
+        "0 1 1 0 : 0 1"
+        "1 0 1 0 : 0 1"
+        "0 1 0 1 : 1 0"
+        "1 0 0 1 : 1 0"
+    }
+    set deck [truth_stand_in_table_deck dual_follow dual_follow_1 $table {
+        ".subckt dual_follow_1 A_F A_T B_F B_T VGND VNB VPB VPWR Y_F Y_T"
+        "Et Y_T VGND A_T VGND 1" "Ef Y_F VGND A_F VGND 1"
+        "Rbt B_T VGND 1k" "Rbf B_F VGND 1k"
+        ".ends dual_follow_1"
+    }]
+    set run [ngspice_run $work/dual_follow_run $deck]
+    list [dict get $run status] [dict get $run errors] [truth_count $run mismatches_dual_follow_1]
+} -result {0 {} 0}
+
+# Hand tables against behavioural stand-ins
+# Each stand-in computes its rails from the functions with B sources, on inputs
+# that sit at 0 or at the supply. The committed table must give no mismatch, and
+# a copy with the outputs of its last evaluation row swapped must give one.
+
+proc rail_and {a b} { return "($a*$b/v(VPWR))" }
+proc rail_or {a b} { return "($a+$b-$a*$b/v(VPWR))" }
+
+set dual_stand_ins [dict create \
+    wddl_and2_1 [list "A_F A_T B_F B_T" [rail_and v(A_T) v(B_T)] [rail_or v(A_F) v(B_F)]] \
+    wddl_and2_2 [list "A_F A_T B_F B_T" [rail_and v(A_T) v(B_T)] [rail_or v(A_F) v(B_F)]] \
+    wddl_ao21_1 [list "A1_F A1_T A2_F A2_T B1_F B1_T" \
+        [rail_or [rail_and v(A1_T) v(A2_T)] v(B1_T)] \
+        [rail_and [rail_or v(A1_F) v(A2_F)] v(B1_F)]]]
+
+proc truth_dual_stand_in {cell} {
+    lassign [dict get $::dual_stand_ins $cell] inputs true false
+    return [list ".subckt $cell $inputs VGND VNB VPB VPWR Y_F Y_T" \
+        "Bt Y_T VGND V=$true" "Bf Y_F VGND V=$false" ".ends $cell"]
+}
+
+proc truth_swap_last_row {table} {
+    lassign [split [lindex $table end] :] vector values
+    return [lreplace $table end end "$vector: [string map {0 1 1 0} [string trim $values]]"]
+}
+
+dict for {cell -} $dual_stand_ins {
+    set table [split [string trim [read_text tests/cases/truth/$cell.truth]] \n]
+
+    test truth-dual-hand-$cell "the hand-written $cell table agrees with its stand-in" -body {
+        set deck [truth_stand_in_table_deck hand_$cell $cell $table [truth_dual_stand_in $cell]]
+        set run [ngspice_run $work/hand_${cell}_run $deck]
+        list [dict get $run status] [dict get $run errors] [truth_count $run mismatches_$cell]
+    } -result {0 {} 0}
+
+    test truth-dual-wrong-$cell "a wrong expected rail in the $cell table gives one mismatch" -body {
+        set deck [truth_stand_in_table_deck wrong_$cell $cell [truth_swap_last_row $table] [truth_dual_stand_in $cell]]
+        set run [ngspice_run $work/wrong_${cell}_run $deck]
+        list [dict get $run status] [dict get $run errors] [truth_count $run mismatches_$cell]
+    } -result {0 {} 1}
+}
 
 # Without the operating point no node voltage exists, so every comparison fails
 # and the count is the number of vectors, with ngspice reporting errors.

@@ -30,12 +30,102 @@ proc truth::split_row {text where} {
     return [lmap side $sides {regexp -all -inline {\S+} $side}]
 }
 
+# Rail pairs of one side of a dual-rail header, in order of first appearance.
+# Each pair is {name true_column false_column}.
+proc truth::rail_pairs {names side where} {
+    set columns [dict create]
+    set column 0
+    foreach name $names {
+        if {![regexp {^(.+)_([TF])$} $name - base rail]} {
+            error "$where: $name is not a rail name (X_T or X_F) in a dual-rail table"
+        }
+        dict set columns $base $rail $column
+        incr column
+    }
+    set pairs {}
+    dict for {base rails} $columns {
+        foreach {rail other} {T F F T} {
+            if {![dict exists $rails $other]} {
+                error "$where: ${base}_$rail has no partner ${base}_$other among the $side"
+            }
+        }
+        lappend pairs [list $base [dict get $rails T] [dict get $rails F]]
+    }
+    return $pairs
+}
+
+# A dual-rail row is either the precharge vector, with every rail low, or an
+# evaluation vector, with one rail of every pair high.
+proc truth::check_dual_row {input_pairs output_pairs vector values where} {
+    set idle {}
+    foreach pair $input_pairs {
+        lassign $pair base true false
+        set rails [list [lindex $vector $true] [lindex $vector $false]]
+        if {$rails eq {1 1}} {
+            error "$where: input rails ${base}_T and ${base}_F are both high"
+        }
+        if {$rails eq {0 0}} {
+            lappend idle $base
+        }
+    }
+
+    if {[llength $idle] == [llength $input_pairs]} {
+        foreach pair $output_pairs {
+            lassign $pair base true false
+            foreach rail {T F} column [list $true $false] {
+                if {[lindex $values $column]} {
+                    error "$where: output ${base}_$rail is high in precharge"
+                }
+            }
+        }
+        return
+    }
+    if {[llength $idle]} {
+        error "$where: vector {$vector} is partly precharged, with both rails of [join $idle {, }] low"
+    }
+
+    foreach pair $output_pairs {
+        lassign $pair base true false
+        switch -- [expr {[lindex $values $true] + [lindex $values $false]}] {
+            0 { error "$where: neither ${base}_T nor ${base}_F is high in evaluation" }
+            2 { error "$where: output rails ${base}_T and ${base}_F are both high" }
+        }
+    }
+}
+
+# Every vector a table must list, in its column order
+proc truth::single_rail_vectors {inputs} {
+    set width [llength $inputs]
+    set vectors {}
+    for {set index 0} {$index < (1 << $width)} {incr index} {
+        lappend vectors [expr {$width ? [split [format %0*b $width $index] {}] : {}}]
+    }
+    return $vectors
+}
+
+proc truth::dual_rail_vectors {inputs pairs} {
+    set precharge [lrepeat [llength $inputs] 0]
+    set vectors [list $precharge]
+    set count [llength $pairs]
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        set vector $precharge
+        foreach pair $pairs bit [split [format %0*b $count $index] {}] {
+            lassign $pair - true false
+            lset vector $true $bit
+            lset vector $false [expr {!$bit}]
+        }
+        lappend vectors $vector
+    }
+    return $vectors
+}
+
 proc truth::read_table {path} {
     variable rails
     if {![file isfile $path]} {
         error "no truth table $path"
     }
     set header {}
+    set dual 0
     set rows {}
     set seen {}
     set number 0
@@ -46,6 +136,13 @@ proc truth::read_table {path} {
             continue
         }
         set where "$path:$number"
+        if {$header eq "" && $text eq "dual-rail"} {
+            if {$dual} {
+                error "$where: dual-rail is given twice"
+            }
+            set dual 1
+            continue
+        }
         lassign [truth::split_row $text $where] left right
 
         # Header
@@ -67,6 +164,13 @@ proc truth::read_table {path} {
                 }
                 lappend names [string tolower $name]
             }
+            if {$dual} {
+                if {![llength $left]} {
+                    error "$where: a dual-rail table needs at least one input pair"
+                }
+                set input_pairs [truth::rail_pairs $left inputs $where]
+                set output_pairs [truth::rail_pairs $right outputs $where]
+            }
             continue
         }
 
@@ -81,6 +185,9 @@ proc truth::read_table {path} {
                 error "$where: value '$value' is neither 0 nor 1"
             }
         }
+        if {$dual} {
+            truth::check_dual_row $input_pairs $output_pairs $left $right $where
+        }
         if {[dict exists $seen $left]} {
             error "$where: vector {$left} is listed again, first at line [dict get $seen $left]"
         }
@@ -93,9 +200,12 @@ proc truth::read_table {path} {
 
     # Every vector once
     lassign $header inputs outputs
-    set width [llength $inputs]
-    for {set index 0} {$index < (1 << $width)} {incr index} {
-        set vector [expr {$width ? [split [format %0*b $width $index] {}] : {}}]
+    if {$dual} {
+        set vectors [truth::dual_rail_vectors $inputs $input_pairs]
+    } else {
+        set vectors [truth::single_rail_vectors $inputs]
+    }
+    foreach vector $vectors {
         if {![dict exists $seen $vector]} {
             error "$path: vector {$vector} of {$inputs} is missing"
         }
