@@ -183,20 +183,76 @@ proc char::when {inputs vector} {
     }] &]
 }
 
+# Halves
+# Stages that share a net, an input or an internal one, belong to one part. A
+# WDDL cell whose rails read no common input falls into two parts joined only
+# through the supplies. Parts come in the order of their first stage, each with
+# its inputs and outputs in the cell's order.
+
+proc char::halves {cell} {
+    set parts {}
+    set index 0
+    foreach stage [dict get $cell stages] {
+        set nets [list [dict get $stage output] {*}[wolay::literals [dict get $stage tree]]]
+        set first $index
+        set rest {}
+        foreach part $parts {
+            lassign $part start members
+            set common [lmap net $nets {
+                if {$net ni $members} continue
+                set net
+            }]
+            if {[llength $common]} {
+                set first [expr {min($first, $start)}]
+                lappend nets {*}$members
+            } else {
+                lappend rest $part
+            }
+        }
+        set parts [list {*}$rest [list $first [lsort -unique $nets]]]
+        incr index
+    }
+    return [lmap part [lsort -integer -index 0 $parts] {
+        set members [lindex $part 1]
+        dict create inputs [lmap input [dict get $cell inputs] {
+            if {$input ni $members} continue
+            set input
+        }] outputs [lmap output [dict get $cell outputs] {
+            if {$output ni $members} continue
+            set output
+        }]
+    }]
+}
+
+# Inputs of the part that drives an output; all inputs for a template cell
+proc char::half_inputs {cell output} {
+    foreach half [char::halves $cell] {
+        if {$output in [dict get $half outputs]} {
+            return [dict get $half inputs]
+        }
+    }
+    return [dict get $cell inputs]
+}
+
 # Arcs
-# One arc per output, related input and side state of the other inputs in which
-# that input switches the output. Each arc records the output value after the
-# related input rises (high) and after it falls (low).
+# One arc per output, related input and side state of the other inputs of the
+# output's own part, in which that input switches the output. Inputs of another
+# part cannot switch it and are held at 0. Each arc records the output value
+# after the related input rises (high) and after it falls (low).
 
 proc char::arcs {cell} {
-    set inputs [dict get $cell inputs]
+    set held {}
+    foreach input [dict get $cell inputs] {
+        dict set held $input 0
+    }
     set arcs {}
     foreach output [dict get $cell outputs] {
+        set inputs [char::half_inputs $cell $output]
         foreach related $inputs {
             set others [lsearch -all -inline -exact -not $inputs $related]
             foreach state [char::vectors $others] {
-                set low [dict get [char::evaluate $cell [dict merge $state [dict create $related 0]]] $output]
-                set high [dict get [char::evaluate $cell [dict merge $state [dict create $related 1]]] $output]
+                set low [dict get [char::evaluate $cell [dict merge $held $state [dict create $related 0]]] $output]
+                set high [dict get [char::evaluate $cell [dict merge $held $state [dict create $related 1]]] $output]
                 if {$low != $high} {
                     lappend arcs [dict create cell [dict get $cell name] output $output related $related \
                         state $state low $low high $high]
@@ -205,6 +261,56 @@ proc char::arcs {cell} {
         }
     }
     return $arcs
+}
+
+# Shared instances
+# A cell of two parts gives one instance to the k-th arc of its first part
+# together with the k-th arc of its second, so it needs as many instances as
+# its larger part has arcs. Any other cell gives every arc an instance of its
+# own. Returns the arcs grouped by instance.
+
+proc char::pairs {cell arcs} {
+    set halves [char::halves $cell]
+    if {[llength $halves] != 2} {
+        return [lmap arc $arcs {list $arc}]
+    }
+    set lists {}
+    foreach half $halves {
+        lappend lists [lmap arc $arcs {
+            if {[dict get $arc output] ni [dict get $half outputs]} continue
+            set arc
+        }]
+    }
+    lassign $lists first second
+    set groups {}
+    for {set index 0} {$index < max([llength $first], [llength $second])} {incr index} {
+        set group {}
+        foreach list $lists {
+            if {$index < [llength $list]} {
+                lappend group [lindex $list $index]
+            }
+        }
+        lappend groups $group
+    }
+    return $groups
+}
+
+# Input events of an instance, in the order the levels are checked. Each entry
+# is a label, the check's place in windows after the first edge, and the level
+# of each arc's related input there, in the instance's arc order. Every input
+# rises at its arc's offset and falls one window later, so a lone arc rises at
+# 0 and falls at 1. In a pair the second arc does both half a window after the
+# first, and each edge has half a window to itself.
+proc char::checks {count} {
+    switch -- $count {
+        1 {
+            return {{start 0 {0}} {rise 1 {1}} {fall 2 {0}}}
+        }
+        2 {
+            return {{start 0 {0 0}} {rise_1 0.5 {1 0}} {rise_2 1 {1 1}} {fall_1 1.5 {0 1}} {fall_2 2 {0 0}}}
+        }
+    }
+    error "an instance carries 1 or 2 arcs, not $count"
 }
 
 # Sense of one output and input over all of its arcs
@@ -225,13 +331,27 @@ proc char::sense {arcs output related} {
     return [lindex $senses 0]
 }
 
-# Output values of an arc's instance after each input edge, for every output
-proc char::arc_levels {cell arc} {
-    set related [dict get $arc related]
+# Inputs of an instance at each check, as a dict of label to a dict of every
+# input's level. values holds the inputs that no arc of the instance switches.
+proc char::instance_inputs {arcs values} {
+    set inputs {}
+    foreach check [char::checks [llength $arcs]] {
+        lassign $check label - related
+        set levels $values
+        foreach arc $arcs level $related {
+            dict set levels [dict get $arc related] $level
+        }
+        dict set inputs $label $levels
+    }
+    return $inputs
+}
+
+# Output values of an instance at each check, for every output
+proc char::instance_levels {cell arcs values} {
     set levels {}
-    foreach {edge value} {start 0 rise 1 fall 0} {
-        set values [char::evaluate $cell [dict merge [dict get $arc state] [dict create $related $value]]]
-        dict set levels $edge [lmap output [dict get $cell outputs] {dict get $values $output}]
+    dict for {label inputs} [char::instance_inputs $arcs $values] {
+        set outputs [char::evaluate $cell $inputs]
+        dict set levels $label [lmap output [dict get $cell outputs] {dict get $outputs $output}]
     }
     return $levels
 }

@@ -68,11 +68,27 @@ proc char::time {value} {
     return [format %.12g $value]
 }
 
-# Input pulse: low, a rising ramp at rise, high until fall, a falling ramp
-proc char::pulse {vdd window} {
+# Input pulse: low, a rising ramp at rise, high until fall, a falling ramp.
+# A shift in s moves both edges later.
+proc char::pulse {vdd window {shift 0}} {
     dict with window {}
-    return [list 0 $vdd [char::time $rise] [char::time $ramp] [char::time $ramp] \
+    return [list 0 $vdd [char::time [expr {$rise + $shift}]] [char::time $ramp] [char::time $ramp] \
         [char::time [expr {$width - $ramp}]] [char::time [expr {4 * $stop}]]]
+}
+
+# Time of a level check, given in windows after the first edge
+proc char::check_time {window place} {
+    dict with window {}
+    set start [lindex [list $rise $fall $stop] [expr {int($place)}]]
+    return [expr {$start + ($place - int($place)) * $width}]
+}
+
+# An arc's own edges and the length of each edge's span, in s
+proc char::schedule {arc window} {
+    set width [dict get $window width]
+    set shift [expr {[dict get $arc offset] * $width}]
+    return [dict create shift $shift rise [expr {[dict get $window rise] + $shift}] \
+        fall [expr {[dict get $window fall] + $shift}] span [expr {[dict get $arc span] * $width}]]
 }
 
 # Names
@@ -136,10 +152,11 @@ proc char::integrator {kind index} {
 }
 
 # Deck
-# arcs: the arc dicts, each with its cell dict under key cell_data. leaks: dicts
-# of cell (name), cell_data and vector.
+# plan: from char::plan. A cell that has arcs is held for its leakage by its
+# first instance, whose inputs that no arc switches sit on sources of their
+# own. A cell without arcs gets an instance for each leakage vector.
 
-proc char::deck {title corner options netlists arcs leaks vdd} {
+proc char::deck {title corner options plan vdd} {
     set lines [list "* $title" \
         ".lib [char::model_library] [dict get $corner process]" \
         ".temp [dict get $corner temp]" \
@@ -147,17 +164,17 @@ proc char::deck {title corner options netlists arcs leaks vdd} {
     if {$options ne ""} {
         lappend lines ".options $options"
     }
-    foreach netlist $netlists {
+    foreach netlist [dict get $plan netlists] {
         lappend lines ".include [file normalize $netlist]"
     }
     lappend lines "" "Vpwr vpwr 0 {vdd}"
 
     set index 0
     set designated {}
-    foreach leak $leaks {
+    foreach leak [dict get $plan leaks] {
         incr index
-        if {[dict get $leak arc] ne ""} {
-            dict set designated [dict get $leak arc] 1
+        if {[dict get $leak instance] ne ""} {
+            dict set designated [dict get $leak instance] 1
             continue
         }
         set cell [dict get $leak cell_data]
@@ -169,28 +186,39 @@ proc char::deck {title corner options netlists arcs leaks vdd} {
             "Xleak_$index [char::connect $cell [char::node leak $index] $vector $outputs] $name"
     }
 
-    set index 0
-    foreach arc $arcs {
-        incr index
-        set cell [dict get $arc cell_data]
+    set arcs [dict get $plan arcs]
+    set instance 0
+    foreach entry [dict get $plan instances] {
+        incr instance
+        set cell [dict get $entry cell_data]
         set name [dict get $cell name]
-        set related [dict get $arc related]
-        set outputs [char::output_nodes $cell arc $index]
-        set values [dict merge [dict get $arc state] [dict create $related [char::node in $index]]]
+        set outputs [char::output_nodes $cell arc $instance]
+        set values [dict get $entry values]
         set sides {}
-        if {[dict exists $designated $index]} {
-            dict for {pin value} [dict get $arc state] {
-                dict set values $pin [char::node side $index $pin]
-                lappend sides "Vside_${index}_[string tolower $pin] [char::node side $index $pin] 0 DC [expr {$value ? $vdd : 0}]"
+        if {[dict exists $designated $instance]} {
+            dict for {pin value} [dict get $entry values] {
+                dict set values $pin [char::node side $instance $pin]
+                lappend sides "Vside_${instance}_[string tolower $pin] [char::node side $instance $pin] 0 DC [expr {$value ? $vdd : 0}]"
             }
         }
-        lappend lines "" "* arc $index: $name [dict get $arc output] from $related\
-                [char::when [dict keys [dict get $arc state]] [dict get $arc state]]" {*}$sides \
-            "Vsup_$index [char::node sup $index] 0 {vdd}" \
-            "Vin_$index [char::node in $index] 0 PULSE(0 {vdd} 1n 10p 10p 1n 10n)" \
-            "Xarc_$index [char::connect $cell [char::node sup $index] $values $outputs] $name" \
-            "Cload_$index [char::node arc $index [dict get $arc output]] 0 1f" \
-            {*}[char::integrator sup $index] {*}[char::integrator in $index]
+        set titles {}
+        set sources {}
+        set loads {}
+        set meters {}
+        foreach index [dict get $entry arcs] {
+            set arc [lindex $arcs [expr {$index - 1}]]
+            set related [dict get $arc related]
+            dict set values $related [char::node in $index]
+            lappend titles "arc $index: $name [dict get $arc output] from $related\
+                [char::when [dict keys [dict get $arc state]] [dict get $arc state]]"
+            lappend sources "Vin_$index [char::node in $index] 0 PULSE(0 {vdd} 1n 10p 10p 1n 10n)"
+            lappend loads "Cload_$index [char::node arc $instance [dict get $arc output]] 0 1f"
+            lappend meters {*}[char::integrator in $index]
+        }
+        lappend lines "" {*}[lmap title $titles {string cat "* " $title}] {*}$sides \
+            "Vsup_$instance [char::node sup $instance] 0 {vdd}" {*}$sources \
+            "Xarc_$instance [char::connect $cell [char::node sup $instance] $values $outputs] $name" \
+            {*}$loads {*}[char::integrator sup $instance] {*}$meters
     }
     lappend lines "" ".end"
     return [join $lines \n]\n
@@ -207,45 +235,45 @@ proc char::model_library {} {
     return $path
 }
 
-# Leakage commands
-# One operating point, then each instance's supply current in A, drawn
-# current positive.
-
 # Leakage
-# A cell with arcs is held at each of its input vectors by its first arc's own
-# instance, whose side inputs sit on sources of their own for this, with one
-# operating point for each vector over every such cell, each printed before the
-# next operating point starts a new plot. That keeps the leakage states out of the
-# transients, where idle instances would only cost time. A cell without arcs has
-# one instance of its own. Afterwards the side sources go back to their arcs' states.
+# One operating point for each vector over every cell, each instance's supply
+# current printed in A, drawn current positive, before the next operating point
+# starts a new plot. A cell with arcs is held at each vector by its first
+# instance: the related inputs of its arcs through their pulse sources, and
+# every other input through its side source. That keeps the leakage states out
+# of the transients, where idle instances would only cost time. Afterwards the
+# side sources go back to their levels in the instance.
 
-proc char::leakage_commands {leaks arcs vdd} {
+proc char::leakage_commands {leaks arcs instances vdd} {
     set byVector {}
     set restore {}
     set index 0
     foreach leak $leaks {
         incr index
-        set arc [dict get $leak arc]
-        if {$arc eq ""} {
+        set instance [dict get $leak instance]
+        if {$instance eq ""} {
             dict lappend byVector 0 [list $index "" {}]
             continue
         }
-        set cell [dict get $leak cell_data]
+        set entry [lindex $instances [expr {$instance - 1}]]
+        set switched {}
+        foreach arc [dict get $entry arcs] {
+            dict set switched [dict get [lindex $arcs [expr {$arc - 1}]] related] $arc
+        }
         set number 0
         set settings {}
         dict for {pin bit} [dict get $leak vector] {
             set number [expr {2 * $number + $bit}]
             set level [expr {$bit ? $vdd : 0}]
-            set arcData [lindex $arcs [expr {$arc - 1}]]
-            if {$pin eq [dict get $arcData related]} {
-                lappend settings "alter @vin_$arc\[pulse\] = \[ $level $level 1e-09 1e-11 1e-11 1e-09 1e-08 \]"
+            if {[dict exists $switched $pin]} {
+                lappend settings "alter @vin_[dict get $switched $pin]\[pulse\] = \[ $level $level 1e-09 1e-11 1e-11 1e-09 1e-08 \]"
             } else {
-                lappend settings "alter vside_${arc}_[string tolower $pin] dc = $level"
-                dict set restore "vside_${arc}_[string tolower $pin]" \
-                    [expr {[dict get $arcData state $pin] ? $vdd : 0}]
+                set source "vside_${instance}_[string tolower $pin]"
+                lappend settings "alter $source dc = $level"
+                dict set restore $source [expr {[dict get $entry values $pin] ? $vdd : 0}]
             }
         }
-        dict lappend byVector $number [list $index "vsup_$arc" $settings]
+        dict lappend byVector $number [list $index "vsup_$instance" $settings]
     }
 
     set lines {}
@@ -279,50 +307,73 @@ proc char::leakage_names {count} {
 # Grid point commands
 # Loads in pF for each arc. The charge meters are read by meas, whose figures
 # carry six digits, and their differences are printed in full, because the
-# meter of a leaking instance sits at up to a hundred volts.
+# meter of a leaking instance sits at up to a hundred volts. Each arc's
+# figures are taken over its own edges and spans. A lone arc's leakage is
+# read over the quiet interval before each edge. An arc of a pair takes its
+# leakage from the operating points instead.
 
-proc char::point_commands {arcs slew loads window vdd} {
+proc char::point_commands {arcs instances slew loads window vdd} {
     set half [char::number [expr {$vdd / 2.0}]]
     set low [char::number [expr {0.2 * $vdd}]]
     set high [char::number [expr {0.8 * $vdd}]]
-    set pulse [char::pulse $vdd $window]
-    dict with window {}
+    set quiet [dict get $window quiet]
     set lines {}
     set index 0
     foreach arc $arcs load $loads {
         incr index
-        lappend lines "alter @vin_$index\[pulse\] = \[ $pulse \]" \
+        set shift [dict get [char::schedule $arc $window] shift]
+        lappend lines "alter @vin_$index\[pulse\] = \[ [char::pulse $vdd $window $shift] \]" \
             "alter cload_$index = [char::number [expr {$load * 1e-12}]]"
     }
-    lappend lines "tran $step [char::time [expr {$stop + $quiet}]] 0 $step"
+    lappend lines "tran [dict get $window step] [char::time [expr {[dict get $window stop] + $quiet}]] 0 [dict get $window step]"
 
-    set index 0
-    foreach arc $arcs {
-        incr index
-        set input [char::node in $index]
-        set output [char::node arc $index [dict get $arc output]]
-        foreach edge {rise fall} start [list $rise $fall] {
-            set tag ${index}_$edge
-            set from [char::time $start]
-            set direction [expr {[dict get $arc [expr {$edge eq "rise" ? "high" : "low"}]] ? "rise" : "fall"}]
-            lassign [expr {$direction eq "rise" ? [list $low $high] : [list $high $low]}] first second
-            lappend lines \
-                "meas tran delay_$tag trig v($input) val=$half $edge=1 td=$from targ v($output) val=$half $direction=1 td=$from" \
-                "meas tran slew_$tag trig v($output) val=$first $direction=1 td=$from targ v($output) val=$second $direction=1 td=$from"
+    set instance 0
+    foreach entry $instances {
+        incr instance
+        set members [dict get $entry arcs]
+        foreach index $members {
+            set arc [lindex $arcs [expr {$index - 1}]]
+            set schedule [char::schedule $arc $window]
+            dict with schedule {}
+            set input [char::node in $index]
+            set output [char::node arc $instance [dict get $arc output]]
+            foreach edge {rise fall} start [list $rise $fall] {
+                set tag ${index}_$edge
+                set from [char::time $start]
+                set direction [expr {[dict get $arc [expr {$edge eq "rise" ? "high" : "low"}]] ? "rise" : "fall"}]
+                lassign [expr {$direction eq "rise" ? [list $low $high] : [list $high $low]}] first second
+                lappend lines \
+                    "meas tran delay_$tag trig v($input) val=$half $edge=1 td=$from targ v($output) val=$half $direction=1 td=$from" \
+                    "meas tran slew_$tag trig v($output) val=$first $direction=1 td=$from targ v($output) val=$second $direction=1 td=$from"
+            }
+            set end [expr {$fall + $span}]
+            if {[llength $members] == 1} {
+                set readings [list sup 0 [expr {$rise - $quiet}] sup 1 $rise sup 2 [expr {$fall - $quiet}] sup 3 $fall \
+                    sup 4 $end in 1 $rise in 3 $fall in 4 $end]
+                set charges {quiet rise sup 1 0 drawn rise sup 3 1 quiet fall sup 3 2 drawn fall sup 4 3
+                    input rise in 3 1 input fall in 3 4}
+            } else {
+                set middle [expr {$rise + $span}]
+                set readings [list sup 1 $rise sup 3 $fall sup 4 $end sup 5 $middle in 1 $rise in 3 $fall in 4 $end \
+                    in 5 $middle]
+                set charges {drawn rise sup 5 1 drawn fall sup 4 3 input rise in 5 1 input fall in 3 4}
+            }
+            foreach {meter time at} $readings {
+                set node q${meter}_[expr {$meter eq "sup" ? $instance : $index}]
+                lappend lines "meas tran ${meter}_${index}_$time find v($node) at=[char::time $at]"
+            }
+            foreach {kind edge meter later earlier} $charges {
+                set name ${kind}_${index}_$edge
+                lappend lines "let $name = ${meter}_${index}_$later - ${meter}_${index}_$earlier" "print $name"
+            }
         }
-        foreach {meter time at} [list sup 0 0 sup 1 $rise sup 2 [expr {$fall - $quiet}] sup 3 $fall sup 4 $stop \
-                in 1 $rise in 3 $fall in 4 $stop] {
-            lappend lines "meas tran ${meter}_${index}_$time find v(q${meter}_$index) at=[char::time $at]"
-        }
-        foreach {kind edge meter later earlier} {quiet rise sup 1 0 drawn rise sup 3 1 quiet fall sup 3 2
-                drawn fall sup 4 3 input rise in 3 1 input fall in 3 4} {
-            set name ${kind}_${index}_$edge
-            lappend lines "let $name = ${meter}_${index}_$later - ${meter}_${index}_$earlier" "print $name"
-        }
-        foreach output [dict get $arc cell_data outputs] {
-            set node [char::node arc $index $output]
-            foreach {edge at} [list start $rise rise $fall fall $stop] {
-                lappend lines "meas tran level_${index}_${edge}_[string tolower $output] find v($node) at=[char::time $at]"
+        set checks [char::checks [llength $members]]
+        foreach output [dict get $entry cell_data outputs] {
+            set node [char::node arc $instance $output]
+            foreach check $checks {
+                lassign $check label place
+                set at [char::check_time $window $place]
+                lappend lines "meas tran level_${instance}_${label}_[string tolower $output] find v($node) at=[char::time $at]"
             }
         }
     }

@@ -7,29 +7,36 @@ namespace eval char {
 }
 
 # Settling
-# Every output of every arc instance must be within the limit of its expected
-# rail before the rising edge, before the falling edge and at the stop time.
-# Returns the outputs that are not, as text.
+# Every output of every instance must be within the limit of its expected rail
+# at each of the instance's checks: before each input edge and at the stop
+# time. Returns the outputs that are not, as text.
 
-proc char::unsettled {arcs values vdd} {
+proc char::unsettled {arcs instances values vdd} {
     variable settle_limit
     set late {}
-    set index 0
-    foreach arc $arcs {
-        incr index
-        set cell [dict get $arc cell_data]
-        set levels [char::arc_levels $cell $arc]
+    set instance 0
+    foreach entry $instances {
+        incr instance
+        set cell [dict get $entry cell_data]
+        set members [lmap index [dict get $entry arcs] {lindex $arcs [expr {$index - 1}]}]
+        set levels [char::instance_levels $cell $members [dict get $entry values]]
         set position 0
         foreach output [dict get $cell outputs] {
-            foreach edge {start rise fall} {
-                set name level_${index}_${edge}_[string tolower $output]
+            set what "instance $instance ([dict get $cell name] $output)"
+            foreach index [dict get $entry arcs] arc $members {
+                if {[dict get $arc output] eq $output} {
+                    set what "arc $index ([dict get $cell name] $output from [dict get $arc related])"
+                }
+            }
+            dict for {label outputs} $levels {
+                set name level_${instance}_${label}_[string tolower $output]
                 if {![dict exists $values $name]} {
                     error "measurement $name is missing"
                 }
-                set expected [expr {[lindex [dict get $levels $edge] $position] * $vdd}]
+                set expected [expr {[lindex $outputs $position] * $vdd}]
                 set level [dict get $values $name]
                 if {abs($level - $expected) > $settle_limit * $vdd} {
-                    lappend late "arc $index ([dict get $arc cell] $output from [dict get $arc related]) at $level V after $edge, expected $expected V"
+                    lappend late "$what at $level V after $label, expected $expected V"
                 }
             }
             incr position
@@ -39,32 +46,39 @@ proc char::unsettled {arcs values vdd} {
 }
 
 # Energy of one output edge in pJ. drawn is the charge in C taken from the
-# instance's supply over the window, quiet the charge over the quiet interval
-# before the edge. The load's C V^2 is taken off where the output rises.
-proc char::edge_energy {vdd drawn quiet quiet_time width load rises} {
-    set leakage [expr {$quiet / $quiet_time * $width}]
-    set energy [expr {$vdd * ($drawn - $leakage)}]
-    if {$rises} {
-        set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
-    }
-    return [expr {$energy * 1e12}]
+# instance's supply over the edge's span of width s, leakage the supply
+# current in A that the instance draws when quiet, and loaded the charge in C
+# that the supply put into load capacitors over the span.
+proc char::edge_energy {vdd drawn leakage width loaded} {
+    return [expr {($vdd * ($drawn - $leakage * $width) - $vdd * $loaded) * 1e12}]
 }
 
 # Figures of one arc at one grid point: for each output edge its delay and
 # transition in ns and energy in pJ, and the input's capacitance in pF for
 # each input edge. Charges come from the meters in pC, positive where drawn
-# from the source.
-proc char::arc_figures {index arc values vdd window load} {
+# from the source, each over the arc's own span. A lone arc's leakage is its
+# instance's current over the quiet interval before each edge, and where its
+# output rises its load takes C VDD. An arc of a pair comes with terms, which
+# give for each edge the leakage and the charge put into the loads over its
+# span (char::pair_terms).
+proc char::arc_figures {index arc values vdd window load {terms {}}} {
+    set span [dict get [char::schedule $arc $window] span]
     set figures {}
     foreach edge {rise fall} {
         set rises [dict get $arc [expr {$edge eq "rise" ? "high" : "low"}]]
         set output [expr {$rises ? "rise" : "fall"}]
         set tag ${index}_$edge
+        if {[dict exists $terms $edge]} {
+            set leakage [dict get $terms $edge leakage]
+            set loaded [dict get $terms $edge loaded]
+        } else {
+            set leakage [expr {[dict get $values quiet_$tag] * 1e-12 / [dict get $window quiet]}]
+            set loaded [expr {$rises ? $load * 1e-12 * $vdd : 0}]
+        }
         dict set figures $output delay [expr {[dict get $values delay_$tag] * 1e9}]
         dict set figures $output transition [expr {[dict get $values slew_$tag] * 1e9}]
         dict set figures $output energy [char::edge_energy $vdd \
-            [expr {[dict get $values drawn_$tag] * 1e-12}] [expr {[dict get $values quiet_$tag] * 1e-12}] \
-            [dict get $window quiet] [dict get $window width] $load $rises]
+            [expr {[dict get $values drawn_$tag] * 1e-12}] $leakage $span $loaded]
     }
     set rise [expr {[dict get $values input_${index}_rise] / $vdd}]
     set fall [expr {[dict get $values input_${index}_fall] / $vdd}]

@@ -6,14 +6,18 @@ the Liberty writer needs. Each corner runs as one single-threaded ngspice proces
 loads the PDK models once and holds every cell of the library in one circuit.
 
 ngspice cannot remove an instance from a circuit, and every instance is evaluated at
-every time step, so the circuit holds exactly what is measured. Every arc gets its own
-instance of the cell, with its own input source, load capacitor and supply source. An arc
-is one cell, one output, one related input and one state of the other inputs (the side
-state) in which that input switches the output. The related input rises and then falls in
-the same transient, so both output edges come from one run, and all arcs of all cells
-share that transient. Between the 49 grid points only `alter` changes the input pulses
-and the load capacitors. `alterparam` with `reset` would read the whole circuit again and
-is never used.
+every time step, so the circuit holds exactly what is measured. Every arc gets an
+instance of the cell with its own input source and load capacitor, and every instance has
+its own supply source. An arc is one cell, one output, one related input and one state of
+the other inputs (the side state) in which that input switches the output. The related
+input rises and then falls in the same transient, so both output edges come from one run,
+and all arcs of all cells share that transient. Between the 49 grid points only `alter`
+changes the input pulses and the load capacitors. `alterparam` with `reset` would read the
+whole circuit again and is never used.
+
+A WDDL cell whose halves share no input is two circuits joined only through the supplies.
+Such a cell gives each of its instances one arc of the true half and one of the false half
+(see Shared instances), which halves its instances.
 
 ## Running
 
@@ -30,7 +34,7 @@ of signoff/wolay.toml, and writes its folder build/char/CORNER/:
 
 | File | Contents |
 |---|---|
-| deck.sp | the circuit: models, netlists, arc instances, and one instance for each cell without arcs |
+| deck.sp | the circuit: models, netlists, the instances of the arcs, and one instance for each leakage vector of a cell without arcs |
 | .spiceinit | ngspice settings, one thread |
 | commands.txt | every command sent to ngspice, in order |
 | ngspice.log | everything ngspice printed |
@@ -58,19 +62,22 @@ that drives the output.
 | Slews (ns), index_1 | 0.01 0.023 0.0531 0.1223 0.2821 0.6507 1.5 |
 | Loads (pF), index_2, drive 1 | 0.0005 0.0013 0.0035 0.0094 0.0254 0.0686 0.185 |
 
-Every side state that sensitises an arc is simulated. Each table entry holds the slowest
-state at that grid point (the largest delay), and that entry's transition and energy come
-from the same state. Rising and falling outputs choose their states independently.
+Every side state that sensitises an arc is simulated. The side state covers the inputs of
+the output's own half (for a single-rail cell, every other input), because an input of the
+other half cannot switch it. Each table entry holds the slowest state at that grid point
+(the largest delay), and that entry's transition and energy come from the same state.
+Rising and falling outputs choose their states independently.
 
 | Figure | Unit | Definition |
 |---|---|---|
 | Delay, transition | ns | as above, per output edge |
-| Energy | pJ | VDD times the charge drawn from the arc instance's own supply over the edge's window, less the leakage over the window, less C_load VDD^2 where the output rises |
+| Energy | pJ | VDD times the charge drawn from the instance's supply over the edge's window, less the leakage over the window, less VDD times the charge that the supply put into the loads (C_load VDD^2 where a lone arc's output rises) |
 | Capacitance | pF | charge drawn from the input source over the input's rising (or falling) ramp and its settling, over VDD; the largest over the pin's arcs, at the grid point nearest 100 ps and 10 fF |
-| Leakage | nW | VDD times the current drawn by the cell's first arc instance, held at each input vector in turn by operating points before the transients |
+| Leakage | nW | VDD times the current drawn by the cell's first instance, held at each input vector in turn by operating points before the transients |
 
-The leakage of the energy figure is the instance's supply current in a quiet interval just
-before the edge (2% of the window), times the window. Energy of a falling output is often
+For a lone arc the leakage of the energy figure is the instance's supply current in a quiet
+interval just before the edge (2% of the window), times the window. Shared instances take
+it from the operating points, as explained below. Energy of a falling output is often
 slightly negative, because the rising input pushes charge back into VPWR through the
 pull-up's gate capacitance. The same charge is drawn again on the other edge, so the sum of
 the two edges is not affected.
@@ -94,13 +101,105 @@ the transient stops one quiet interval after the second window:
 The input rises after one quiet interval and falls one window later. At ss_100C_1v60 the
 slowest arc (aoi31_1's B1) came within 2% of its rail 0.41 ns after a fast edge into the
 least load and 4.3 ns into the largest load, so the window is about twice that at large
-loads. After each run every output of every arc instance must be within 2% of VDD from its
-expected rail before the rising edge, before the falling edge and at the stop time. If any
-is not, the grid point runs again with twice the window, up to three times, and the run
-then fails. We compared these steps with steps ten times finer at the four corners and the
+loads. After each run every output of every instance must be within 2% of VDD from its
+expected rail before each input edge and at the stop time. If any is not, the grid point
+runs again with twice the window, up to three times, and the run then fails. We compared these steps with steps ten times finer at the four corners and the
 middle of the grid, for every arc at tt_025C_1v80. Delays agreed within 0.13% (within
 0.04 ps where the delay is 2 ps, at the slowest ramp into the least load), transitions
-within 0.5%, rise-plus-fall energies within 0.7% and pin capacitances within 0.01%.
+within 0.5%, rise-plus-fall energies within 0.7% and pin capacitances within 0.01%. The
+WDDL cells' output stages switch fast whatever the input ramp, so the step that the
+slowest ramp allows is coarse for them. At 1.5 ns into the least load their transitions
+came up to 8.7% (tt) and 5.8% (ss) above those at ten times finer steps, in lone and
+shared instances alike.
+
+## Shared instances
+
+The halves of a cell are found from its description: stages that share a net, an input or
+an internal one, belong to one part. wddl_and2_1, wddl_and2_2 and wddl_ao21_1 each fall into
+two parts, and the part with the first stage (the true half) comes first. Every single-rail
+cell is one part, and so is a WDDL cell whose halves read a common input, such as the
+planned wddl_xor2_1. Their arcs keep an instance each. A cell of two parts gives its k-th
+instance the k-th arc of its true half and the k-th arc of its false half, in the order of
+outputs, related inputs and side states, so it needs as many instances as its larger half
+has arcs. An arc left over when the halves differ gets an instance to itself.
+
+| Cell | Arcs, true + false | Instances | Devices per instance |
+|---|---|---|---|
+| wddl_and2_1 | 2 + 2 | 2 | 14 |
+| wddl_and2_2 | 2 + 2 | 2 | 16 |
+| wddl_ao21_1 | 5 + 5 | 5 | 21 |
+
+Both halves draw from the instance's one supply, so the two arcs take turns. The true
+arc's input rises at the start of the first window and falls at the start of the second,
+as a lone arc's does, and the false arc's input does both half a window later. Each edge
+is measured over the half window that follows it (its span), and every output of the
+instance is checked at the end of each span, before the next edge. The rerun rule is the
+one above. Each input stays high for a whole window before it falls, as for a lone arc,
+because the inner node of a series stack keeps moving below threshold long after the
+output has settled, and the falling edge depends on it. We tried running the false arc
+only after the true one, each input high for half a window, on wddl_ao21_1 alone. Its B1_T
+at ss_100C_1v60, at the fastest ramp into the least load, then fell in 0.1209 ns, against
+0.1285 ns after eight windows high, 5.9% faster.
+
+A span must hold the whole input ramp, since the output levels cannot show a ramp that is
+still running. Where half a window is shorter than the ramp (slews 0.6507 ns and 1.5 ns
+into the smaller loads, 7 of the 49 grid points) the grid point starts with the window
+doubled, as a rerun would have it. At ss_100C_1v60 three more points (3 0, 4 0 and 4 1)
+have not settled at the end of a half window and run again. These 10 points simulate every
+arc with the doubled window. Against the nine cells' tables from before the WDDL cells
+joined (both from `make char`), their entries at those points moved by up to 1.6% in
+delay, 2.0% in transition and 0.93 fJ in energy, aoi21_1's and aoi31_1's B1 after the
+longer hold. Elsewhere they moved by up to 0.36% and 0.34 fJ, since the WDDL instances
+change the time points that every instance shares.
+
+Two rules keep one half's supply charge out of the other half's arc:
+
+- A lone arc reads its leakage over the quiet interval before each edge. In a pair that
+  interval closes the other arc's span, and whatever current the other half still draws
+  there would be taken for leakage and multiplied by 25. In wddl_and2_1 at tt, after B_F
+  rises, the inner node of the NOR's pMOS stack drifts below threshold from 0.80 V to
+  0.70 V over the next 0.8 ns, long after the output has settled, and its capacitance to
+  the supply draws 0.2 to 0.4 uA all the while. A pair therefore takes each span's leakage from the
+  operating points, at the input vector that the span holds. Every instance of a cell
+  leaks as its first does.
+- A load that is still charging when its own span ends draws the rest from the supply in
+  the next span. So each span of a pair is charged with what both loads took from the
+  supply over it, the capacitance times the rise of its output between the checks around
+  the span, instead of C_load VDD^2.
+
+The leakage operating points hold the cell's first instance at each vector with every
+input set: the related inputs of both arcs through their pulse sources, and every other
+input through a side source of its own.
+
+What is left is the slow end of an inner node, which the other half's next span takes. We
+compared the shared instances with lone ones by running char::run on the three WDDL cells
+alone, once paired and once with a `groups` entry for each cell that puts every arc in an
+instance of its own, at every grid point of both corners. At the four corners and the
+middle of the grid we also ran both with steps ten times finer, which leaves out the
+difference that the step makes where the two runs place their time points apart. The
+largest differences:
+
+| Figure | tt, steps as characterised | ss, steps as characterised | tt, ten times finer | ss, ten times finer |
+|---|---|---|---|---|
+| Delay | 0.70% | 0.23% | 0.10% | 0.10% |
+| Delay, where the shared run doubled its window | 0.63% | 1.3% | 0.13% | 1.0% |
+| Transition | 0.16% | 0.12% | 0.11% | 0.12% |
+| Transition, where doubled | 0.68% | 1.1% | 0.36% | 1.0% |
+| Energy of one edge | 11% | 9.8% | 3.1% | 7.3% |
+| Energy of one edge, absolute | 1.1 fJ | 1.5 fJ | 1.1 fJ | 1.4 fJ |
+| Rise plus fall energy | 4.5% | 3.3% | 1.5% | 2.9% |
+| Capacitance | 1.6% | 0.93% | 0.21% | 0.71% |
+
+Where the shared run doubled its window, each input was held longer before it fell, and
+the inner nodes that had settled further moved the falling edges by up to 1.3%. At the
+characterisation's steps one edge's energy differs most at the largest loads, where a
+rising output's figure is the few fJ left after C V^2 of several hundred fJ is taken off,
+and a time point placed elsewhere moves it (wddl_and2_1's Y_F from A_F at 0.1223 ns and
+185 fF, 5.04 fJ against 5.68 fJ). With the finer steps the largest share of one edge is
+7.3% (0.77 fJ), on wddl_ao21_1's Y_F from B1_F at ss at the fastest ramp into the least
+load, a rising edge whose span follows the true half's rising edge. The largest absolute
+differences are falling edges at grid point 6 0, which the shared run doubled. The rise
+plus fall energy, which signoff's arcs check holds within 1.35, is within 4.5%.
 
 ## Result
 
@@ -148,20 +247,33 @@ missing. Besides the arc enumeration, parser, table and configuration cases, it 
 | char-energy-rise-hand, char-energy-sum-hand | VDD times the supply charge from `meas integ` in a deck of our own, less C V^2, within 3% | inv_1 at 0.2821 ns and 3.5 fF (grid point 4 2): 0.010059 pJ against 0.010060 pJ |
 | char-leakage-gmin | a lone 0.42 um nfet_01v8_lvt at Vgs = 0, Vds = 1.8 V, read at its source, within 1.35 | inv_1 at A = 0: 0.832 pA against 0.829 pA |
 | char-leakage-default-gmin | the same, at ngspice's default gmin, must exceed 1.35 | 2.63 pA against 0.829 pA |
+| char-pair-energy-true-rise, -true-fall, -false-rise, -false-fall | the same arc of wddl_and2_1 in an instance of its own, within 3%; char-pair-energy-apart holds the two arcs more than 6% apart on each edge | at 0.1223 ns and 3.5 fF (grid point 3 2), tt: Y_T from A_T 8.7178 and 18.385 fJ against 8.7183 and 18.276 fJ, Y_F from A_F 4.815 and 23.670 fJ against 4.910 and 23.669 fJ |
+| char-pair-delays-lone | the same, delays and transitions within 0.1% | within 0.0007% |
+| char-pair-leakage | an operating point of our own, every vector of wddl_and2_1 in an instance of its own with its inputs tied, within 0.01% | all 16 vectors within 5e-7 |
+| char-pair-first-scale | the window that a pair needs at 0.6507 ns and 0.5 fF (grid point 5 0), twice 1.607 ns | as expected |
+
+The same paired run gives the cases of a missing or garbled figure of the second arc,
+and the unit cases cover the pairing, the plan, the commands of a pair, the leakage vector
+of each span and the charge put into the loads.
 
 ## Run time
 
-For the seven cells each corner's circuit holds 23 arc instances and 40 leakage
-instances. Measured with /usr/bin/time on the 8-core build machine:
+Time goes with the devices in the transient times its length. The leakage operating
+points use each cell's first instance, so the circuit holds no idle instance apart from
+one per leakage vector of a cell without arcs (conb_1's three devices). Measured with
+`/usr/bin/time -v taskset -c 0,1 make char` on the 8-core build machine, which includes
+`signoff extract`:
 
-| Run | Wall time |
-|---|---|
-| tt_025C_1v80 alone | 9 min 15 s |
-| ss_100C_1v60 alone | 9 min 15 s |
-| both side by side (`make -j2 char-tt_025C_1v80 char-ss_100C_1v60`) | 8 min 32 s |
-| tt_025C_1v80 alone under `taskset -c 0,1` | 9 min 39 s |
-| both side by side under `taskset -c 0,1` | 10 min 14 s |
+| Library | Arc instances | Devices in them | Wall time |
+|---|---|---|---|
+| nine cells, before the WDDL cells (commit b18c73f) | 24 | 250 | 2 min 32 s |
+| twelve cells, with wddl_and2_1 (2 instances), wddl_and2_2 (2) and wddl_ao21_1 (5) | 33 | 415 | 6 min 37 s |
 
-The leakage instances stay in the circuit for every transient, although they only serve
-the operating point, and they hold most of its devices (244 of 394). A trial run of
-tt_025C_1v80 without them, and with the simulation otherwise unchanged, took 2 min 52 s.
+The WDDL cells cost more per device than the nine others. We ran tt_025C_1v80 alone through
+char::run, four runs side by side on the other six cores: the nine cells took 129 s, the
+twelve with shared instances 366 s, and the twelve with every WDDL arc in an instance of
+its own (42 instances, 580 devices) 552 s. Shared instances save a third of the corner.
+The same run without the doubled window at the 7 grid points took 390 s, because 5 of
+them failed the settling check and ran again. At the other two (5 2 and 6 3) the levels
+passed while the input ramp was still running when the span ended, which is why the rule
+looks at the ramp and not only at the levels.

@@ -15,7 +15,10 @@ cell.
 
 The writers write under build/ only. `make views` copies the new Liberty into views/lib first
 and then runs `make verilog`, so the models always come from the committed library and never
-from a fresh characterisation.
+from a fresh characterisation. To check a fresh library with signoff before it is committed,
+the models can be written from it directly:
+
+    tclsh char/verilog.tcl -lib build/lib/wolay__tt_025C_1v80.lib -out build/verilog
 
 ## Liberty
 
@@ -34,6 +37,13 @@ so a rebuild from the same result gives the same file.
 | output pin | `functions`, and max_capacitance as the last of the cell's own `loads` |
 | timing, internal_power | one group each per arc, in input order; index_2 is the cell's own `loads` |
 
+A WDDL cell has two output pins, and each has its own function and arcs only from the
+inputs of its own half, all positive unate: wddl_and2_1's Y_T is `A_T & B_T` with arcs
+from A_T and B_T, and its Y_F is `A_F | B_F` with arcs from A_F and B_F. Both outputs of
+wddl_and2_2 are at drive 2, so its loads and max_capacitance are twice wddl_and2_1's. The
+characteriser refuses a cell whose outputs have unequal drives, since a cell has one
+load index.
+
 The supply pins come from the cell's description in cells/, read by the layout path, so
 tap_1 gets only VPWR and VGND, as its LEF has. The writer also refuses a result whose signal
 pins differ from the description's. tap_1 and fill_1 have no logic pins and are marked
@@ -50,6 +60,9 @@ sense, or an input of a function without an arc to that output.
 The model of a cell has its pins as ports in Liberty's order, each output's function as a
 continuous assignment, and a specify block with one path per arc, under `timescale 1ns/1ps`.
 A cell without pins, such as tap_1, gets an empty module.
+
+A WDDL cell's model assigns both rails, and its specify block has a path from each input
+to its own rail only.
 
 The rise and fall delays of a path are the cell_rise and cell_fall entries at the grid point
 nearest 100 ps of input slew and 10 fF of load. Each axis is searched on its own by absolute
