@@ -91,7 +91,7 @@ block: layouts build/lib/wolay__tt_025C_1v80.lib
 	cp $(HD_PLATFORM)/sky130hd.lyt $(BLOCK_WORK)/platform/wolay.lyt
 	tclsh blocks/platform/merge_lef.tcl -out $(BLOCK_WORK)/platform/wolay.lef build/lef/wolay_site.lef $(CELLS:%=build/lef/%.lef)
 	$(FLOW) finish > $(BLOCK_WORK)/flow.log 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.log; exit 1; }
-	tclsh blocks/cellcount.tcl blocks/keyadd/keyadd.v $(BLOCK_RESULTS)/6_final.v
+	tclsh blocks/cellcount.tcl -library build/lef blocks/keyadd/keyadd.v $(BLOCK_RESULTS)/6_final.v
 
 # Generated inputs, committed with their generators
 wref:

@@ -149,12 +149,12 @@ foreach {side found} [list structural $structural final $final] {
     }
 }
 set problems {}
-puts [format "%-10s %10s %6s" cell structural final]
+puts [format "%-12s %10s %6s" cell structural final]
 foreach cell [lsort [dict keys $counts]] {
     set entry [dict get $counts $cell]
     set before [expr {[dict exists $entry structural] ? [dict get $entry structural] : 0}]
     set after [expr {[dict exists $entry final] ? [dict get $entry final] : 0}]
-    puts [format "%-10s %10d %6d" $cell $before $after]
+    puts [format "%-12s %10d %6d" $cell $before $after]
     if {$before != $after} {
         lappend problems "$cell: $before in the structural netlist, $after in the final one"
     }

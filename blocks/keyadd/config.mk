@@ -19,8 +19,8 @@ export DONT_BUFFER_PORTS = 1
 # Floorplan
 # The core starts one row up and ten sites in, on multiples of 4.08 um and
 # 0.46 um, so the rows are not snapped.
-export DIE_AREA  = 0 0 36.80 32.64
-export CORE_AREA = 4.60 4.08 32.20 28.56
+export DIE_AREA  = 0 0 36.80 40.80
+export CORE_AREA = 4.60 4.08 32.20 36.72
 
 # Threads
 # On 8 threads, global placement took 8 to 10 s while two ngspice jobs shared

@@ -1,13 +1,18 @@
-// Key addition with parity, single-rail, built by hand from wolay cells.
-// Each bit is Y = D ^ K, and P is the parity of Y. Every logic cell of the
-// library has a part in the function, so the routed block exercises them all.
-// No synthesis runs on this netlist, and the flow keeps every instance as it is.
+// Key addition with parity, built by hand from wolay cells.
+// Each bit is Y = D ^ K, and P is the parity of Y. Beside it, the carry out of
+// D[1:0] + K[1:0] is made in WDDL from dual-rail pairs that inv_1 derives from
+// D and K, static with no precharge yet, and leaves on C_T and C_F.
+// Every row cell of the library has a part in the function, so the routed
+// block exercises them all. No synthesis runs on this netlist, and the flow
+// keeps every instance as it is.
 
 module keyadd (
     input  [3:0] D,
     input  [3:0] K,
     output [3:0] Y,
-    output       P
+    output       P,
+    output       C_T,
+    output       C_F
 );
     wire       one;
     wire [3:0] nand_dk;
@@ -16,6 +21,8 @@ module keyadd (
     wire       low_a, low_b, low_c, parity_low;
     wire       high_nor, parity_high;
     wire       last_nor, parity_all;
+    wire [1:0] D_F, K_F;
+    wire       c1_T, c1_F, g1_T, g1_F, p1_T, p1_F;
 
     // Tie
     // HI holds the spare inputs that turn oai21_1 into a NOR and aoi31_1 into
@@ -66,4 +73,26 @@ module keyadd (
     aoi31_1 last_xor (.A1(parity_low), .A2(parity_high), .A3(one), .B1(last_nor), .Y(parity_all));
 
     buf_2 out_p (.A(parity_all), .X(P));
+
+    // False rails of D[1:0] and K[1:0]
+    // The ports are the true rails.
+    inv_1 rail_d0 (.A(D[0]), .Y(D_F[0]));
+    inv_1 rail_k0 (.A(K[0]), .Y(K_F[0]));
+    inv_1 rail_d1 (.A(D[1]), .Y(D_F[1]));
+    inv_1 rail_k1 (.A(K[1]), .Y(K_F[1]));
+
+    // Generate from bit 0, generate and propagate of bit 1
+    // The OR is a WDDL AND on swapped rails, so wddl_and2_2 reads the false
+    // rails on A_T and B_T and gives p1 = D[1] | K[1] on Y_F.
+    wddl_and2_1 gen_0 (.A_T(D[0]), .A_F(D_F[0]), .B_T(K[0]), .B_F(K_F[0]),
+        .Y_T(c1_T), .Y_F(c1_F));
+    wddl_and2_1 gen_1 (.A_T(D[1]), .A_F(D_F[1]), .B_T(K[1]), .B_F(K_F[1]),
+        .Y_T(g1_T), .Y_F(g1_F));
+    wddl_and2_2 prop_1 (.A_T(D_F[1]), .A_F(D[1]), .B_T(K_F[1]), .B_F(K[1]),
+        .Y_T(p1_F), .Y_F(p1_T));
+
+    // Carry out of D[1:0] + K[1:0]
+    // carry = g1 | p1 & c1
+    wddl_ao21_1 carry (.A1_T(p1_T), .A1_F(p1_F), .A2_T(c1_T), .A2_F(c1_F),
+        .B1_T(g1_T), .B1_F(g1_F), .Y_T(C_T), .Y_F(C_F));
 endmodule

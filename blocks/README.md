@@ -2,8 +2,9 @@
 
 Our cells are placed and routed with OpenROAD-flow-scripts (ORFS, at `$FLOW_HOME`) on a
 platform of our own in `blocks/platform`. The first block is keyadd, a single-rail 4-bit key
-addition with parity that holds every row cell of the library. `make block` runs it after the
-cells and the typical Liberty are built, and signoff's routed check judges its GDS.
+addition with parity, beside which the WDDL cells make a dual-rail carry, so that it holds
+every row cell of the library. `make block` runs it after the cells and the typical Liberty
+are built, and signoff's routed check judges its GDS.
 
 ## Platform
 
@@ -39,6 +40,7 @@ The flow's `make lvs` does not run as installed, so the block's LVS is signoff's
 | K[3:0] | input | key |
 | Y[3:0] | output | D ^ K |
 | P | output | ^Y, the parity of Y |
+| C_T, C_F | output | carry out of D[1:0] + K[1:0] as a WDDL pair (C_T is the carry, C_F its complement) |
 
 `blocks/keyadd/keyadd.v` is written by hand and goes to the floorplan without synthesis
 (`SYNTH_NETLIST_FILES`). Its comments give each group's function.
@@ -46,12 +48,21 @@ The flow's `make lvs` does not run as installed, so the block's LVS is signoff's
 | Cell | Instances | Role |
 |---|---|---|
 | nand2_1 | 8 | D & K for each bit, and the four-NAND XOR of bits 0 and 1 |
+| inv_1 | 8 | the sum bit from the XNOR (4), and the false rails of D[1:0] and K[1:0] (4) |
 | oai21_1 | 6 | XNOR of D and K with B1 from the nand2_1, and a NOR (B1 tied high) in two XORs |
-| inv_1 | 4 | the sum bit from the XNOR |
 | buf_2 | 5 | output drivers of Y and P |
+| wddl_and2_1 | 2 | c1 = D[0] & K[0] (gen_0) and g1 = D[1] & K[1] (gen_1) |
+| wddl_and2_2 | 1 | p1 = D[1] \| K[1] (prop_1), an AND of the swapped rails |
+| wddl_ao21_1 | 1 | the carry g1 \| p1 & c1, with A1 = p1, A2 = c1 and B1 = g1 |
 | aoi21_1 | 1 | XOR of bits 2 and 3, as !((a & b) \| NOR(a, b)) |
 | aoi31_1 | 1 | the last XOR, with A3 tied high so that its AND term is both halves' parity |
 | conb_1 | 1 | HI for the tied inputs (LO is not used) |
+
+The carry is static dual-rail logic with no precharge yet. The input ports serve as the true
+rails, and an inv_1 on each of D[1:0] and K[1:0] makes the false rail. Inversion in WDDL is a
+swap of the rails, so an OR is a WDDL AND that reads the false rails as its true inputs and
+gives the OR on its Y_F. prop_1 is wired that way (A_T = !D[1], A_F = D[1] and Y_F = p1).
+When wddl_pre_1 exists, it takes the place of the inv_1 pairs.
 
 The SDC (`keyadd.sdc`) times the ports against vclk, a virtual clock of 4 ns, with 1 ns of
 input and output delay, a buf_2 driving every input and 10 fF on every output. The block is
@@ -68,6 +79,9 @@ their buf_2 already.
 
 The flow then adds only taps and fill. `blocks/cellcount.tcl` compares the routed netlist with
 the structural one, by cell and by instance name, and `make block` fails on any difference.
+`make block` gives it `build/lef` as the library, the LEF folder that the flow itself reads.
+The two sizes of the WDDL AND need the same care, because the resizer would otherwise swap
+wddl_and2_1 and wddl_and2_2 to whichever suits each load.
 A run without `dont_touch.tcl` showed what it prevents: the flow removed all five buf_2
 (RSZ-0026) and split the tie into three conb_1, one per load.
 
@@ -75,14 +89,17 @@ A run without `dont_touch.tcl` showed what it prevents: the flow removed all fiv
 
 | Item | Value |
 |---|---|
-| Die | 36.80 x 32.64 um |
-| Core | 27.60 x 24.48 um at (4.60, 4.08), six rows |
+| Die | 36.80 x 40.80 um |
+| Core | 27.60 x 32.64 um at (4.60, 4.08), eight rows |
 | Seeds and limits | `OR_SEED = 7`, `DETAILED_ROUTE_END_ITERATION = 20` |
 | Threads | `NUM_CORES = 2` |
 
 The core edges sit on multiples of the site width and of the row height, because the
 floorplan snaps a lower edge that is not a multiple of 4.08 um up to the next one
-(IFP-0028). The flow gets two threads on any machine. On eight threads, global placement
+(IFP-0028). The core grew from six rows to eight when the WDDL carry came in. On six rows the
+cells and taps fill 67%, above the platform's `PLACE_DENSITY` of 0.60, and a trial run
+showed global placement raising its target to 0.67 with a warning (GPL-0302). It still
+routed, but we would rather keep the density that the platform sets. The flow gets two threads on any machine. On eight threads, global placement
 took 8 to 10 s while two ngspice jobs shared the machine, against 0.5 s on two threads or
 on an idle machine, and the placement is the same in every case.
 
@@ -117,15 +134,24 @@ the flow has two threads either way.
 ## Testbench
 
 `blocks/keyadd/keyadd_tb.v` applies all 256 values of D and K, waits 10 ns after each and
-compares Y and P with `!==`, so an X or Z output counts as a mismatch. `tclsh
-blocks/keyadd/simulate.tcl [NETLIST]` compiles it in Icarus Verilog with `views/verilog` and
-the routed `6_final.v` unless another netlist is named. It prints `mismatches = N` and exits
-0 when N is 0, 1 when it is not, and 2 when the run could not count all 256 values.
+compares Y, P, C_T and C_F with `!==`, so an X or Z output counts as a mismatch. The
+expected carry is bit 2 of the 3-bit sum D[1:0] + K[1:0], worked out in the testbench, and
+both rails are checked (C_T against the carry, C_F against its complement). A vector counts
+once however many outputs are wrong. `tclsh blocks/keyadd/simulate.tcl [NETLIST]` compiles
+the testbench in Icarus Verilog with the models in `views/verilog` (`-models DIR` names
+another folder) and the routed `6_final.v` unless another netlist is named. It prints
+`mismatches = N` and exits 0 when N is 0, 1 when it is not, and 2 when the run could not
+count all 256 values.
 
-`tests/faults/keyadd_wrong_gate.patch` turns the aoi21_1 of bits 2 and 3 into an oai21_1.
-`tests/block.test` applies it to a copy of the netlist and the testbench reports 128
-mismatches. The same file runs the testbench on the structural and the routed netlists,
-and the cell count and the LEF merge on small cases in `tests/cases/block`.
+Two planted faults are applied to a copy of the netlist by `tests/block.test`:
+
+| Patch | Change | Mismatches |
+|---|---|---|
+| `tests/faults/keyadd_wrong_gate.patch` | the aoi21_1 of bits 2 and 3 becomes an oai21_1, so P is wrong | 128 |
+| `tests/faults/keyadd_rail_swap.patch` | gen_0 reads D[0] with its rails swapped, so C_T and C_F are wrong where K[0] = 1 and exactly one of D[1] and K[1] is 1 | 64 |
+
+The same file runs the testbench on the structural and the routed netlists, and the cell
+count and the LEF merge on small cases in `tests/cases/block`.
 
 The locked spec row keyadd_function asks for this testbench's count. signoff runs a command
 bench at each corner and drops its figures unless it reads `$SIGNOFF_NETLIST`, the extracted
