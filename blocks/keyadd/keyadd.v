@@ -1,10 +1,8 @@
 // Key addition with parity, built by hand from wolay cells.
-// Each bit is Y = D ^ K, and P is the parity of Y. Beside it, the carry out of
-// D[1:0] + K[1:0] is made in WDDL from dual-rail pairs that inv_1 derives from
-// D and K, static with no precharge yet, and leaves on C_T and C_F.
-// Every row cell of the library has a part in the function, so the routed
-// block exercises them all. No synthesis runs on this netlist, and the flow
-// keeps every instance as it is.
+// Each bit is Y = D ^ K, and P is the parity of Y. The WDDL cells add the carry out
+// of D[1:0] + K[1:0] on C_T and C_F, from dual-rail pairs that inv_1 makes from D
+// and K (static, with no precharge yet). Every row cell of the library has a part,
+// no synthesis runs on this netlist, and the flow keeps every instance as it is.
 
 module keyadd (
     input  [3:0] D,

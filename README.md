@@ -279,27 +279,30 @@ own in the circuit, one corner of seven cells had taken 9 min 15 s.
 
 `make block` places and routes keyadd, a single-rail 4-bit key addition with parity
 (Y = D xor K, P = the xor of Y) written by hand from every row cell, with
-OpenROAD-flow-scripts on our own platform in `blocks/platform`. Every instance of the
-structural netlist is dont_touch before the floorplan, so the flow adds only taps and fill,
-and `blocks/cellcount.tcl` checks the routed netlist against the structural one.
-`blocks/README.md` describes the platform, the block and its testbench.
+OpenROAD-flow-scripts on our own platform in `blocks/platform`. Beside it, the three WDDL
+cells make the carry out of D[1:0] + K[1:0] as a static dual-rail pair (C_T, C_F) from rails
+that inv_1 makes from D and K. Every instance of the structural netlist is dont_touch before
+the floorplan, so the flow adds only taps and fill, and `blocks/cellcount.tcl` checks the
+routed netlist against the structural one. `blocks/README.md` describes the platform, the
+block and its testbench.
 
 | Figure | Value |
 |---|---|
-| Instances | 26 logic cells as in the netlist (8 nand2_1, 6 oai21_1, 4 inv_1, 5 buf_2, 1 aoi21_1, 1 aoi31_1, 1 conb_1), 8 tap_1, 204 fill_1 |
-| Core | 27.60 x 24.48 um, 675.65 um2, six rows |
-| Utilisation | 43.3% |
+| Instances | 34 logic cells as in the netlist (8 nand2_1, 8 inv_1, 6 oai21_1, 5 buf_2, 2 wddl_and2_1, 1 wddl_and2_2, 1 wddl_ao21_1, 1 aoi21_1, 1 aoi31_1, 1 conb_1), 10 tap_1, 237 fill_1 |
+| Core | 27.60 x 32.64 um, 900.86 um2, eight rows |
+| Utilisation | 50.6% |
 | Detailed routing | 0 violations after 4 iterations, `OR_SEED = 7` |
-| Worst path at tt | 0.821 ns, K[3] to P through 8 cells, OpenSTA with our tt Liberty and the flow's SPEF |
-| `make block` | 57 to 59 s on 8 cores, 54 to 57 s under `taskset -c 0,1` (flow steps 23 to 27 s) |
+| Worst path at tt | 0.827 ns, K[3] to P through 8 cells, OpenSTA with our tt Liberty and the flow's SPEF |
+| `make block` | 43.6 to 45.2 s under `taskset -c 2-7` (flow steps 19.7 to 20.1 s) |
 
 These figures are from `make block` and `signoff run signoff/wolay.toml --only routed -v`
-in the commit that added the block. signoff's routed check passes: every row cell is used,
-Magic's and KLayout's DRC find nothing and LVS matches 113 devices. The Icarus testbench
-(`tclsh blocks/keyadd/simulate.tcl`) runs the routed netlist with our Verilog models over
-all 256 values of D and K with no mismatch, and fails with 128 mismatches on the planted
-wrong gate of tests/faults/keyadd_wrong_gate.patch (tests/block.test). The locked row
-keyadd_function stays open with a `tool:` reason, given in signoff/pending.
+in the commit that added the WDDL carry. signoff's routed check passes: every row cell is
+used, Magic's and KLayout's DRC find nothing and LVS matches 173 devices. The Icarus
+testbench (`tclsh blocks/keyadd/simulate.tcl`) runs the routed netlist with our Verilog
+models over all 256 values of D and K with no mismatch. It fails with 128 mismatches on the
+planted wrong gate of tests/faults/keyadd_wrong_gate.patch and with 64 on the swapped rails
+of tests/faults/keyadd_rail_swap.patch (tests/block.test). The locked row keyadd_function
+stays open with a `tool:` reason, given in signoff/pending.
 
 ## Build and CI times
 

@@ -62,7 +62,8 @@ The carry is static dual-rail logic with no precharge yet. The input ports serve
 rails, and an inv_1 on each of D[1:0] and K[1:0] makes the false rail. Inversion in WDDL is a
 swap of the rails, so an OR is a WDDL AND that reads the false rails as its true inputs and
 gives the OR on its Y_F. prop_1 is wired that way (A_T = !D[1], A_F = D[1] and Y_F = p1).
-When wddl_pre_1 exists, it takes the place of the inv_1 pairs.
+C_T and C_F are driven by the carry cell itself, with no buf_2. When wddl_pre_1 exists, it
+takes the place of the inv_1 pairs.
 
 The SDC (`keyadd.sdc`) times the ports against vclk, a virtual clock of 4 ns, with 1 ns of
 input and output delay, a buf_2 driving every input and 10 fF on every output. The block is
@@ -105,31 +106,36 @@ on an idle machine, and the placement is the same in every case.
 
 ### Results
 
-These are from `make block` on this machine, with the result checked by
+These are from `make block` on this machine with the WDDL carry in the netlist and the three
+WDDL cells in the tt Liberty, with the result checked by
 `signoff run signoff/wolay.toml --only routed -v`.
 
 | Figure | Value |
 |---|---|
-| Instances | 26 logic cells as in the netlist, 8 tap_1, 204 fill_1 (238 in all) |
-| Core area | 675.65 um2 |
-| Utilisation | 43.3% (292.78 um2 of cells and taps) |
-| Detailed routing | 0 violations, after 4 iterations |
-| signoff routed | every row cell used, DRC clean in Magic and KLayout, LVS 113 devices |
-| Worst path at tt | 0.821 ns, K[3] to P through 8 cells (slack 1.179 ns) |
+| Instances | 34 logic cells as in the netlist, 10 tap_1, 237 fill_1 (281 in all) |
+| Core area | 900.86 um2 |
+| Utilisation | 50.6% (456.06 um2 of cells and taps) |
+| Detailed routing | 0 violations, after 4 iterations (20, 18, 26, then 0) |
+| signoff routed | every row cell used, DRC clean in Magic and KLayout, LVS 173 devices |
+| Worst path at tt | 0.827 ns, K[3] to P through 8 cells (slack 1.173 ns) |
+| Worst carry path at tt | 0.393 ns, K[1] to C_F through rail_k1, gen_1 and carry (slack 1.607 ns) |
 
 The worst path is OpenSTA's (`sta`) on `6_final.v` with `build/lib/wolay__tt_025C_1v80.lib`,
 `keyadd.sdc` and the flow's `6_final.spef`, less the 1 ns input delay.
 
 | Run | Whole `make block` | Flow steps alone |
 |---|---|---|
-| 8 cores | 57 to 59 s | 24 to 27 s |
-| `taskset -c 0,1` | 54 to 57 s | 23 to 26 s |
+| 8 cores, single-rail block | 57 to 59 s | 24 to 27 s |
+| `taskset -c 0,1`, single-rail block | 54 to 57 s | 23 to 26 s |
+| `taskset -c 2-7`, with the WDDL carry | 43.6 to 45.2 s | 19.7 to 20.1 s |
 
-Each range is two runs, taken while other jobs shared the machine. The flow steps are the sum
-of the `Elapsed time` lines in the flow's logs, and the rest of `make block` is the flow's own
-make and Python start-up between steps. Routing (4.5 to 6.3 s), global routing, the GDS merge
-and the final report take most of the steps' time. Both runs give the same database, because
-the flow has two threads either way.
+Each range is two runs. The first two rows were taken while other jobs shared the machine,
+and the last with a load average under 1 after its second run. The slower of those two runs
+also rebuilt the layouts (about 1 s). The flow steps are the sum of the `Elapsed time` lines
+in the flow's logs, and the rest of `make block` is the flow's own make and Python start-up
+between steps. Routing (4.6 to 5.8 s with the carry), global routing, the GDS merge and the
+final report take most of the steps' time. Runs give the same database, because the flow has
+two threads either way and the seed is fixed.
 
 ## Testbench
 
