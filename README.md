@@ -298,8 +298,9 @@ block and its testbench.
 These figures are from `make block` and `signoff run signoff/wolay.toml --only routed -v`
 in the commit that added the WDDL carry. signoff's routed check passes: every row cell is
 used, Magic's and KLayout's DRC find nothing and LVS matches 173 devices. The Icarus
-testbench (`tclsh blocks/keyadd/simulate.tcl`) runs the routed netlist with our Verilog
-models over all 256 values of D and K with no mismatch. It fails with 128 mismatches on the
+testbench runs the routed netlist over all 256 values of D and K with no mismatch, with the
+models that `char/verilog.tcl` wrote from the tt Liberty in `build/lib`
+(`tclsh blocks/keyadd/simulate.tcl -models build/verilog`). It fails with 128 mismatches on the
 planted wrong gate of tests/faults/keyadd_wrong_gate.patch and with 64 on the swapped rails
 of tests/faults/keyadd_rail_swap.patch (tests/block.test). The locked row keyadd_function
 stays open with a `tool:` reason, given in signoff/pending.

@@ -81,10 +81,10 @@ their buf_2 already.
 The flow then adds only taps and fill. `blocks/cellcount.tcl` compares the routed netlist with
 the structural one, by cell and by instance name, and `make block` fails on any difference.
 `make block` gives it `build/lef` as the library, the LEF folder that the flow itself reads.
-The two sizes of the WDDL AND need the same care, because the resizer would otherwise swap
-wddl_and2_1 and wddl_and2_2 to whichever suits each load.
 A run without `dont_touch.tcl` showed what it prevents: the flow removed all five buf_2
-(RSZ-0026) and split the tie into three conb_1, one per load.
+(RSZ-0026) and split the tie into three conb_1, one per load. The two sizes of the WDDL AND
+need the same care, because the resizer would otherwise swap wddl_and2_1 and wddl_and2_2 to
+whichever suits each load.
 
 ### Floorplan and flow settings
 
@@ -97,12 +97,14 @@ A run without `dont_touch.tcl` showed what it prevents: the flow removed all fiv
 
 The core edges sit on multiples of the site width and of the row height, because the
 floorplan snaps a lower edge that is not a multiple of 4.08 um up to the next one
-(IFP-0028). The core grew from six rows to eight when the WDDL carry came in. On six rows the
-cells and taps fill 67%, above the platform's `PLACE_DENSITY` of 0.60, and a trial run
+(IFP-0028). The core grew from six rows to eight when the WDDL carry came in. On six rows
+the cells and taps fill 67%, above the platform's `PLACE_DENSITY` of 0.60, and a trial run
 showed global placement raising its target to 0.67 with a warning (GPL-0302). It still
-routed, but we would rather keep the density that the platform sets. The flow gets two threads on any machine. On eight threads, global placement
-took 8 to 10 s while two ngspice jobs shared the machine, against 0.5 s on two threads or
-on an idle machine, and the placement is the same in every case.
+routed, but we would rather keep the density that the platform sets.
+
+The flow gets two threads on any machine. On eight threads, global placement took 8 to 10 s
+while two ngspice jobs shared the machine, against 0.5 s on two threads or on an idle
+machine, and the placement is the same in every case.
 
 ### Results
 
