@@ -1,10 +1,11 @@
 Design review
 =============
 
-Three sets of findings against the plan are kept here. The first came with the plan itself,
-in its design review. The second is a set of cases found later by reading the plan and the
-specification, with nothing simulated. The third holds cases met while the complex gates
-were built, each shown by the build or test named in its row. Each row below gives the failing case, how bad it is,
+The findings against the plan are kept here in five sets. The first came with the plan
+itself, in its design review. The second is a set of cases found later by reading the plan
+and the specification, with nothing simulated. The step 2 and step 3 sets are the reviews of
+the plan held before those steps were filed. The complex-gates set holds cases met while the
+complex gates were built, each shown by the build or test named in its row. Each row below gives the failing case, how bad it is,
 what was done about it, the test or run that shows it, and where it stands. A row stays open
 until the named step has landed and its test runs in CI.
 
@@ -130,9 +131,11 @@ Second review
        corner. For the WDDL cells a vector counts as an evaluation error unless the expected
        rail is above 90% of VDD and the other below 10%, and the swap fault is planted on
        both rails.
-     - spec rows truth_CELL for every built logic cell, and the fault nand_as_nor, which
-       fails truth_nand2_1.
-     - fixed for the built cells, open for the WDDL cells (step 3)
+     - spec rows truth_CELL for every built logic cell, the WDDL cells' dual-rail tables
+       included, and the faults nand_as_nor and ao21_swap, which fail truth_nand2_1 and
+       truth_wddl_ao21_1.
+     - fixed for the built cells, wddl_and2_1, wddl_and2_2 and wddl_ao21_1 included; the
+       dual-rail bench's evaluation error is open (step 3b)
    * - S2
      - With data launched by the edge that ends precharge, wddl_pre_1's false rail rises and
        then falls while the true rail rises, so both rails rise in one evaluation.
@@ -202,6 +205,75 @@ Verilog, buf_2 and conb_1, the platform and the first block).
        transient and took about two thirds of it (9 min 15 s a corner with them).
      - Characterisation time per corner in the README, on 8 cores and under
        ``taskset -c 0,1``.
+     - done
+
+Step 3 review
+-------------
+
+These are findings 14 to 18 of the step 3 review of the plan (the WDDL cells, the dual-rail
+bench and the dual-rail block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 14
+     - An input that reaches gates in two stages (each of wddl_xor2_1's four inputs,
+       wddl_pre_1's D and PRE) must cross a stage's riser, which leaves no room for met1.
+     - high
+     - Stages that share inputs are placed side by side with no riser between them, in an
+       order the back end chooses with their literal orders, with shared inputs nested on
+       the met1 tracks above and below the pads. Until then the back end stops on such an
+       input with the cell and the input named.
+     - ``tests/stages.test`` stages-shared-input-stops (the stop); unit tests that route
+       wddl_pre_1 and wddl_xor2_1 come with the routing.
+     - open (step 3c)
+   * - 15
+     - Every arc instance carries the whole cell, so the WDDL set with one instance per arc
+       would take about 21 minutes of characterisation on 2 cores.
+     - medium
+     - A cell whose halves share no input gives each instance one arc of each half. The
+       false-rail arc's input switches half a window after the true-rail arc's, so each
+       arc's energy is taken over its own half windows, and the side states cover the
+       output's own half only. wddl_and2_1 and wddl_and2_2 need 2 instances each and
+       wddl_ao21_1 needs 5, against 4, 4 and 10 with one instance per arc.
+     - ``tests/char.test``: the pairing, and a shared run of wddl_and2_1 whose energies,
+       delays and leakage agree with the same arcs simulated alone; ``make char`` under
+       ``taskset -c 0,1``, 2 min 32 s for the nine cells (24 instances, 250 devices) and
+       6 min 37 s with the three WDDL cells (33 instances, 415 devices), in
+       ``char/README.md``.
+     - done for wddl_and2_1, wddl_and2_2 and wddl_ao21_1; the ``when`` on wddl_xor2_1's
+       arcs is open (step 3c)
+   * - 16
+     - wddl_pre_1's single-rail D_n inverter switches with the data, so the block's energy
+       spread would mostly measure it and hide a rail imbalance.
+     - medium
+     - The WDDL gates get a supply source of their own in the block's transistor-level
+       bench, and their spread is the figure.
+     - A test that adds one capacitor to a single rail and sees the WDDL spread rise.
+     - open (step 3e)
+   * - 17
+     - signoff's routed check needs the block to use every row cell, so adding WDDL cells to
+       the library without the block would leave routed failing for three landings.
+     - high
+     - The three WDDL cells join keyadd with a stated function each, fed with dual-rail
+       pairs made by inv_1 from D and K: the carry out of D[1:0] + K[1:0] from two
+       wddl_and2_1 (D0 & K0, D1 & K1), one wddl_and2_2 on swapped rails (D1 | K1) and one
+       wddl_ao21_1, on the ports C_T and C_F.
+     - signoff routed on keyadd with every row cell; ``blocks/cellcount.tcl`` and the Icarus
+       testbench over all 256 values (``tests/block.test``).
+     - done
+   * - 18
+     - The plan gave aoi21_1's pMOS as 2.84 um, while with Wref,p = 1.475 um it is 2.95 um.
+     - low
+     - Corrected in the plan.
+     - ``tests/folding.test`` carries 2.95 um for aoi21_1's and aoi31_1's pMOS.
      - done
 
 Complex gates

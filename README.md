@@ -138,6 +138,96 @@ counts the starts from which HI is not above 90% and LO not below 10% of VDD 1 n
 (row tie_conb_1, at most 0). Every node of conb_1 then sits at a rail, so its supply
 current is only what gmin passes, about 1e-8 nA, which the static bench prints as it is.
 
+## WDDL cells
+
+A WDDL cell is two single-rail halves that share no internal net: the true half computes the
+function on the true rails, and the false half its dual on the false rails. In precharge every
+input rail is low, so both first stages sit high and both outputs low. In evaluation one rail
+of each input pair rises, and exactly one output rail follows.
+
+```tcl
+cell wddl_and2_1 {
+    stage t {A_T*B_T}
+    stage Y_T {t}
+    stage f {A_F+B_F}
+    stage Y_F {f}
+}
+```
+
+The back end finds the halves by following the internal nets from stage to stage. Where there
+are two chains, each ending in one output port and sharing no input, the cell is mirrored:
+the first half is placed reversed with each riser on its left, and the second half in order
+with each riser on its right, so the order is Y_T, t, f, Y_F. Each internal net's riser then
+stands on the side of the stage that reads it, and the two output inverters sit at the two
+ends of the cell with their risers on the outer sides. The output stages put their drains
+beside their risers, and in the second half the empty columns of a folded literal go to the
+left, so the two ends are mirror images at any drive. Where t and f cannot share a rail
+contact (a folded NOR's p row starts on its inner net), a break of two columns parts them.
+
+| Cell | t | f | Width (um) | Area (um2) | Kit pair | Their summed area (um2) |
+|---|---|---|---|---|---|---|
+| wddl_and2_1 | `A_T*B_T` | `A_F+B_F` | 7.36 (16 sites) | 30.03 | and2_1 + or2_1 | 12.51 |
+| wddl_and2_2 | `A_T*B_T`, outputs at drive 2 | `A_F+B_F` | 8.28 (18 sites) | 33.78 | and2_2 + or2_2 | 13.76 |
+| wddl_ao21_1 | `A1_T*A2_T+B1_T` | `(A1_F+A2_F)*B1_F` | 10.58 (23 sites) | 43.17 | a21o_1 + o21a_1 | 15.01 |
+
+Every cell is placed Y_T, t, f, Y_F. The widths and areas are signoff's `CELL.area_um2` figures
+from `signoff run signoff/wolay.toml --only drc,lvs,pex,lef,original,abutment` on the commit
+that added the cells. Our cells are 2.2 to 2.9 times the area of the kit pair, for the reasons
+given for the complex gates below and because each half carries its own output inverter and
+riser break.
+`tests/stages.test` places the three cells and prints the site of each riser (wddl_and2_1:
+Y_T 0, t 3, f 12, Y_F 15). In the extracted wddl_and2_1 (`build/extracted/wddl_and2_1.spice`
+after `signoff extract`), Y_T and Y_F couple alike to the supplies (0.224 fF each to VNB,
+0.183 fF each to VPWR), and differ by the wiring inside each half (0.164 fF to t against
+0.153 fF to f). The dual-rail bench of step 3b will sum and compare them.
+
+Each rail's delay is the Liberty table entry at the grid point nearest 100 ps and 10 fF
+(0.1223 ns and 9.4 fF, or 7 fF for wddl_and2_2, whose loads are doubled), beside the kit cell
+that computes the same rail, interpolated at the same point. The true rail is compared with
+and2_1, and2_2 or a21o_1 and the false rail with or2_1, or2_2 or o21a_1, pin for pin (A_T
+with the and gate's A, A_F with the or gate's A).
+
+| Corner | Cell | Rail | Pin | Delay rise / fall (ps) | Kit cell | Its delay rise / fall (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | wddl_and2_1 | Y_T | A_T | 109.3 / 139.5 | and2_1 | 182.0 / 196.4 |
+| tt_025C_1v80 | wddl_and2_1 | Y_T | B_T | 108.7 / 147.8 | and2_1 | 182.4 / 216.0 |
+| tt_025C_1v80 | wddl_and2_1 | Y_F | A_F | 131.4 / 137.7 | or2_1 | 159.1 / 287.8 |
+| tt_025C_1v80 | wddl_and2_1 | Y_F | B_F | 161.1 / 152.9 | or2_1 | 156.4 / 270.4 |
+| tt_025C_1v80 | wddl_and2_2 | Y_T | A_T | 98.7 / 122.7 | and2_2 | 169.3 / 211.3 |
+| tt_025C_1v80 | wddl_and2_2 | Y_T | B_T | 96.3 / 129.8 | and2_2 | 169.2 / 232.9 |
+| tt_025C_1v80 | wddl_and2_2 | Y_F | A_F | 121.8 / 118.6 | or2_2 | 140.9 / 335.9 |
+| tt_025C_1v80 | wddl_and2_2 | Y_F | B_F | 149.4 / 131.9 | or2_2 | 139.1 / 316.5 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_T | A1_T | 128.1 / 150.0 | a21o_1 | 164.1 / 212.6 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_T | A2_T | 127.0 / 159.7 | a21o_1 | 167.0 / 233.4 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_T | B1_T | 195.6 / 175.0 | a21o_1 | 136.8 / 209.7 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_F | A1_F | 128.5 / 152.7 | o21a_1 | 180.5 / 241.2 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_F | A2_F | 151.0 / 165.6 | o21a_1 | 164.9 / 226.8 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_F | B1_F | 152.3 / 181.9 | o21a_1 | 176.9 / 164.7 |
+| ss_100C_1v60 | wddl_and2_1 | Y_T | A_T | 157.8 / 193.5 | and2_1 | 312.2 / 354.7 |
+| ss_100C_1v60 | wddl_and2_1 | Y_T | B_T | 158.2 / 202.9 | and2_1 | 321.1 / 395.2 |
+| ss_100C_1v60 | wddl_and2_1 | Y_F | A_F | 186.6 / 196.0 | or2_1 | 254.5 / 588.3 |
+| ss_100C_1v60 | wddl_and2_1 | Y_F | B_F | 234.5 / 216.0 | or2_1 | 251.0 / 550.7 |
+| ss_100C_1v60 | wddl_and2_2 | Y_T | A_T | 143.1 / 157.4 | and2_2 | 304.2 / 399.1 |
+| ss_100C_1v60 | wddl_and2_2 | Y_T | B_T | 142.8 / 165.8 | and2_2 | 312.1 / 444.8 |
+| ss_100C_1v60 | wddl_and2_2 | Y_F | A_F | 174.7 / 156.7 | or2_2 | 225.9 / 719.2 |
+| ss_100C_1v60 | wddl_and2_2 | Y_F | B_F | 221.3 / 174.9 | or2_2 | 224.0 / 677.2 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_T | A1_T | 183.5 / 212.1 | a21o_1 | 287.9 / 360.7 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_T | A2_T | 186.0 / 224.1 | a21o_1 | 296.9 / 391.2 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_T | B1_T | 293.8 / 246.1 | a21o_1 | 223.1 / 351.0 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_F | A1_F | 183.8 / 215.8 | o21a_1 | 326.9 / 415.8 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_F | A2_F | 217.9 / 234.4 | o21a_1 | 295.3 / 388.4 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_F | B1_F | 226.5 / 255.2 | o21a_1 | 312.1 / 269.5 |
+
+Our figures are the entries of the Liberty made by `make char` and `make lib` on the commit
+that added the shared instances, and the kit's come from `tclsh char/compare.tcl KIT KIT
+0.1223 0.0094 sky130_fd_sc_hd__and2_1:sky130_fd_sc_hd__and2_1:X ...` with KIT the kit's
+sky130_fd_sc_hd Liberty of the corner (0.007 for and2_2 and or2_2). Our rails are faster on
+most arcs because each output inverter's pMOS is a full Wref,p (1.475 um) and every stage is
+sized to the reference inverter's strength. Ours is slower on four entries at tt (the
+rising delays of B_F in both and2 cells and of B1_T, and the falling delay of B1_F) and on
+one at ss (B1_T rising). B_F and B1_T each pull their first stage down through one 0.42 um
+nMOS, and every entry holds the slowest of its arc's side states.
+
 ## Reference width
 
 Wref,p is the pMOS width at which our inverter, driven by a like inverter and loaded by four,
@@ -188,7 +278,7 @@ by signoff's spec rows.
 
 | Bench | What it prints | Row |
 |---|---|---|
-| `truth` (benches/truth) | vectors whose output disagrees with a hand-written truth table | truth_CELL, 0 |
+| `truth` (benches/truth) | vectors whose output disagrees with a hand-written truth table (WDDL cells: the precharge vector and every legal evaluation vector) | truth_CELL, 0 |
 | `static` (benches/static) | the largest supply current over every input vector, in nA | static_idd_CELL, at most 100 nA |
 | `count` (benches/count) | merged extracted devices less 2N from the cell description | devices_CELL, exactly 0 |
 | `tie` (benches/tie) | conb_1's starts from which it has not settled 1 ns later | tie_conb_1, 0 |
@@ -202,6 +292,9 @@ by signoff's spec rows.
 | aoi31_1 | 1.93 | 10.87 |
 | buf_2 | 0.64 | 3.63 |
 | conb_1 | 1.0e-8 | 1.4e-8 |
+| wddl_and2_1 | 1.29 | 7.26 |
+| wddl_and2_2 | 1.29 | 7.29 |
+| wddl_ao21_1 | 2.25 | 12.70 |
 
 The idd figures are from the spec check of `signoff run signoff/wolay.toml` on the committed
 cells, and every cell's device count is exact. The planted faults are [[fault]] entries in
@@ -212,6 +305,8 @@ signoff/wolay.toml, each a patch under tests/faults.
 | the pull-up is a copy of the pull-down, in both paths | pull_up_copy.patch | static_idd_aoi21_1 (234 uA at tt) and static_idd_aoi31_1 (235 uA) |
 | OR binds tighter than AND in the layout path alone | precedence_slip.patch | lvs of aoi21_1 |
 | nand2_1 described as A+B | nand_as_nor.patch | truth_nand2_1 (2 vectors) |
+| wddl_ao21_1 with A1 and B1 swapped on both rails | ao21_swap.patch | truth_wddl_ao21_1 (2 vectors at each corner) |
+| no diffusion contact under wddl_ao21_1's Y_F in the n row, in the layout path | false_rail_contact.patch | lvs of wddl_ao21_1 (Y_F lacks an nfet_01v8_lvt drain) |
 
 Under the pull-up copy, nand2_1 and oai21_1 only float and stay at leakage, which signoff's
 logic check will see once the Liberty and Verilog exist.
@@ -221,8 +316,11 @@ logic check will see once the Liberty and Verilog exist.
 The characteriser (`char/`, described in `char/README.md`) runs one single-threaded
 ngspice process per corner, tt_025C_1v80 and ss_100C_1v60, on the netlists that
 `signoff extract` writes. Every arc (cell, related pin and sensitising side state) has its
-own instance, input source, load and supply source, and all arcs share one transient per
-grid point. Between the 49 points of the 7 by 7 slew and load grid only `alter` changes
+own input source and load, every instance its own supply source, and all arcs share one
+transient per grid point. A single-rail arc has an instance to itself. A WDDL cell whose
+halves share no input carries one true-rail arc and one false-rail arc in each instance,
+the false one switching half a window later so that each half's supply charge is measured
+apart (design review 15, described in `char/README.md`). Between the 49 points of the 7 by 7 slew and load grid only `alter` changes
 the ramps and loads. Delays are taken at 50%, transitions from 20% to 80%, and each table
 entry holds the slowest side state. The [spice] options of signoff/wolay.toml set
 gmin=1e-15 for the characteriser and for signoff alike, because at tt an off device leaks
@@ -268,9 +366,13 @@ pin, as each library defines them, so the kit's figures follow its own conventio
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
 | both corners side by side for the nine cells (`make -j2 char-tt_025C_1v80 char-ss_100C_1v60`) | 4 min 10 s | 3 min 40 s |
+| `make char` for the nine cells, 24 instances holding 250 devices | | 2 min 32 s |
+| `make char` for the twelve cells, 33 instances holding 415 devices | | 6 min 37 s |
 
-These times were taken with `/usr/bin/time` on this machine for the commit that added
-buf_2 and conb_1. The 8-core run shared the machine with a routing flow (load average
+The first row's times were taken with `/usr/bin/time` on this machine for the commit that
+added buf_2 and conb_1, and the other two with `/usr/bin/time -v taskset -c 0,1 make char`
+on the commit before the WDDL cells and on the one that added their shared instances, while
+other jobs used the remaining cores. The 8-core run shared the machine with a routing flow (load average
 about 5), which is why it took longer than the one under `taskset`. Each cell's leakage states come from operating points on its first arc
 instance, so no idle instance stays in the transients. With 40 leakage instances of their
 own in the circuit, one corner of seven cells had taken 9 min 15 s.
