@@ -184,54 +184,41 @@ proc char::when {inputs vector} {
 }
 
 # Halves
-# Stages that share a net, an input or an internal one, belong to one part. A
-# WDDL cell whose rails read no common input falls into two parts joined only
-# through the supplies. Parts come in the order of their first stage, each with
-# its inputs and outputs in the cell's order.
+# A WDDL cell whose rails share no input falls into its true and its false half,
+# joined only through the supplies (wolay::halves, which the layout path mirrors).
+# Any other cell is one part. Each part comes with its inputs and outputs in the
+# cell's order.
 
 proc char::halves {cell} {
-    set parts {}
-    set index 0
-    foreach stage [dict get $cell stages] {
-        set nets [list [dict get $stage output] {*}[wolay::literals [dict get $stage tree]]]
-        set first $index
-        set rest {}
-        foreach part $parts {
-            lassign $part start members
-            set common [lmap net $nets {
-                if {$net ni $members} continue
-                set net
-            }]
-            if {[llength $common]} {
-                set first [expr {min($first, $start)}]
-                lappend nets {*}$members
-            } else {
-                lappend rest $part
-            }
-        }
-        set parts [list {*}$rest [list $first [lsort -unique $nets]]]
-        incr index
+    set chains [wolay::halves $cell]
+    if {$chains eq ""} {
+        return [list [dict create inputs [dict get $cell inputs] outputs [dict get $cell outputs]]]
     }
-    return [lmap part [lsort -integer -index 0 $parts] {
-        set members [lindex $part 1]
+    return [lmap chain $chains {
+        set read {}
+        set driven {}
+        foreach stage $chain {
+            lappend read {*}[wolay::literals [dict get $stage tree]]
+            lappend driven [dict get $stage output]
+        }
         dict create inputs [lmap input [dict get $cell inputs] {
-            if {$input ni $members} continue
+            if {$input ni $read} continue
             set input
         }] outputs [lmap output [dict get $cell outputs] {
-            if {$output ni $members} continue
+            if {$output ni $driven} continue
             set output
         }]
     }]
 }
 
-# Inputs of the part that drives an output; all inputs for a template cell
+# Inputs of the part that drives an output
 proc char::half_inputs {cell output} {
     foreach half [char::halves $cell] {
         if {$output in [dict get $half outputs]} {
             return [dict get $half inputs]
         }
     }
-    return [dict get $cell inputs]
+    error "cell [dict get $cell name] has no output $output"
 }
 
 # Arcs

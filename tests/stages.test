@@ -111,7 +111,7 @@ test stages-trail-leaning "an inverter's trail leans to the asked end only among
 } -result {{{Y VGND}} {{VGND Y}} {{Y VGND}} {{VPWR VPWR}}}
 
 test stages-halves-share-input "halves that share an input are not mirrored" -body {
-    $::layout eval [list wolay::mirrored_halves [wolay::read_cell [makeFile \
+    $::layout eval [list wolay::halves [wolay::read_cell [makeFile \
         "cell xor_half {\n stage t {A_T*B_F}\n stage Y_T {t}\n stage f {A_T*B_T}\n stage Y_F {f}\n}" xor_half.tcl]]]
 } -result {}
 
@@ -121,22 +121,22 @@ test stages-shared-input-stops "an input that reaches gates in two stages stops 
 } -result {1 {cell xor_half: B_F drives two gates, which needs routing that is not built yet}}
 
 test stages-halves-share-internal "halves joined through an internal net are not mirrored" -body {
-    $::layout eval [list wolay::mirrored_halves [wolay::read_cell [makeFile \
+    $::layout eval [list wolay::halves [wolay::read_cell [makeFile \
         "cell joined_pair {\n stage t {A_T}\n stage f {A_F}\n stage Y_T {t*f}\n stage Y_F {f}\n}" joined_pair.tcl]]]
 } -result {}
 
 test stages-branched-not-mirrored "a half whose internal net feeds two stages is not mirrored" -body {
-    $::layout eval [list wolay::mirrored_halves [wolay::read_cell [makeFile \
+    $::layout eval [list wolay::halves [wolay::read_cell [makeFile \
         "cell branched {\n stage t {A_T}\n stage Y_T {t}\n stage Z_T {t}\n stage f {A_F}\n stage Y_F {f}\n}" branched.tcl]]]
 } -result {}
 
 test stages-read-before-driven "a stage that reads a net driven further down is not mirrored" -body {
-    $::layout eval [list wolay::mirrored_halves [wolay::read_cell [makeFile \
+    $::layout eval [list wolay::halves [wolay::read_cell [makeFile \
         "cell backwards {\n stage Y_T {t}\n stage t {A_T}\n stage Z_T {t}\n}" backwards.tcl]]]
 } -result {}
 
 test stages-one-chain-not-mirrored "a cell of one chain with two outputs is not mirrored" -body {
-    $::layout eval [list wolay::mirrored_halves [wolay::read_cell [makeFile \
+    $::layout eval [list wolay::halves [wolay::read_cell [makeFile \
         "cell two_out {\n stage t {A*B}\n stage Y {t}\n stage Z {t}\n}" two_out.tcl]]]
 } -result {}
 

@@ -107,7 +107,7 @@ proc wolay::plan_stage {description stage {context {}}} {
 # the second half with its risers on the right (Y_T, t, f, Y_F), so the two output
 # stages are alike at the two ends of the cell.
 proc wolay::place_cell {description} {
-    set halves [wolay::mirrored_halves $description]
+    set halves [wolay::halves $description]
     if {$halves ne ""} {
         lassign $halves first second
         set plan {}
@@ -129,57 +129,6 @@ proc wolay::place_cell {description} {
     return [wolay::place_stages $description $plan]
 }
 
-# Halves of a cell whose stages fall into two chains, each joined by internal nets
-# only, each ending in one output port and sharing no input with the other. Returns
-# the two chains' stages in the order given, or an empty string for any other cell.
-# Stages must come after the stage that drives what they read. A net read by two
-# stages of one chain leaves an unread output at the end of one branch, so such a
-# cell has more than two outputs and is refused by their count.
-proc wolay::mirrored_halves {description} {
-    set ports [wolay::cell_ports $description]
-    if {[llength [dict get $ports outputs]] != 2} {
-        return ""
-    }
-    set chains {}
-    set producer {}
-    set readers {}
-    foreach stage [dict get $description stages] {
-        set names [wolay::literals [dict get $stage tree]]
-        set joined {}
-        foreach name $names {
-            if {[dict exists $producer $name]} {
-                lappend joined [dict get $producer $name]
-            } elseif {$name ni [dict get $ports inputs]} {
-                return ""
-            }
-        }
-        set joined [lsort -unique $joined]
-        if {![llength $joined]} {
-            set chain [llength $chains]
-            lappend chains {}
-        } elseif {[llength $joined] == 1} {
-            set chain [lindex $joined 0]
-        } else {
-            return ""
-        }
-        dict set producer [dict get $stage output] $chain
-        lset chains $chain [concat [lindex $chains $chain] [list $stage]]
-        foreach name $names {
-            if {$name in [dict get $ports inputs]} {
-                dict set readers $name $chain 1
-            }
-        }
-    }
-    if {[llength $chains] != 2} {
-        return ""
-    }
-    dict for {name chainsOf} $readers {
-        if {[dict size $chainsOf] > 1} {
-            return ""
-        }
-    }
-    return $chains
-}
 
 proc wolay::place_stages {description sequence {mirrored 0}} {
     set cell [dict get $description name]

@@ -167,6 +167,59 @@ proc wolay::cell_ports {description} {
         order [concat $inputs $::wolay::port_rails $outputs]]
 }
 
+# Halves
+# A WDDL cell whose rails share no input is two chains of stages, each joined by
+# internal nets only and ending in one output port. Returns the two chains' stages
+# in the order given, or an empty string for any other cell.
+# Stages must come after the stage that drives what they read. A net read by two
+# stages of one chain leaves an unread output at the end of one branch, so such a
+# cell has more than two outputs and is refused by their count.
+proc wolay::halves {description} {
+    set ports [wolay::cell_ports $description]
+    if {[llength [dict get $ports outputs]] != 2} {
+        return ""
+    }
+    set chains {}
+    set producer {}
+    set readers {}
+    foreach stage [dict get $description stages] {
+        set names [wolay::literals [dict get $stage tree]]
+        set joined {}
+        foreach name $names {
+            if {[dict exists $producer $name]} {
+                lappend joined [dict get $producer $name]
+            } elseif {$name ni [dict get $ports inputs]} {
+                return ""
+            }
+        }
+        set joined [lsort -unique $joined]
+        if {![llength $joined]} {
+            set chain [llength $chains]
+            lappend chains {}
+        } elseif {[llength $joined] == 1} {
+            set chain [lindex $joined 0]
+        } else {
+            return ""
+        }
+        dict set producer [dict get $stage output] $chain
+        lset chains $chain [concat [lindex $chains $chain] [list $stage]]
+        foreach name $names {
+            if {$name in [dict get $ports inputs]} {
+                dict set readers $name $chain 1
+            }
+        }
+    }
+    if {[llength $chains] != 2} {
+        return ""
+    }
+    dict for {name chainsOf} $readers {
+        if {[dict size $chainsOf] > 1} {
+            return ""
+        }
+    }
+    return $chains
+}
+
 # Expression parser
 # expr := term ('+' term)*   term := factor ('*' factor)*   factor := NAME | '(' expr ')'
 

@@ -114,11 +114,12 @@ shared instances alike.
 
 ## Shared instances
 
-The halves of a cell are found from its description: stages that share a net, an input or
-an internal one, belong to one part. wddl_and2_1, wddl_and2_2 and wddl_ao21_1 each fall into
-two parts, and the part with the first stage (the true half) comes first. Every single-rail
-cell is one part, and so is a WDDL cell whose halves read a common input, such as the
-planned wddl_xor2_1. Their arcs keep an instance each. A cell of two parts gives its k-th
+The halves of a cell are found from its description by `wolay::halves`, the same rule by
+which the layout path mirrors a cell: two chains of stages joined by internal nets, each
+ending in one output port and reading no input of the other. wddl_and2_1, wddl_and2_2 and
+wddl_ao21_1 each fall into two parts, and the part with the first stage (the true half)
+comes first. Every single-rail cell is one part, and so is a WDDL cell whose halves read a
+common input, such as the planned wddl_xor2_1. Their arcs keep an instance each. A cell of two parts gives its k-th
 instance the k-th arc of its true half and the k-th arc of its false half, in the order of
 outputs, related inputs and side states, so it needs as many instances as its larger half
 has arcs. An arc left over when the halves differ gets an instance to itself.
