@@ -106,7 +106,8 @@ order, so it needs a third n-row level and cannot be built yet (see signoff/pend
 
 ## Multi-stage and template cells
 
-A cell may hold several stages, and they are placed left to right in the order given.
+A cell may hold several stages, and they are placed left to right in the order given
+(a WDDL cell's halves are mirrored instead, as described below).
 A stage output that a later stage reads is an internal net (buf_2's X_n), and every other
 stage output is a port. Neighbouring stages share a rail contact where the left stage ends
 on VGND and VPWR and the right one starts there, with an empty column or a spacer between
@@ -411,23 +412,21 @@ stays open with a `tool:` reason, given in signoff/pending.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| `make cells` (9 cells, one Magic session) | 1.0 s | 1.0 s |
+| `make cells` (12 cells, one Magic session) | 1.0 s | 0.9 s |
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
-| `make char` (both corners side by side) | 4 min 10 s | 3 min 40 s |
-| `make block` | 57 to 59 s | 54 to 57 s |
-| `.ci/run` on a clean clone with an empty HOME | 5 min 32 s | 5 min 41 s |
+| `make char` (both corners side by side, 12 cells) | | 6 min 37 s |
+| `make block` (34 logic cells) | | 42 s |
+| `.ci/run` on a clean clone with an empty HOME | | 12 min 23 s |
 
-The `.ci/run` times were taken with `/usr/bin/time` on this machine for the commit that
-moved the characteriser's hand deck off the grid diagonal, with 591 tests passing. During
-the `taskset` run other test runs used the remaining cores. For the commit that added the
-routed block, on a machine shared with other jobs, they had been 7 min 45 s and 8 min 46 s.
-The `make char` and
-`make block` times are from the commits that added buf_2 and conb_1 and the block, the
-`make cells` time from the commit that added the complex gates, and the `make wref` times
-from the first landing. `.ci/run` is mostly serial: the characterisation, the block, the
-unit tests (about 3 minutes, of which `tests/char.test` takes the most) and the signoff
-run, whose checks run side by side and whose longest are the four planted faults, abutment
-and the routed check (10 to 15 s each).
+The `taskset` times were taken with `/usr/bin/time` on this machine for the commit that added
+the three WDDL cells, while other jobs used the remaining cores, and the `.ci/run` run
+passed 693 tests. `make cells` took 0.96 s under `taskset -c 2-7` on the same commit. The
+`make wref` times are from the first landing. Before the WDDL cells, `.ci/run` took 5 min
+32 s on 8 cores and 5 min 41 s under `taskset -c 0,1`, `make char` 2 min 32 s and
+`make block` 54 to 57 s under `taskset -c 0,1`. `.ci/run` is mostly serial: the
+characterisation, the block, the unit tests (of which `tests/char.test`
+takes the most) and the signoff run, whose checks run side by side and whose longest are
+the six planted faults, the arcs and logic checks and abutment (30 to 60 s each).
 
 ## Open items
 
