@@ -412,7 +412,7 @@ stays open with a `tool:` reason, given in signoff/pending.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| `make cells` (12 cells, one Magic session) | 1.0 s | 0.9 s |
+| `make cells` (12 cells, one Magic session) | 0.85 s | 0.89 s |
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
 | `make char` (both corners side by side, 12 cells) | | 6 min 37 s |
 | `make block` (34 logic cells) | | 42 s |
@@ -420,7 +420,7 @@ stays open with a `tool:` reason, given in signoff/pending.
 
 The `taskset` times were taken with `/usr/bin/time` on this machine for the commit that added
 the three WDDL cells, while other jobs used the remaining cores, and the `.ci/run` run
-passed 693 tests. `make cells` took 0.96 s under `taskset -c 2-7` on the same commit. The
+passed 693 tests. The
 `make wref` times are from the first landing. Before the WDDL cells, `.ci/run` took 5 min
 32 s on 8 cores and 5 min 41 s under `taskset -c 0,1`, `make char` 2 min 32 s and
 `make block` 54 to 57 s under `taskset -c 0,1`. `.ci/run` is mostly serial: the
