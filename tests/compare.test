@@ -60,6 +60,37 @@ test compare-missing-file "a missing file is refused" -body {
     list [catch {compare::cell_text tests/cases/compare/absent.lib two_1} message] $message
 } -result {1 {no Liberty file tests/cases/compare/absent.lib}}
 
+# Command line
+
+proc compare_command {args} {
+    set command [list [info nameofexecutable] [file join $::root char compare.tcl] {*}$args]
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            regsub {\n?child process exited abnormally$} $output {} output
+            return [list [lindex $code 2] $output]
+        }
+        return [list "failed to run ([lindex $code 0])" $output]
+    }
+    return [list 0 $output]
+}
+
+# Our library against itself at 0.3 ns and 10 fF, off the table's diagonal:
+# rise 3.0 ns, fall 30.0 ns, energy 0.003 + 0.0005 pJ
+test compare-command-one "exactly one cell triple gives its row" -body {
+    lindex [split [lindex [compare_command $tables $tables 0.3 0.01 two_1:two_1:Y] 1] \n] end
+} -result {| two_1 | A | 3000.0 / 30000.0 | 3000.0 / 30000.0 | 3.50 | 3.50 |}
+
+test compare-command-usage "no cell triple is refused" -body {
+    compare_command $tables $tables 0.3 0.01
+} -result {1 {compare: usage: tclsh char/compare.tcl OUR_LIBERTY KIT_LIBERTY SLEW_NS LOAD_PF CELL:KIT_CELL:OUTPUT...}}
+
+foreach {name slew load bad} {zero-slew 0 0.01 0 negative-load 0.3 -0.01 -0.01 garbled-slew 0.3x 0.01 0.3x} {
+    test compare-command-$name "a slew or load that is not a positive number is refused" -body {
+        compare_command $tables $tables $slew $load two_1:two_1:Y
+    } -result [list 1 "compare: '$bad' is not a positive number"]
+}
+
 # The kit's own inv_1 at tt, against a hand interpolation of its cell_rise table
 # between slews 0.0531329 and 0.122474 ns and loads 0.00356533 and 0.00952062 pF:
 # rows give 0.0566328, 0.0903158 and 0.0847049, 0.1211221 ns, so at 0.1223 ns and
