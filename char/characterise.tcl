@@ -318,11 +318,11 @@ proc char::run_point {sessionName arcs instances currents row column vdd} {
     set slew [lindex $slews $row]
     set arc_loads [lmap arc $arcs {expr {[lindex $loads $column] * [dict get $arc drive]}}]
     set where "grid point $row $column (slew $slew ns)"
-    set least [tcl::mathfunc::min {*}$arc_loads]
+    set edge [char::fastest_edge $arcs $slew $arc_loads]
     set most [tcl::mathfunc::max {*}$arc_loads]
-    set scale [char::first_scale $arcs $slew $least $most]
+    set scale [char::first_scale $arcs $slew $edge $most]
     for {set attempt 0} {1} {incr attempt} {
-        set window [char::window $slew $least $most $scale]
+        set window [char::window $slew $edge $most $scale]
         set commands [char::point_commands $arcs $instances $slew $arc_loads $window $vdd]
         set names [char::measure_names $commands]
         set reply [char::session_exchange session $commands]
@@ -360,14 +360,14 @@ proc char::run_point {sessionName arcs instances currents row column vdd} {
 
 # The least power of two by which the window must grow for every arc's span to
 # hold its input ramp
-proc char::first_scale {arcs slew least most} {
+proc char::first_scale {arcs slew edge most} {
     set span 1
     foreach arc $arcs {
         set span [expr {min($span, [dict get $arc span])}]
     }
     set scale 1
     while {1} {
-        set window [char::window $slew $least $most $scale]
+        set window [char::window $slew $edge $most $scale]
         if {$span * [dict get $window width] >= [dict get $window ramp]} {
             return $scale
         }
@@ -403,6 +403,20 @@ proc char::main {arguments} {
     set corner [char::corner $limits $name]
     set options [char::spice_options $config]
 
+    set cells [char::library_cells]
+
+    set directory [file join build char $name]
+    file delete -force $directory
+    set command "tclsh char/characterise.tcl -corner $name"
+    set run [char::run $corner $options $cells $directory all $command]
+    set results [char::results $cells [dict get $run leakage] [dict get $run arcs] [dict get $run figures] \
+        [dict get $corner vdd]]
+    char::write_text [file join $directory result.tcl] [char::result_text $command $corner $options $results]
+    puts "char: wrote [file join $directory result.tcl]"
+}
+
+# Every cell in cells/, with its extracted netlist and its area from the LEF
+proc char::library_cells {} {
     set paths [lsort [glob -nocomplain cells/*.tcl]]
     if {![llength $paths]} {
         error "no cell descriptions in cells/"
@@ -410,26 +424,21 @@ proc char::main {arguments} {
     set cells {}
     foreach path $paths {
         set cell [char::read_cell $path]
-        set cell_name [dict get $cell name]
-        lappend cells [dict create cell $cell netlist build/extracted/$cell_name.spice \
-            area [char::lef_area build/lef/$cell_name.lef $cell_name]]
+        set name [dict get $cell name]
+        lappend cells [dict create cell $cell netlist build/extracted/$name.spice \
+            area [char::lef_area build/lef/$name.lef $name]]
     }
+    return $cells
+}
 
-    set directory [file join build char $name]
-    file delete -force $directory
-    set command "tclsh char/characterise.tcl -corner $name"
-    set run [char::run $corner $options $cells $directory all $command]
-
-    set vdd [dict get $corner vdd]
+proc char::results {cells leakage arcs figures vdd} {
     set results {}
     foreach entry $cells {
         set cell [dict get $entry cell]
         dict set results [dict get $cell name] [char::cell_result $cell [dict get $entry area] \
-            [char::cell_leakage $cell [dict get $run leakage] $vdd] \
-            [dict get $run arcs] [dict get $run figures] $vdd]
+            [char::cell_leakage $cell $leakage $vdd] $arcs $figures $vdd]
     }
-    char::write_text [file join $directory result.tcl] [char::result_text $command $corner $options $results]
-    puts "char: wrote [file join $directory result.tcl]"
+    return $results
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -13,8 +13,8 @@ namespace eval char {
     variable settle_base 0.5e-9
     variable settle_per_farad 45e3
 
-    # Largest time step: a tenth of the fastest output edge expected at the
-    # grid point, estimated from the smallest load or the input ramp
+    # Largest time step: a tenth of the fastest output edge that any arc in the
+    # session can give at the grid point (char::fastest_edge)
     variable edge_base 10e-12
     variable edge_per_farad 5e3
     variable edge_ramp_share 0.07
@@ -30,26 +30,75 @@ namespace eval char {
     variable reruns 3
 }
 
+# Output edges
+# The fastest output edge of one arc at a slew and its own load in pF, in s. An
+# output stage that reads the related input follows its ramp, so at slow ramps
+# its edge is a share of the ramp. An output stage driven by an internal net
+# switches at its own speed whatever the ramp: buf_2 and the WDDL cells give
+# 40 to 50 ps edges at 1.5 ns, so the ramp never widens their step.
+
+proc char::output_edge {slew load follows} {
+    variable edge_base
+    variable edge_per_farad
+    variable edge_ramp_share
+    set edge [expr {$edge_base + $edge_per_farad * $load * 1e-12}]
+    if {$follows} {
+        set edge [expr {max($edge, $edge_ramp_share * [format %.6g [char::ramp $slew]])}]
+    }
+    return $edge
+}
+
+# An arc's output follows its input ramp where the output's own stage reads the
+# related input and no internal net that the related input switches
+proc char::follows_ramp {arc} {
+    set cell [dict get $arc cell_data]
+    set related [dict get $arc related]
+    set switched [list $related]
+    foreach stage [dict get $cell stages] {
+        set literals [wolay::literals [dict get $stage tree]]
+        if {[dict get $stage output] eq [dict get $arc output]} {
+            foreach literal $literals {
+                if {$literal ne $related && $literal in $switched} {
+                    return 0
+                }
+            }
+            return [expr {$related in $literals}]
+        }
+        foreach literal $literals {
+            if {$literal in $switched} {
+                lappend switched [dict get $stage output]
+                break
+            }
+        }
+    }
+    error "cell [dict get $cell name] has no stage driving [dict get $arc output]"
+}
+
+# The least output edge over every arc of the session, loads in pF in arc order
+proc char::fastest_edge {arcs slew loads} {
+    if {![llength $arcs] || [llength $arcs] != [llength $loads]} {
+        error "[llength $arcs] arcs for [llength $loads] loads"
+    }
+    set edges [lmap arc $arcs load $loads {char::output_edge $slew $load [char::follows_ramp $arc]}]
+    return [tcl::mathfunc::min {*}$edges]
+}
+
 # Windows
-# A grid point's edges and stop time, in s, from its slew and its smallest and
-# largest loads in pF. The input rises at rise and falls at fall, each ramp
-# lasting ramp; each edge's window is width long.
+# A grid point's edges and stop time, in s, from its slew, the fastest output
+# edge in s and the largest load in pF. The input rises at rise and falls at
+# fall, each ramp lasting ramp; each edge's window is width long.
 
 proc char::ramp {slew} {
     return [expr {$slew * 1e-9 / 0.6}]
 }
 
-proc char::window {slew least most {scale 1}} {
+proc char::window {slew edge most {scale 1}} {
     variable settle_base
     variable settle_per_farad
-    variable edge_base
-    variable edge_per_farad
-    variable edge_ramp_share
     variable steps_per_edge
     variable quiet_share
     set ramp [format %.6g [char::ramp $slew]]
     set width [expr {$scale * [format %.6g [expr {$ramp + $settle_base + $settle_per_farad * $most * 1e-12}]]}]
-    set edge [expr {max($edge_base + $edge_per_farad * $least * 1e-12, $edge_ramp_share * $ramp)}]
     set quiet [format %.6g [expr {$quiet_share * $width}]]
     set rise $quiet
     set fall [expr {$rise + $width}]

@@ -1,13 +1,14 @@
 Design review
 =============
 
-The findings against the plan are kept here in five sets. The first came with the plan
+The findings against the plan are kept here in six sets. The first came with the plan
 itself, in its design review. The second is a set of cases found later by reading the plan
 and the specification, with nothing simulated. The step 2 and step 3 sets are the reviews of
 the plan held before those steps were filed. The complex-gates set holds cases met while the
-complex gates were built, each shown by the build or test named in its row. Each row below gives the failing case, how bad it is,
-what was done about it, the test or run that shows it, and where it stands. A row stays open
-until the named step has landed and its test runs in CI.
+complex gates were built, each shown by the build or test named in its row, and the
+characterisation set cases found in the committed Liberty. Each row below gives the failing
+case, how bad it is, what was done about it, the test or run that shows it, and where it
+stands. A row stays open until the named step has landed and its test runs in CI.
 
 Severity is *high* where the library would be wrong or the build would stop, *medium* where a
 fault could pass sign-off unseen, and *low* where only time or tidiness suffers.
@@ -317,3 +318,46 @@ Complex gates
      - The fault's build remakes aoi21_1 alone, which is the cell its lvs item names.
      - The [[fault]] entry precedence_slip.
      - done
+
+Characterisation
+----------------
+
+These are cases found by comparing the committed Liberty with ngspice runs of our own at a
+finer time step, on the same extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - K1
+     - At 1.5 ns into the least load the largest step was 7% of the input ramp over ten,
+       17.5 ps, while buf_2's and the WDDL cells' outputs switch in 40 to 50 ps whatever the
+       ramp. Their 20% to 80% edges fell across two or three time points, and the tt
+       Liberty held their transitions up to 8.7% long (buf_2's rising X at 1 fF, 50.0 ps
+       against 46.7 ps at a tenth of the step).
+     - high
+     - The largest step is a tenth of the fastest output edge that any arc of the session
+       can give at the grid point (``char::fastest_edge``). Only an output whose own stage
+       reads the related input follows the ramp.
+     - ``tests/char.test`` (char-slow-step: buf_2 and wddl_and2_1 at 1.5 ns and the least
+       load against a tenth of the step, within 1% or 0.5 ps); the whole characterisation
+       at a tenth of the step (``char/converge.tcl``), in the README.
+     - done
+   * - K2
+     - At 0.2821 ns into 185 fF the step follows the output (93.5 ps), while a WDDL cell's
+       first stage follows the 0.47 ns ramp and switches in about 90 ps, within one step.
+       Eight delays of the WDDL cells at tt come out 1.0% to 1.3% off a run at a tenth of
+       the step, within the specification's 5%.
+     - low
+     - None yet. Counting internal nets as stages that follow the ramp would roughly double
+       the transient's time points, which is left for a change of its own.
+     - ``tests/char.test`` (char-internal-step-miss, which holds the three arcs of
+       wddl_and2_1 that miss); the whole characterisation at a tenth of the step, in the
+       README.
+     - open, listed in ``signoff/pending``

@@ -96,21 +96,46 @@ Each grid point has one window per edge, chosen from its slew and its largest lo
 the transient stops one quiet interval after the second window:
 
     width = ramp + 0.5 ns + 45 ps/fF x largest load
-    step  = (10 ps + 5 ps/fF x smallest load) / 10, or 0.7% of the ramp if larger
+    step  = a tenth of the fastest output edge that any arc of the session can give
+
+An arc's fastest edge is 10 ps + 5 ps/fF times its own load. Where the output's own stage
+reads the related input, and no internal net that this input switches, the output follows
+the ramp, and its edge is 7% of the ramp where that is longer (175 ps at 1.5 ns). An output
+driven by an internal stage switches at its own speed whatever the ramp: buf_2's X and every
+WDDL rail rise and fall in 40 to 50 ps at 1.5 ns into the least load. The library holds such
+cells at drive 1, so the step at every slew is that of the least load, 1.25 ps at 0.5 fF.
+
+The step used to be the larger of the least load's edge and the ramp's share, for every arc
+alike. That suits a one-stage cell, whose output follows its ramp, but at 1.5 ns it gave a
+17.5 ps step, and the multi-stage cells' 20% to 80% edges fell across two or three time
+points. Their transitions came out up to 8.7% long at the slow ramps (buf_2's rising X at
+1.5 ns and 1 fF, 50.0 ps against 46.7 ps at a tenth of the step), which put 173 entries of
+the tt Liberty outside 1% or 0.5 ps of the new rule's figures. `tests/char.test`
+(char-slow-step) runs buf_2 and wddl_and2_1 at 1.5 ns and the least load at the step and at a
+tenth of it, and holds every delay and transition within 1% or 0.5 ps.
 
 The input rises after one quiet interval and falls one window later. At ss_100C_1v60 the
 slowest arc (aoi31_1's B1) came within 2% of its rail 0.41 ns after a fast edge into the
 least load and 4.3 ns into the largest load, so the window is about twice that at large
 loads. After each run every output of every instance must be within 2% of VDD from its
 expected rail before each input edge and at the stop time. If any is not, the grid point
-runs again with twice the window, up to three times, and the run then fails. We compared these steps with steps ten times finer at the four corners and the
-middle of the grid, for every arc at tt_025C_1v80. Delays agreed within 0.13% (within
-0.04 ps where the delay is 2 ps, at the slowest ramp into the least load), transitions
-within 0.5%, rise-plus-fall energies within 0.7% and pin capacitances within 0.01%. The
-WDDL cells' output stages switch fast whatever the input ramp, so the step that the
-slowest ramp allows is coarse for them. At 1.5 ns into the least load their transitions
-came up to 8.7% (tt) and 5.8% (ss) above those at ten times finer steps, in lone and
-shared instances alike.
+runs again with twice the window, up to three times, and the run then fails.
+
+The step is shown converged over the whole grid by `char/converge.tcl`, which runs the
+characterisation again at a tenth of the step and compares a Liberty file with the finer
+one, entry by entry:
+
+    tclsh char/converge.tcl run -corner tt_025C_1v80 -rows 6 -out build/converge/tt-6.tcl
+    tclsh char/converge.tcl merge -corner tt_025C_1v80 -out build/converge/tt.result.tcl build/converge/tt-*.tcl
+    tclsh char/liberty.tcl -result build/converge/tt.result.tcl -out build/converge/wolay__tt_025C_1v80.lib
+    tclsh char/converge.tcl compare views/lib/wolay__tt_025C_1v80.lib build/converge/wolay__tt_025C_1v80.lib
+
+One `run` per slew row lets the rows go side by side, and `merge` refuses a row that is
+missing or given twice. `compare` prints, for each cell and table kind, the largest
+difference and the largest share with their entries, then every entry outside 1% or
+0.5 ps. The README gives the figures. At tt_025C_1v80 eight delays of the WDDL cells at
+0.2821 ns into the largest load are 1.0% to 1.3% off, because the first stage's output
+follows that ramp within one 93.5 ps step and the rule does not count internal nets.
 
 ## Shared instances
 
@@ -252,6 +277,7 @@ missing. Besides the arc enumeration, parser, table and configuration cases, it 
 | char-pair-delays-lone | the same, delays and transitions within 0.1% | within 0.0007% |
 | char-pair-leakage | an operating point of our own, every vector of wddl_and2_1 in an instance of its own with its inputs tied, within 0.01% | all 16 vectors within 5e-7 |
 | char-pair-first-scale | the window that a pair needs at 0.6507 ns and 0.5 fF (grid point 5 0), twice 1.607 ns | as expected |
+| char-slow-step | buf_2 and wddl_and2_1 at 1.5 ns and the least load (grid point 6 0), every delay and transition against a run at a tenth of the step, within 1% or 0.5 ps | 0.063% (0.027 ps), on wddl_and2_1's rising Y_T from B_T; with the old step rule ten transitions were out, up to 8.6% |
 
 The same paired run gives the cases of a missing or garbled figure of the second arc,
 and the unit cases cover the pairing, the plan, the commands of a pair, the leakage vector
@@ -269,6 +295,15 @@ one per leakage vector of a cell without arcs (conb_1's three devices). Measured
 |---|---|---|---|
 | nine cells, before the WDDL cells (commit b18c73f) | 24 | 250 | 2 min 32 s |
 | twelve cells, with wddl_and2_1 (2 instances), wddl_and2_2 (2) and wddl_ao21_1 (5) | 33 | 415 | 6 min 37 s |
+| the same twelve cells, step rule before the repair (commit 0861cfe), measured again | 33 | 415 | 13 min 14 s |
+| the same twelve cells, step following the fastest output edge | 33 | 415 | 19 min 43 s |
+
+The last two rows were measured side by side, `taskset -c 0,1` and `taskset -c 2,3` on two
+clones, with the other cores idle. The machine was slower than when the first two rows were
+taken, so only the last two compare. The new rule costs half as much again. Counted as each
+grid point's stop time over its largest step, it adds about 34,000 time points to the 30,000
+of the old rule, 32,000 of them at the two slowest ramps. Grid point 6 0 alone goes from
+about 700 steps of 17.5 ps to 9,700 of 1.25 ps.
 
 The WDDL cells cost more per device than the nine others. We ran tt_025C_1v80 alone through
 char::run, four runs side by side on the other six cores: the nine cells took 129 s, the
