@@ -63,16 +63,7 @@ test compare-missing-file "a missing file is refused" -body {
 # Command line
 
 proc compare_command {args} {
-    set command [list [info nameofexecutable] [file join $::root char compare.tcl] {*}$args]
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            regsub {\n?child process exited abnormally$} $output {} output
-            return [list [lindex $code 2] $output]
-        }
-        return [list "failed to run ([lindex $code 0])" $output]
-    }
-    return [list 0 $output]
+    return [run_script char/compare.tcl {*}$args]
 }
 
 # Our library against itself at 0.3 ns and 10 fF, off the table's diagonal:

@@ -93,11 +93,12 @@ proc by_gate {rows} {
     return [lsort -stride 2 -index 0 $widths]
 }
 
-# Schematic command line
-# Returns {exit-code output}, stderr folded into the output.
+# Command lines
+# A project script run as its own process, given relative to the root. Returns
+# {exit-code output}, stderr folded into the output.
 
-proc run_schematic {args} {
-    set command [list [info nameofexecutable] [file join $::root wolay schematic.tcl] {*}$args]
+proc run_script {script args} {
+    set command [list [info nameofexecutable] [file join $::root $script] {*}$args]
     if {[catch {exec {*}$command 2>@1} output options]} {
         set code [lindex [dict get $options -errorcode] 0]
         if {$code eq "CHILDSTATUS"} {
@@ -107,6 +108,10 @@ proc run_schematic {args} {
         return [list "failed to run ($code)" $output]
     }
     return [list 0 $output]
+}
+
+proc run_schematic {args} {
+    return [run_script wolay/schematic.tcl {*}$args]
 }
 
 proc read_text {path} {
