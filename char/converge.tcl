@@ -67,6 +67,7 @@ proc converge::arc_names {arcs} {
 # Parts of one corner joined into a result file, every grid point from
 # exactly one part
 proc converge::merge {name paths out} {
+    variable refine
     set corner [char::corner $char::limits $name]
     set options [char::spice_options $char::config]
     set cells [char::library_cells]
@@ -85,6 +86,9 @@ proc converge::merge {name paths out} {
         }
         if {[dict get $part corner] ne $name} {
             error "$path is a part of [dict get $part corner], not $name"
+        }
+        if {[dict get $part refine] != $refine} {
+            error "$path was run at a step divided by [dict get $part refine], not $refine"
         }
         if {[dict get $part arcs] ne $names} {
             error "$path has other arcs than cells/ gives"

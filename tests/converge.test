@@ -96,10 +96,10 @@ test converge-finer-step "inside a finer run the largest step is a tenth" -body 
 # Parts of a finer run, written here without figures: each join below fails
 # before it reads one.
 
-proc converge_part {name corner rows} {
+proc converge_part {name corner rows {refine 10}} {
     set path [file join [fresh_directory converge-part-$name] $name.tcl]
     set arcs [converge::arc_names [dict get [char::plan [char::library_cells]] arcs]]
-    char::write_text $path [dict create corner $corner refine 10 rows $rows arcs $arcs leakage {} figures {}]
+    char::write_text $path [dict create corner $corner refine $refine rows $rows arcs $arcs leakage {} figures {}]
     return $path
 }
 
@@ -119,6 +119,11 @@ test converge-merge-corner "a part of the other corner fails" -body {
     set part [converge_part other ss_100C_1v60 {0 1 2 3 4 5 6}]
     error_of {converge::merge tt_025C_1v80 [list $part] [file join [fresh_directory converge-out] result.tcl]}
 } -match glob -result {*/other.tcl is a part of ss_100C_1v60, not tt_025C_1v80}
+
+test converge-merge-refine "a part run at another step fails" -body {
+    set part [converge_part coarse tt_025C_1v80 {0 1 2 3 4 5 6} 1]
+    error_of {converge::merge tt_025C_1v80 [list $part] [file join [fresh_directory converge-out] result.tcl]}
+} -match glob -result {*/coarse.tcl was run at a step divided by 1, not 10}
 
 test converge-merge-garbled "a part that is no dict fails, and so does a missing one" -body {
     set path [file join [fresh_directory converge-part-garbled] garbled.tcl]
