@@ -479,13 +479,18 @@ stays open with a `tool:` reason, given in signoff/pending.
 |---|---|---|
 | `make cells` (12 cells, one Magic session) | 0.85 s | 0.89 s |
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
-| `make char` (both corners side by side, 12 cells) | | 19 min 43 s (13 min 14 s with the step rule before, measured beside it) |
+| `make char` (both corners side by side, 12 cells) | | 19 min 43 s |
 | `make block` (34 logic cells) | | 42 s |
-| `.ci/run` on a clean clone with an empty HOME | | 12 min 23 s |
+| `.ci/run` on a clean clone with an empty HOME | | 28 min 47 s |
 
-The `taskset` times were taken with `/usr/bin/time` on this machine for the commit that added
-the three WDDL cells, while other jobs used the remaining cores, and the `.ci/run` run
-passed 693 tests. The
+The `make char` and `.ci/run` times were taken with `/usr/bin/time` on this machine for the
+commits that made the largest time step follow the fastest output edge. `make char` ran
+under `taskset -c 2,3` beside the same command on the commit before under `taskset -c 0,1`
+(13 min 14 s), with a few minutes of unit tests on core 0 during the second. `.ci/run` ran
+alone and passed 728 tests. The rows taken earlier, on the commit that added the three WDDL
+cells, had `make char` at 6 min 37 s and `.ci/run` at 12 min 23 s (693 tests) while other
+jobs used the remaining cores. The same commit's `make char` took twice as long here, so
+only the two `make char` runs above compare with each other. The `make block` time is from that commit and the
 `make wref` times are from the first landing. Before the WDDL cells, `.ci/run` took 5 min
 32 s on 8 cores and 5 min 41 s under `taskset -c 0,1`, `make char` 2 min 32 s and
 `make block` 54 to 57 s under `taskset -c 0,1`. `.ci/run` is mostly serial: the

@@ -299,8 +299,9 @@ one per leakage vector of a cell without arcs (conb_1's three devices). Measured
 | the same twelve cells, step following the fastest output edge | 33 | 415 | 19 min 43 s |
 
 The last two rows were measured side by side, `taskset -c 0,1` and `taskset -c 2,3` on two
-clones, with the other cores idle. The machine was slower than when the first two rows were
-taken, so only the last two compare. The new rule costs half as much again. Counted as each
+clones, with a few minutes of unit tests on core 0 and the other cores idle. The commit of
+the second row took twice as long here as when that row was first taken, so only the last
+two rows compare with each other. The new rule costs half as much again. Counted as each
 grid point's stop time over its largest step, it adds about 34,000 time points to the 30,000
 of the old rule, 32,000 of them at the two slowest ramps. Grid point 6 0 alone goes from
 about 700 steps of 17.5 ps to 9,700 of 1.25 ps.
