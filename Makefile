@@ -16,7 +16,7 @@ TRUTH_CELLS := $(basename $(notdir $(sort $(wildcard tests/cases/truth/*.truth))
 CORNERS   := tt_025C_1v80 ss_100C_1v60
 LIBRARIES := $(CORNERS:%=build/lib/wolay__%.lib)
 
-.PHONY: all cells schematics layouts extract count char $(CORNERS:%=char-%) lib verilog views wref \
+.PHONY: all cells schematics layouts extract kit count char $(CORNERS:%=char-%) lib verilog views wref \
 	truth-deck static-deck block unit signoff test clean
 
 all: cells char lib verilog block
@@ -40,6 +40,12 @@ build/layouts.stamp: $(CELL_FILES) $(SOURCES)
 
 extract: cells
 	signoff extract $(CONFIG)
+
+# The kit pairs of the dual-rail bench, extracted from the kit's own layouts
+KIT_PAIRS := and2_1 or2_1 and2_2 or2_2 a21o_1 o21a_1
+
+kit:
+	signoff extract $(CONFIG) --to build/kit --out build/kit/log $(KIT_PAIRS:%=sky130_fd_sc_hd__%)
 
 # The device-count bench outside signoff
 count: extract

@@ -134,19 +134,26 @@ Second review
        both rails.
      - spec rows truth_CELL for every built logic cell, the WDDL cells' dual-rail tables
        included, and the faults nand_as_nor and ao21_swap, which fail truth_nand2_1 and
-       truth_wddl_ao21_1.
-     - fixed for the built cells, wddl_and2_1, wddl_and2_2 and wddl_ao21_1 included; the
-       dual-rail bench's evaluation error is open (step 3b)
+       truth_wddl_ao21_1. The dual-rail bench (benches/wddl) reads the same tables for its
+       evaluation errors, and the second ao21_swap entry, ao21_swap_eval, fails
+       wddl_eval_wddl_ao21_1 with 2 values at each corner; tests/wddl.test holds each
+       threshold just inside and just past.
+     - fixed for the built cells, wddl_and2_1, wddl_and2_2 and wddl_ao21_1 included;
+       wddl_pre_1, wddl_and3_1 and wddl_xor2_1 get their tables when they are built
    * - S2
      - With data launched by the edge that ends precharge, wddl_pre_1's false rail rises and
        then falls while the true rail rises, so both rails rise in one evaluation.
      - high
      - The rule is that data at wddl_pre_1 must be stable from before precharge ends until
        the next precharge begins. It goes into the cell's datasheet and the block's
-       constraints, and the dual-rail bench will count any evaluation in which both rails
-       rise at any time.
-     - The dual-rail bench and the key-add testbench (step 3).
-     - not built yet, listed in ``signoff/pending``
+       constraints, and the dual-rail bench counts any evaluation in which both rails of a
+       pair are above 50% of VDD at once.
+     - The dual-rail bench counts it: in tests/wddl.test, wddl-glitch runs a stand-in
+       wddl_and2_1 whose true rail pulses while the false rail rises and which ends right,
+       and sees one evaluation error. The key-add testbench and the rule in the datasheet
+       and the SDC follow in steps 3c and 3e.
+     - bench done for the built cells; the rule at wddl_pre_1 is listed in
+       ``signoff/pending``
 
 Step 2 review
 -------------

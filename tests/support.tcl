@@ -182,3 +182,39 @@ proc ngspice_run {directory deck} {
     }
     return [dict create status $status figures $figures errors $errors]
 }
+
+# Dual-rail bench inputs
+# A model header for a corner, as signoff writes one, and one netlist holding the
+# named extracted cells. Both go into the folder given.
+
+proc wddl_header {directory corner} {
+    set corners {
+        tt {process tt temp 25 vdd 1.8}
+        ss {process ss temp 100 vdd 1.6}
+    }
+    if {![dict exists $corners $corner]} {
+        error "no corner $corner"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    file mkdir $directory
+    set path [file join $directory header.spice]
+    set channel [open $path w]
+    puts $channel "* $corner\n.lib $library [dict get $corners $corner process]\n.temp [dict get $corners $corner temp]"
+    puts $channel ".option gmin=1e-15\n.param vdd=[dict get $corners $corner vdd]"
+    close $channel
+    return $path
+}
+
+proc wddl_netlist {directory cells} {
+    file mkdir $directory
+    set path [file join $directory cells.spice]
+    set channel [open $path w]
+    foreach cell $cells {
+        puts $channel [read_text [file join $::root build extracted $cell.spice]]
+    }
+    close $channel
+    return $path
+}

@@ -283,6 +283,7 @@ by signoff's spec rows.
 | `static` (benches/static) | the largest supply current over every input vector, in nA | static_idd_CELL, at most 100 nA |
 | `count` (benches/count) | merged extracted devices less 2N from the cell description | devices_CELL, exactly 0 |
 | `tie` (benches/tie) | conb_1's starts from which it has not settled 1 ns later | tie_conb_1, 0 |
+| `wddl` (benches/wddl) | for each WDDL cell, precharge and evaluation errors over every input value, the worst delay beside the kit pair's, the rail capacitances and the energy per cycle | wddl_precharge_CELL and wddl_eval_CELL, 0; delay_vs_kit_CELL, rail_balance_CELL and the energy spread rows are stretch rows |
 
 | Cell | idd at tt (nA) | idd at ss (nA) |
 |---|---|---|
@@ -306,11 +307,59 @@ signoff/wolay.toml, each a patch under tests/faults.
 | the pull-up is a copy of the pull-down, in both paths | pull_up_copy.patch | static_idd_aoi21_1 (234 uA at tt) and static_idd_aoi31_1 (235 uA) |
 | OR binds tighter than AND in the layout path alone | precedence_slip.patch | lvs of aoi21_1 |
 | nand2_1 described as A+B | nand_as_nor.patch | truth_nand2_1 (2 vectors) |
-| wddl_ao21_1 with A1 and B1 swapped on both rails | ao21_swap.patch | truth_wddl_ao21_1 (2 vectors at each corner) |
+| wddl_ao21_1 with A1 and B1 swapped on both rails | ao21_swap.patch | truth_wddl_ao21_1 (2 vectors at each corner) and, as a second entry, wddl_eval_wddl_ao21_1 (2 values at each corner) |
 | no diffusion contact under wddl_ao21_1's Y_F in the n row, in the layout path | false_rail_contact.patch | lvs of wddl_ao21_1 (Y_F lacks an nfet_01v8_lvt drain) |
 
 Under the pull-up copy, nand2_1 and oai21_1 only float and stay at leakage, which signoff's
 logic check will see once the Liberty and Verilog exist.
+
+### Dual-rail bench
+
+The dual-rail bench (benches/wddl, described in its README) walks every input value of each
+WDDL cell through a 1500 ps evaluation phase and a 1500 ps precharge phase in one ngspice
+transient per corner, on the extracted netlist. The kit pair of each cell, extracted from
+the kit's own layout by `make kit`, sits on the same input ramps (slew 0.1223 ns, input pairs
+20 ps apart) and the same 9.4 fF load on every output. The expected rail comes from the
+hand-written tables in tests/cases/truth. A precharge error is a rail above 10% of VDD at the
+end of precharge, and an evaluation error is a wrong level at the end of evaluation (90% and
+10%) or both rails above 50% at any time in it.
+
+| Cell | Kit pair | Errors (precharge, evaluation) | Delay (ps) | Pair's delay (ps) | Ratio | C(Y_T) (fF) | C(Y_F) (fF) | Imbalance |
+|---|---|---|---|---|---|---|---|---|
+| wddl_and2_1 at tt | and2_1, or2_1 | 0, 0 | 161.0 | 313.1 | 0.514 | 0.724 | 0.723 | 0.12% |
+| wddl_and2_2 at tt | and2_2, or2_2 | 0, 0 | 154.9 | 377.9 | 0.410 | 0.939 | 0.923 | 1.70% |
+| wddl_ao21_1 at tt | a21o_1, o21a_1 | 0, 0 | 195.6 | 190.9 | 1.025 | 0.720 | 0.719 | 0.25% |
+| wddl_and2_1 at ss | and2_1, or2_1 | 0, 0 | 234.4 | 503.6 | 0.466 | 0.724 | 0.723 | 0.12% |
+| wddl_and2_2 at ss | and2_2, or2_2 | 0, 0 | 229.2 | 621.8 | 0.369 | 0.939 | 0.923 | 1.70% |
+| wddl_ao21_1 at ss | a21o_1, o21a_1 | 0, 0 | 293.9 | 275.4 | 1.067 | 0.720 | 0.719 | 0.25% |
+
+No cell is above the rail-balance row's 5%, so the bench's list of unbalanced cells is empty
+(`none`). Delays run from the last input pair's 50% point to the output's, over every value,
+rising in evaluation and falling in precharge. The kit pairs' worst is the OR gate's fall in
+precharge, which goes through its NOR's series pull-up of 0.42 um hvt pMOS. Our wddl_ao21_1 is
+the one cell slower than its pair, by 2.5% at tt and 6.7% at ss, on the rise of Y_T when B1
+alone is high, and the stretch row delay_vs_kit_wddl_ao21_1 (1.0) is missed.
+
+The energy per cycle is the charge that the cell's own supply gives over a value's
+evaluation and the precharge after it, times VDD, the 3 ns of leakage included.
+
+| Cell | Energy at tt (fJ) | Pair's energy at tt (fJ) | Deviation, ours and pair's | Standard deviation, ours and pair's |
+|---|---|---|---|---|
+| wddl_and2_1 | 58.2 to 73.8 | 50.6 to 51.4 | 21.2% and 1.6% | 9.9% and 0.6% |
+| wddl_and2_2 | 70.0 to 85.2 | 60.1 to 60.8 | 17.8% and 1.1% | 8.3% and 0.5% |
+| wddl_ao21_1 | 65.8 to 91.2 | 52.0 to 60.9 | 27.9% and 14.5% | 13.1% and 5.3% |
+
+At ss the deviations are 22.2%, 18.4% and 28.8% against the pairs' 1.1%, 1.8% and 14.8%.
+The deviation is (max - min) / max and the standard deviation sigma / mean over every value.
+The energy spread rows of signoff/wolay.toml are stretch rows bounded by the pair's figure,
+and every cell misses them. The costliest value of wddl_and2_1 is 10 (A = 1, B = 0). Only in
+that value does the NOR's series node f_p1 follow f down through A_F's pMOS, to be charged
+again in precharge, and the NAND's series node t_n1 is charged from t through A_T.
+
+Every figure above is from `signoff run signoff/wolay.toml` on the commit that added the
+bench (build/signoff/wolay/spec/wddl/CORNER/command.log). Under `taskset -c 0,1`,
+`signoff sim signoff/wolay.toml wddl --corner CORNER` took 23.0 s at tt and 23.6 s at ss,
+signoff's extraction of the three cells included, and `make kit` 3.3 s.
 
 ## Characterisation and views
 
@@ -481,6 +530,8 @@ stays open with a `tool:` reason, given in signoff/pending.
 | `make wref` (one ngspice session) | 7.5 s | 7.9 s |
 | `make char` (both corners side by side, 12 cells) | | 19 min 43 s |
 | `make block` (34 logic cells) | | 42 s |
+| `make kit` (six kit cells for the dual-rail bench) | 2.0 s | 3.3 s |
+| dual-rail bench, one corner (`signoff sim signoff/wolay.toml wddl --corner CORNER`) | 21.5 s | 23.0 s (tt), 23.6 s (ss) |
 | `.ci/run` on a clean clone with an empty HOME | | 28 min 47 s |
 
 The `make char` and `.ci/run` times were taken with `/usr/bin/time` on this machine for the

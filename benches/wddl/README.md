@@ -1,0 +1,90 @@
+# Dual-rail bench
+
+The dual-rail bench checks each WDDL cell the way a block uses it. Every input value is
+walked through an evaluation phase and a precharge phase in one ngspice transient, on the
+extracted netlist, with the nearest sky130_fd_sc_hd pair beside it on the same ramps and
+loads. From that one run the bench counts precharge and evaluation errors, takes the
+worst delay of the cell and of the pair, and measures the supply charge of every cycle.
+It also sums the extracted capacitance of the two output rails.
+
+signoff runs it as the command bench `wddl` at tt_025C_1v80 and ss_100C_1v60, with
+`$SIGNOFF_NETLIST` holding the cells named in its `cell` list. The kit pairs are
+extracted beforehand from the kit's own layouts by
+
+    make kit
+
+which writes build/kit/sky130_fd_sc_hd__CELL.spice. A run outside signoff takes the same
+inputs on its command line:
+
+    tclsh benches/wddl/wddl.tcl -header HEADER -netlist NETLIST -vdd 1.8 -directory DIR
+
+`-tables` and `-kit` move the truth tables and the kit netlists, and `-step`, `-phase`,
+`-slew` and `-load` change the stimulus for the tests below.
+
+## Walk
+
+The expected rails come from the hand-written tables in tests/cases/truth, never from
+cells/*.tcl, so a description with the wrong function is caught even though its halves
+stay duals. Values are walked in binary order of the input pairs as the table's header
+names them (wddl_ao21_1: A1, A2, B1, so value 100 is A1 = 1, A2 = 0, B1 = 0). One
+precharge phase comes first, then each value's evaluation and the precharge after it.
+
+| Setting | Value | Reason |
+|---|---|---|
+| Phase | 1500 ps, evaluation and precharge alike | the kit's or2_2 falls 622 ps after the last input edge at ss; at 1000 ps the kit outputs had not settled and their energies moved by 1 fJ |
+| Input ramp | 0 to VDD in 203.8 ps (slew 0.1223 ns, 20% to 80%) | the Liberty grid point that the Verilog models quote |
+| Stagger | input pairs 20 ps apart in table order, in evaluation and in precharge | as a block gives them |
+| Load | 9.4 fF on every output rail, ours and the kit's | the Liberty grid point nearest 10 fF |
+| Largest step | 1 ps | a tenth of it moves no figure by more than 0.04 ps or 0.02% |
+
+## Figures
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `precharge_errors_CELL` | values | a rail above 10% of VDD at the end of the precharge after the value |
+| `eval_errors_CELL` | values | at the end of evaluation, the rail that the table names not above 90% of VDD or the other not below 10%, or both rails above 50% at any time in the phase (design review S2) |
+| `delay_CELL`, `delay_kit_CELL` | ps | worst 50% delay from the last input edge, over every value, rising in evaluation and falling in precharge |
+| `delay_ratio_CELL` | | our worst over the pair's worst |
+| `cap_true_CELL`, `cap_false_CELL` | fF | the extracted capacitors on Y_T and on Y_F, couplings to any net included |
+| `rail_imbalance_CELL` | % | their difference over the larger |
+| `energy_CELL_VALUE`, `energy_kit_CELL_VALUE` | fJ | VDD times the charge that the cell's own supply (VPWR and VPB) gives over the value's evaluation and the precharge after it |
+| `ned_CELL`, `nsd_CELL` and the `_kit_` pair | % | (max - min) / max and sigma / mean of the energies over every value, sigma over the whole population |
+
+A value with an error gives no delay, and the rest still do. The last line lists every
+cell whose rail imbalance is above the stretch row's 5%, or says `none`.
+
+The energy includes the leakage over the 3 ns cycle. At ss that is 0.1 to 0.2 fJ per ns,
+so the energies are stated for this cycle time.
+
+The bench fails, and prints no figure, when ngspice exits non-zero or prints an error,
+when a measure is missing, printed twice or not a number, when a kit output has not
+settled at the end of a phase, or when an expected rail of a value without errors does
+not pass half the supply within its phase. Only a crossing measure may fail in ngspice,
+and only for a value that already counts an error. With a largest step of 1 ps and a
+53.1 ps slew, ngspice stops with "timestep too small" at a ramp corner, at both corners;
+the bench then fails, and the tests use the 23 ps slew instead.
+
+## Tests
+
+tests/wddl.test reads a fixture log of one run (tests/cases/wddl/and2_1.txt) with single
+measures changed, and runs the bench on extracted and stand-in cells. tests/wddl_hand.test
+compares two figures with a second calculation.
+
+| Test | What it shows |
+|---|---|
+| wddl-edge-* | each threshold (10%, 90% and 50% of VDD) just inside and just past, on its own |
+| wddl-glitch | a stand-in wddl_and2_1 (tests/cases/wddl/glitch.spice) whose true rail pulses while the false rail rises, and which ends right, counts one evaluation error |
+| wddl-worst-* | two delays unequal in both orders give the larger, for rises and falls |
+| wddl-empty, -missing, -garbled, -stub-* | an empty, incomplete or garbled log, and an ngspice that prints nothing or crashes, each fail |
+| wddl-liberty-delay | Y_F's rise and fall from B_F at 0.023 ns and 9.4 fF agree with the committed tt Liberty within 1% (130.4 and 121.7 ps) |
+| wddl-hand-rail-capacitance | wddl_and2_2's rails agree with a simulation of its capacitors alone within 0.01% |
+| wddl-hand-energy | energy_wddl_and2_2_11 is within 20% of VDD^2 times the capacitance of Y_T and t (load, extracted, junction and gate); the hand count gives 89% |
+| wddl-step, wddl-phase | wddl_ao21_1 at ss at a tenth of the step, and at twice the phase |
+
+The hand count in wddl-hand-energy leaves out the short-circuit current of both stages
+and the charge of the couplings from t to the inputs and to Y_T, which make up the rest.
+
+## Fault
+
+The A1 and B1 swap of wddl_ao21_1 (tests/faults/ao21_swap.patch) has a second [[fault]]
+entry, `ao21_swap_eval`, which must fail `wddl_eval_wddl_ao21_1`.
