@@ -94,4 +94,23 @@ Xdown LO HI VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 foreach directory [glob -nocomplain -directory [temporaryDirectory] tie-*] {
     file delete -force $directory
 }
+# Command line
+
+test tie-usage "an unknown option gives the usage" -body {
+    run_script benches/tie/settle.tcl -corner tt
+} -result {1 {tie: usage: tclsh benches/tie/settle.tcl ?-header VALUE? ?-netlist VALUE? ?-directory VALUE? ?-vdd VALUE?}}
+
+test tie-odd "an option without its value gives the usage" -body {
+    lindex [run_script benches/tie/settle.tcl -vdd] 1
+} -result {tie: usage: tclsh benches/tie/settle.tcl ?-header VALUE? ?-netlist VALUE? ?-directory VALUE? ?-vdd VALUE?}
+
+test tie-no-header "a run without a header is refused" -body {
+    run_script benches/tie/settle.tcl -netlist build/extracted/conb_1.spice -directory build/tests/tie_none -vdd 1.8
+} -result {1 {tie: no header given}}
+
+test tie-bad-supply "a supply that is not a positive number is refused" -body {
+    run_script benches/tie/settle.tcl -header build/extracted/conb_1.spice -netlist build/extracted/conb_1.spice \
+        -directory build/tests/tie_none -vdd 0
+} -result {1 {tie: vdd '0' is not a positive number}}
+
 cleanupTests

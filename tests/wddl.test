@@ -306,6 +306,11 @@ test wddl-no-pair "a cell without a kit pair is refused" -body {
     run_script benches/wddl/wddl.tcl -header $cases/rails.spice -netlist build/extracted/nand2_1.spice -vdd 1.8 -directory build/tests/wddl_none
 } -result {1 {wddl: nand2_1 has no kit pair in the bench}}
 
+test wddl-single-rail "a cell whose table is not dual-rail is refused" -body {
+    run_script benches/wddl/wddl.tcl -header $cases/rails.spice -netlist $cases/rails.spice -vdd 1.8 \
+        -directory build/tests/wddl_none -tables $cases/single
+} -result {1 {wddl: the truth table of wddl_and2_1 is not a dual-rail table}}
+
 # ngspice stand-in
 # The bench's own run, with a stand-in for ngspice that prints nothing, a log, or
 # crashes. None of these may print a figure.

@@ -1,6 +1,7 @@
 # Tie-cell bench: conb_1 settles from every start of its nodes
 
 package require fileutil
+source [file join [file dirname [file dirname [file normalize [info script]]]] command.tcl]
 
 namespace eval tie {
     variable cell conb_1
@@ -93,20 +94,7 @@ proc tie::unsettled {text vdd} {
 # One single-threaded ngspice run in its own folder.
 
 proc tie::run {directory header netlist vdd} {
-    file mkdir $directory
-    fileutil::writeFile -translation lf [file join $directory tie.sp] [tie::deck $header $netlist $vdd]
-    fileutil::writeFile [file join $directory .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $directory
-    try {
-        exec ngspice -b tie.sp >& ngspice.log
-    } trap CHILDSTATUS {- options} {
-        error "ngspice exited with status [lindex [dict get $options -errorcode] 2], see [file join $directory ngspice.log]"
-    } finally {
-        cd $here
-    }
-    set text [fileutil::cat [file join $directory ngspice.log]]
+    set text [command::ngspice $directory tie [tie::deck $header $netlist $vdd]]
     if {[regexp -nocase -line {^.*\m(error|failed)\M.*$} $text problem]} {
         error "ngspice reported: [string trim $problem]"
     }
@@ -114,35 +102,10 @@ proc tie::run {directory header netlist vdd} {
 }
 
 # Command line
-# Under signoff the header, netlist, folder and supply come from its environment.
 
 proc tie::main {arguments} {
     variable cell
-    set settings [dict create]
-    foreach {name variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST directory SIGNOFF_DIR vdd SIGNOFF_VDD} {
-        if {[info exists ::env($variable)]} {
-            dict set settings $name $::env($variable)
-        }
-    }
-    foreach {option value} $arguments {
-        if {$option ni {-header -netlist -directory -vdd}} {
-            error "usage: tclsh benches/tie/settle.tcl ?-header FILE? ?-netlist FILE? ?-directory DIR? ?-vdd VOLTS?"
-        }
-        dict set settings [string range $option 1 end] $value
-    }
-    foreach name {header netlist directory vdd} {
-        if {![dict exists $settings $name] || [dict get $settings $name] eq ""} {
-            error "no $name given"
-        }
-    }
-    foreach name {header netlist} {
-        if {![file isfile [dict get $settings $name]]} {
-            error "no $name file [dict get $settings $name]"
-        }
-    }
-    if {![string is double -strict [dict get $settings vdd]] || [dict get $settings vdd] <= 0} {
-        error "supply '[dict get $settings vdd]' is not a positive number"
-    }
+    set settings [command::settings benches/tie/settle.tcl $arguments {} {}]
     set count [tie::run [dict get $settings directory] [file normalize [dict get $settings header]] \
         [file normalize [dict get $settings netlist]] [dict get $settings vdd]]
     puts "unsettled_$cell = $count"

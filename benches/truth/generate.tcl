@@ -210,7 +210,7 @@ proc truth::read_table {path} {
             error "$path: vector {$vector} of {$inputs} is missing"
         }
     }
-    return [dict create inputs $inputs outputs $outputs rows $rows]
+    return [dict create inputs $inputs outputs $outputs rows $rows dual $dual]
 }
 
 # Deck pieces

@@ -41,6 +41,7 @@ namespace eval wddl {
 }
 
 source [file join $wddl::root benches truth generate.tcl]
+source [file join $wddl::root benches command.tcl]
 
 # Cells and tables
 
@@ -504,24 +505,6 @@ proc wddl::figures {cells walks values netlist vdd} {
 }
 
 # Run
-# One single-threaded ngspice run in its own folder
-
-proc wddl::simulate {directory deck} {
-    file mkdir $directory
-    fileutil::writeFile -translation lf [file join $directory wddl.sp] $deck
-    fileutil::writeFile [file join $directory .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $directory
-    try {
-        exec ngspice -b wddl.sp >& ngspice.log
-    } trap CHILDSTATUS {- options} {
-        error "ngspice exited with status [lindex [dict get $options -errorcode] 2], see [file join $directory ngspice.log]"
-    } finally {
-        cd $here
-    }
-    return [fileutil::cat [file join $directory ngspice.log]]
-}
 
 proc wddl::run {directory header netlist vdd tables kit} {
     variable pairs
@@ -544,7 +527,7 @@ proc wddl::run {directory header netlist vdd tables kit} {
         }
         dict set ports $cell [wddl::ports $netlist $cell]
         set table [truth::read_table [file join $tables $cell.truth]]
-        if {[dict get $table rows] eq "" || [catch {truth::rail_pairs [dict get $table inputs] inputs x}]} {
+        if {![dict get $table dual]} {
             error "the truth table of $cell is not a dual-rail table"
         }
         dict set walks $cell [wddl::walk $table]
@@ -561,52 +544,20 @@ proc wddl::run {directory header netlist vdd tables kit} {
             lappend kit_netlists [file normalize $path]
         }
     }
-    set text [wddl::simulate $directory \
+    set text [command::ngspice $directory wddl \
         [wddl::deck $header $netlist $kit_netlists $cells $walks $ports $kit_ports $vdd]]
     return [wddl::figures $cells $walks [wddl::results $text] $netlist $vdd]
 }
 
 # Command line
-# Under signoff the header, netlist, folder and supply come from its environment.
 
 proc wddl::main {arguments} {
     variable root
     variable tables
     variable kit
-    set settings [dict create tables [file join $root $tables] kit [file join $root $kit]]
-    foreach {name variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST directory SIGNOFF_DIR vdd SIGNOFF_VDD} {
-        if {[info exists ::env($variable)]} {
-            dict set settings $name $::env($variable)
-        }
-    }
-    set options {-header -netlist -directory -vdd -tables -kit -step -phase -slew -load}
-    if {[llength $arguments] % 2} {
-        error "usage: tclsh benches/wddl/wddl.tcl ?[join $options { VALUE? ?}] VALUE?"
-    }
-    foreach {option value} $arguments {
-        if {$option ni $options} {
-            error "usage: tclsh benches/wddl/wddl.tcl ?[join $options { VALUE? ?}] VALUE?"
-        }
-        dict set settings [string range $option 1 end] $value
-    }
-    foreach name {header netlist directory vdd} {
-        if {![dict exists $settings $name] || [dict get $settings $name] eq ""} {
-            error "no $name given"
-        }
-    }
-    foreach name {header netlist} {
-        if {![file isfile [dict get $settings $name]]} {
-            error "no $name file [dict get $settings $name]"
-        }
-    }
-    foreach name {vdd step phase slew load} {
-        if {[dict exists $settings $name]} {
-            set number [dict get $settings $name]
-            if {![string is double -strict $number] || $number <= 0} {
-                error "$name '$number' is not a positive number"
-            }
-        }
-    }
+    set settings [command::settings benches/wddl/wddl.tcl $arguments \
+        {-tables -kit -step -phase -slew -load} {step phase slew load} \
+        [dict create tables [file join $root $tables] kit [file join $root $kit]]]
     foreach name {step phase slew load} {
         if {[dict exists $settings $name]} {
             set wddl::$name [dict get $settings $name]
