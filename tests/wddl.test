@@ -366,28 +366,54 @@ test wddl-glitch "a true rail that pulses while the false rail rises is one eval
 
 # One delay against the committed Liberty, off the table's diagonal: slew
 # 0.023 ns (index 2) and 9.4 fF (index 4). In value 10 only B_F switches
-# Y_F, with A_F held low, which is the Liberty arc B_F to Y_F.
-test wddl-liberty-delay "Y_F's rise and fall from B_F agree with the tt Liberty within 1%" -body {
-    set directory [fresh_directory wddl_liberty]
-    lassign [run_script benches/wddl/wddl.tcl -header [wddl_header $directory tt] \
-        -netlist [wddl_netlist $directory wddl_and2_1] -vdd 1.8 -directory $directory/run \
-        -slew 23 -load 9.4] code output
-    if {$code} {
-        error $output
+# Y_F, with A_F held low, which is the Liberty arc B_F to Y_F. The kit's or2_1
+# sees the same ramp on its B pin. One run serves both tests.
+
+proc wddl_liberty_delays {} {
+    if {![info exists ::wddl_liberty]} {
+        set directory [fresh_directory wddl_liberty]
+        lassign [run_script benches/wddl/wddl.tcl -header [wddl_header $directory tt] \
+            -netlist [wddl_netlist $directory wddl_and2_1] -vdd 1.8 -directory $directory/run \
+            -slew 23 -load 9.4] code output
+        if {$code} {
+            error $output
+        }
+        set wddl::slew 23
+        try {
+            set values [wddl::results [read_text $directory/run/ngspice.log]]
+            set ::wddl_liberty [list \
+                [wddl::value_delays wddl_and2_1 $::and2_walk 10 {A_T B_F Y_F} 2 $values ""] \
+                [wddl::value_delays wddl_and2_1 $::and2_walk 10 {A_T B_F Y_F} 2 $values k]]
+        } finally {
+            set wddl::slew 122.3
+        }
     }
-    set wddl::slew 23
-    try {
-        set values [wddl::results [read_text $directory/run/ngspice.log]]
-        lassign [wddl::value_delays wddl_and2_1 $and2_walk 10 {A_T B_F Y_F} 2 $values ""] rise fall
-    } finally {
-        set wddl::slew 122.3
-    }
-    set liberty [compare::cell_figures [compare::cell_text views/lib/wolay__tt_025C_1v80.lib wddl_and2_1] \
-        wddl_and2_1 Y_F 0.023 0.0094]
-    set table_rise [expr {1000 * [dict get $liberty B_F cell_rise]}]
-    set table_fall [expr {1000 * [dict get $liberty B_F cell_fall]}]
-    list [expr {abs($rise / $table_rise - 1) < 0.01}] [expr {abs($fall / $table_fall - 1) < 0.01}] \
+    return $::wddl_liberty
+}
+
+# Rise and fall in ps from one Liberty table pair, and whether each is within a
+# share of the bench's
+proc wddl_against {delays path cell output related share} {
+    lassign $delays rise fall
+    set liberty [dict get [compare::cell_figures [compare::cell_text $path $cell] $cell $output 0.023 0.0094] $related]
+    set table_rise [expr {1000 * [dict get $liberty cell_rise]}]
+    set table_fall [expr {1000 * [dict get $liberty cell_fall]}]
+    list [expr {abs($rise / $table_rise - 1) < $share}] [expr {abs($fall / $table_fall - 1) < $share}] \
         [format "%.1f %.1f %.1f %.1f" $rise $table_rise $fall $table_fall]
+}
+
+test wddl-liberty-delay "Y_F's rise and fall from B_F agree with the tt Liberty within 1%" -body {
+    wddl_against [lindex [wddl_liberty_delays] 0] views/lib/wolay__tt_025C_1v80.lib wddl_and2_1 Y_F B_F 0.01
+} -match glob -result {1 1 *}
+
+# The kit pair is extracted from the kit's layout and driven by a straight ramp,
+# and its own Liberty was made otherwise, so the two agree only to about 10%
+# (132.6 and 122.8 ps rising, 259.9 and 234.2 ps falling). The two edges are a
+# factor of 2 apart, so a swapped edge still fails.
+test wddl-kit-liberty "the kit's or2_1 rise and fall from B agree with the kit's tt Liberty within 15%" -body {
+    wddl_against [lindex [wddl_liberty_delays] 1] \
+        [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
+        sky130_fd_sc_hd__or2_1 X B 0.15
 } -match glob -result {1 1 *}
 
 # Step and phase
