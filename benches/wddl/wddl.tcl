@@ -6,7 +6,6 @@ namespace eval wddl {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable tables tests/cases/truth
     variable kit build/kit
-    variable supplies {VGND VNB VPB VPWR}
 
     # Kit pair of each cell: for each output rail, the kit cell, its pins on our
     # input rails and its output pin
@@ -80,18 +79,13 @@ proc wddl::walk {table} {
             continue
         }
         set bits [join [lmap pair $input_pairs {lindex $vector [lindex $pair 1]}] {}]
-        set high {}
-        foreach name $inputs level $vector {
+        set raised {}
+        foreach name [concat $inputs $outputs] level [concat $vector $levels] {
             if {$level} {
-                lappend high $name
+                lappend raised $name
             }
         }
-        foreach name $outputs level $levels {
-            if {$level} {
-                lappend high $name
-            }
-        }
-        dict set values $bits $high
+        dict set values $bits $raised
     }
     set pairs [lmap pair $input_pairs {lindex $pair 0}]
     set rails [lmap pair $output_pairs {list [lindex $outputs [lindex $pair 1]] [lindex $outputs [lindex $pair 2]]}]
@@ -192,9 +186,9 @@ proc wddl::cell_lines {cell walk ports kit_ports vdd} {
 }
 
 # Measures of one value: each output rail at the end of evaluation and of
-# precharge, the larger rail of each pair at its lowest over evaluation, when
-# the expected rails and the kit outputs pass half the supply, and the supply
-# charge of our cell and of the kit pair over the cycle.
+# precharge, the highest that the lower rail of each pair reaches in evaluation,
+# when the expected rails and the kit outputs pass half the supply, and the
+# supply charge of our cell and of the kit pair over the cycle.
 proc wddl::measure_lines {cell walk bits raised index vdd} {
     lassign [wddl::phases $index] evaluation precharge end
     set half [expr {$vdd / 2.0}]
