@@ -532,13 +532,14 @@ stays open with a `tool:` reason, given in signoff/pending.
 | `make block` (34 logic cells) | | 42 s |
 | `make kit` (six kit cells for the dual-rail bench) | 2.0 s | 3.3 s |
 | dual-rail bench, one corner (`signoff sim signoff/wolay.toml wddl --corner CORNER`) | 21.5 s | 23.0 s (tt), 23.6 s (ss) |
-| `.ci/run` on a clean clone with an empty HOME | | 28 min 47 s |
+| `.ci/run` on a clean clone with an empty HOME | | 28 min 50 s |
 
 The `make char` and `.ci/run` times were taken with `/usr/bin/time` on this machine for the
-commits that made the largest time step follow the fastest output edge. `make char` ran
+commits that made the largest time step follow the fastest output edge, except the `.ci/run`
+row, which is from the commit that added the dual-rail bench (797 tests passed, against 28 min
+47 s and 728 tests before it). `make char` ran
 under `taskset -c 2,3` beside the same command on the commit before under `taskset -c 0,1`
-(13 min 14 s), with a few minutes of unit tests on core 0 during the second. `.ci/run` ran
-alone and passed 728 tests. The rows taken earlier, on the commit that added the three WDDL
+(13 min 14 s), with a few minutes of unit tests on core 0 during the second. The rows taken earlier, on the commit that added the three WDDL
 cells, had `make char` at 6 min 37 s and `.ci/run` at 12 min 23 s (693 tests) while other
 jobs used the remaining cores. The same commit's `make char` took twice as long here, so
 only the two `make char` runs above compare with each other. The `make block` time is from that commit and the
@@ -547,7 +548,7 @@ only the two `make char` runs above compare with each other. The `make block` ti
 `make block` 54 to 57 s under `taskset -c 0,1`. `.ci/run` is mostly serial: the
 characterisation, the block, the unit tests (of which `tests/char.test`
 takes the most) and the signoff run, whose checks run side by side and whose longest are
-the six planted faults, the arcs and logic checks and abutment (30 to 60 s each).
+the seven planted faults, the arcs and logic checks and abutment (30 to 60 s each).
 
 ## Open items
 
