@@ -167,31 +167,17 @@ proc ngspice_run {directory deck} {
         array set ::env $saved
     }
 
-    set figures {}
-    set errors {}
-    foreach line [split [read_text [file join $directory ngspice.log]] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
-            if {[dict exists $figures $name]} {
-                error "$name is printed twice"
-            }
-            dict set figures $name $value
-        }
-        if {[regexp -nocase {\merror\M} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    return [dict create status $status figures $figures errors $errors]
+    set log [read_text [file join $directory ngspice.log]]
+    set errors [lmap line [regexp -all -inline -nocase -line {^.*\merror\M.*$} $log] {string trim $line}]
+    return [dict create status $status figures [printed_figures $log] errors $errors]
 }
 
-# Dual-rail bench inputs
-# A model header for a corner, as signoff writes one, and one netlist holding the
-# named extracted cells. Both go into the folder given.
+# Corner models
+# The kit's model library at a corner as the lines a deck includes, and a header
+# file as signoff writes one, with its gmin and the supply as vdd.
 
-proc wddl_header {directory corner} {
-    set corners {
-        tt {process tt temp 25 vdd 1.8}
-        ss {process ss temp 100 vdd 1.6}
-    }
+proc corner_lines {corner} {
+    set corners {tt {tt 25} ss {ss 100}}
     if {![dict exists $corners $corner]} {
         error "no corner $corner"
     }
@@ -199,15 +185,45 @@ proc wddl_header {directory corner} {
         error "PDK_ROOT is not set"
     }
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "no model library at $library"
+    }
+    lassign [dict get $corners $corner] section temperature
+    return [list ".lib $library $section" ".temp $temperature"]
+}
+
+proc corner_header {directory corner} {
+    set supplies {tt 1.8 ss 1.6}
+    set lines [list "* $corner" {*}[corner_lines $corner] ".option gmin=1e-15" ".param vdd=[dict get $supplies $corner]"]
     file mkdir $directory
     set path [file join $directory header.spice]
     set channel [open $path w]
-    puts $channel "* $corner\n.lib $library [dict get $corners $corner process]\n.temp [dict get $corners $corner temp]"
-    puts $channel ".option gmin=1e-15\n.param vdd=[dict get $corners $corner vdd]"
+    puts $channel [join $lines \n]
     close $channel
     return $path
 }
 
+# A deck's title line, then the header lines given, then the rest of the deck
+proc with_header {deck header} {
+    set lines [split $deck \n]
+    return [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
+}
+
+# Figures that a command prints as "name = number", as a dict
+proc printed_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            if {[dict exists $figures $name]} {
+                error "$name is printed twice"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# One netlist holding the named extracted cells, in the folder given
 proc wddl_netlist {directory cells} {
     file mkdir $directory
     set path [file join $directory cells.spice]

@@ -63,20 +63,12 @@ test tie-deck "the deck starts each instance's nodes from its name" -body {
 # starts with HI at 0 stay unsettled. Where HI and LO both start at the supply, LO
 # falls and couples the floating HI down to about 1.54 V, under 90%, so only the two
 # starts with HI high and LO low pass.
-proc tie_header {} {
-    set path [file join [temporaryDirectory] tie_header.sp]
-    set channel [open $path w]
-    puts $channel ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.temp 25\n.options gmin=1e-15"
-    close $channel
-    return $path
-}
-
 test tie-extracted "the extracted conb_1 settles from every start at tt" -body {
     set netlist build/extracted/conb_1.spice
     if {![file isfile $netlist]} {
         error "no $netlist; run signoff extract signoff/wolay.toml first"
     }
-    tie::run [fresh_directory tie-extracted] [tie_header] [file normalize $netlist] 1.8
+    tie::run [fresh_directory tie-extracted] [corner_header [fresh_directory tie_models] tt] [file normalize $netlist] 1.8
 } -result 0
 
 test tie-broken "a tie cell whose pMOS gate is tied high never pulls HI up" -body {
@@ -88,7 +80,7 @@ Xup HI VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1.475 l=0.15
 Xdown LO HI VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 .ends"
     close $channel
-    tie::run [fresh_directory tie-broken] [tie_header] $netlist 1.8
+    tie::run [fresh_directory tie-broken] [corner_header [fresh_directory tie_models] tt] $netlist 1.8
 } -result 6
 
 foreach directory [glob -nocomplain -directory [temporaryDirectory] tie-*] {

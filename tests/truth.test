@@ -18,23 +18,6 @@ proc truth_generate {args} {
     return [list 0 $output]
 }
 
-# The deck's title line, then our own header lines, then the rest of the deck
-proc truth_with_header {deck header} {
-    set lines [split $deck \n]
-    return [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
-}
-
-proc truth_models {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "no model library at $library"
-    }
-    return [list ".lib $library tt" ".temp 25"]
-}
-
 # A figure as an integer count, or an error when it is missing or not a number
 proc truth_count {run name} {
     if {![dict exists $run figures $name]} {
@@ -137,8 +120,8 @@ set schematic_run [run_schematic -wref_n 0.42 -wref_p 1.475 -out $work/schematic
 proc truth_schematic_deck {deck} {
     global work table_cells
     set cells [lmap cell $table_cells {file join $work schematic $cell.spice}]
-    set header [list ".param vdd=1.8" {*}[truth_models] {*}[lmap path $cells {string cat ".include " $path}]]
-    return [truth_with_header $deck $header]
+    set header [list ".param vdd=1.8" {*}[corner_lines tt] {*}[lmap path $cells {string cat ".include " $path}]]
+    return [with_header $deck $header]
 }
 
 test truth-schematic-run "the schematic netlists are written" -body {
@@ -170,7 +153,7 @@ proc truth_stand_in_deck {fraction} {
         ".subckt nand2_1 A B VGND VNB VPB VPWR Y" \
         "Ey Y VGND VPWR VGND $fraction" \
         ".ends nand2_1"]
-    return [truth_with_header [read_text $out] $header]
+    return [with_header [read_text $out] $header]
 }
 
 foreach {fraction mismatches} {0.91 1 0.89 4 0.09 3 0.11 4} {
@@ -189,7 +172,7 @@ proc truth_stand_in_table_deck {name cell table subcircuit} {
     puts $channel [join $table \n]
     close $channel
     truth_generate -tables $directory -out [file join $directory truth.sp] $cell
-    return [truth_with_header [read_text [file join $directory truth.sp]] [list ".param vdd=1.8" {*}$subcircuit]]
+    return [with_header [read_text [file join $directory truth.sp]] [list ".param vdd=1.8" {*}$subcircuit]]
 }
 
 # Two outputs

@@ -356,7 +356,7 @@ test wddl-stub-garbled "an ngspice log with a garbled measure fails the bench" -
 
 test wddl-glitch "a true rail that pulses while the false rail rises is one evaluation error, though it ends low" -body {
     set directory [fresh_directory wddl_glitch]
-    lassign [run_script benches/wddl/wddl.tcl -header [wddl_header $directory tt] \
+    lassign [run_script benches/wddl/wddl.tcl -header [corner_header $directory tt] \
         -netlist $cases/glitch.spice -vdd 1.8 -directory $directory/run] code output
     set values [wddl::results [read_text $directory/run/ngspice.log]]
     list $code [regexp -line {^precharge_errors_wddl_and2_1 = 0$} $output] \
@@ -372,7 +372,7 @@ test wddl-glitch "a true rail that pulses while the false rail rises is one eval
 proc wddl_liberty_delays {} {
     if {![info exists ::wddl_liberty]} {
         set directory [fresh_directory wddl_liberty]
-        lassign [run_script benches/wddl/wddl.tcl -header [wddl_header $directory tt] \
+        lassign [run_script benches/wddl/wddl.tcl -header [corner_header $directory tt] \
             -netlist [wddl_netlist $directory wddl_and2_1] -vdd 1.8 -directory $directory/run \
             -slew 23 -load 9.4] code output
         if {$code} {
@@ -423,18 +423,12 @@ test wddl-kit-liberty "the kit's or2_1 rise and fall from B agree with the kit's
 
 proc wddl_ao21_ss {name args} {
     set directory [fresh_directory $name]
-    lassign [run_script benches/wddl/wddl.tcl -header [wddl_header $directory ss] \
+    lassign [run_script benches/wddl/wddl.tcl -header [corner_header $directory ss] \
         -netlist [wddl_netlist $directory wddl_ao21_1] -vdd 1.6 -directory $directory/run {*}$args] code output
     if {$code} {
         error $output
     }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line - figure value]} {
-            dict set figures $figure $value
-        }
-    }
-    return $figures
+    return [printed_figures $output]
 }
 
 proc wddl_apart {base other delay_limit energy_share} {

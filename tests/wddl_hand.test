@@ -13,7 +13,7 @@ set vdd 1.8
 proc wddl_hand_bench {} {
     global work cell vdd
     if {![info exists ::wddl_hand_run]} {
-        set header [wddl_header $work tt]
+        set header [corner_header $work tt]
         set netlist [wddl_netlist $work $cell]
         set ::wddl_hand_run [list $netlist \
             {*}[run_script benches/wddl/wddl.tcl -header $header -netlist $netlist -vdd $vdd -directory $work/run]]
@@ -22,16 +22,7 @@ proc wddl_hand_bench {} {
     if {$code ne "0"} {
         error "the bench exited with $code: $output"
     }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
-            if {[dict exists $figures $name]} {
-                error "the bench printed $name twice"
-            }
-            dict set figures $name $value
-        }
-    }
-    return [list $netlist $figures]
+    return [list $netlist [printed_figures $output]]
 }
 
 proc wddl_hand_figure {figures name} {
