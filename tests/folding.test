@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set ::layout [interp create]
-foreach part {rules network sizing euler placement layout templates} {
+foreach part {rules network sizing euler placement layout route templates} {
     $::layout eval [list source [file join $::root wolay $part.tcl]]
 }
 $::layout eval {

@@ -6,7 +6,7 @@ source [file join $::root wolay euler.tcl]
 # A fresh interpreter holding the layout path with rows placed for one Wref,p
 proc layout_interp {wref_p} {
     set child [interp create]
-    foreach part {rules network sizing euler placement layout templates} {
+    foreach part {rules network sizing euler placement layout route templates} {
         $child eval [list source [file join $::root wolay $part.tcl]]
     }
     $child eval [list set ::wolay::wref_n 0.42]

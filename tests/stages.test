@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set ::layout [interp create]
-foreach part {rules network sizing euler placement layout templates} {
+foreach part {rules network sizing euler placement layout route templates} {
     $::layout eval [list source [file join $::root wolay $part.tcl]]
 }
 $::layout eval {
@@ -114,11 +114,6 @@ test stages-halves-share-input "halves that share an input are not mirrored" -bo
     $::layout eval [list wolay::halves [wolay::read_cell [makeFile \
         "cell xor_half {\n stage t {A_T*B_F}\n stage Y_T {t}\n stage f {A_T*B_T}\n stage Y_F {f}\n}" xor_half.tcl]]]
 } -result {}
-
-test stages-shared-input-stops "an input that reaches gates in two stages stops the build, naming the cell and the input" -body {
-    set path [makeFile "cell xor_half {\n stage t {A_T*B_F+A_F*B_T}\n stage Y_T {t}\n stage f {A_T*B_T+A_F*B_F}\n stage Y_F {f}\n}" xor_half.tcl]
-    list [catch {$::layout eval [list wolay::build_stage_cell [wolay::read_cell $path]]} message] $message
-} -result {1 {cell xor_half: B_F drives two gates, which needs routing that is not built yet}}
 
 test stages-halves-share-internal "halves joined through an internal net are not mirrored" -body {
     $::layout eval [list wolay::halves [wolay::read_cell [makeFile \

@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc build_all {root} {
-    foreach part {rules network sizing euler placement layout templates paint} {
+    foreach part {rules network sizing euler placement layout route templates paint} {
         uplevel #0 [list source [file join $root wolay $part.tcl]]
     }
     namespace eval ::wolay::reference [list source [file join $root wolay wref.tcl]]

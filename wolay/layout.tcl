@@ -66,6 +66,17 @@ proc wolay::frame {layoutName width kind} {
 # context may hold riser (left or right), bounds (the nets each row should start or
 # end with, to share a contact) and before (the widths of a neighbour's gates).
 proc wolay::plan_stage {description stage {context {}}} {
+    if {[info exists ::wolay::plans]} {
+        set key [list [dict get $description name] $stage $context]
+        if {![dict exists $::wolay::plans $key]} {
+            dict set ::wolay::plans $key [wolay::plan_stage_anew $description $stage $context]
+        }
+        return [dict get $::wolay::plans $key]
+    }
+    return [wolay::plan_stage_anew $description $stage $context]
+}
+
+proc wolay::plan_stage_anew {description stage context} {
     set cell [dict get $description name]
     set output [dict get $stage output]
     lassign [wolay::stage_networks $cell $stage] down up
@@ -117,7 +128,10 @@ proc wolay::place_cell {description} {
         foreach stage $second {
             lappend plan [list $stage right]
         }
-        return [wolay::place_stages $description $plan 1]
+        return [wolay::place_stages $description $plan mirrored]
+    }
+    if {[llength [wolay::shared_inputs $description]]} {
+        return [wolay::place_shared $description]
     }
     set stages [dict get $description stages]
     set plan [lmap stage $stages {list $stage right}]
@@ -130,8 +144,11 @@ proc wolay::place_cell {description} {
 }
 
 
-proc wolay::place_stages {description sequence {mirrored 0}} {
+# mode is chain, mirrored or shared. A shared cell's outputs are left unrouted: each
+# stage's output straps and join are returned under joins, for wolay::route_cell.
+proc wolay::place_stages {description sequence {mode chain}} {
     set cell [dict get $description name]
+    set mirrored [expr {$mode eq "mirrored"}]
     set last [expr {[llength $sequence] - 1}]
     set ports [wolay::cell_ports $description]
     set half [wolay::rule column_pitch]
@@ -145,12 +162,14 @@ proc wolay::place_stages {description sequence {mirrored 0}} {
     set literals {}
     set names {}
     set risers {}
+    set joins {}
     set offset 0
     set breakAfter 0
     set sharesEnd 0
     foreach entry $sequence index [lsearch -all $sequence *] {
         lassign $entry stage side
         set context [dict create riser $side]
+        set outputPositions {}
         set bounds {}
 
         # A riser between two stages forces a break there; otherwise each row
@@ -175,6 +194,12 @@ proc wolay::place_stages {description sequence {mirrored 0}} {
         }
         if {$mirrored && $side eq "right"} {
             dict set context empties left
+        }
+        if {$mode eq "shared"} {
+            set output [dict get $stage output]
+            foreach row {n p} {
+                dict set bounds $row [expr {$side eq "left" ? "near_start" : "near_end"}] $output
+            }
         }
         set shareLeft [expr {$index > 0 && !$breakAfter && $sharesEnd}]
         if {$shareLeft} {
@@ -234,7 +259,12 @@ proc wolay::place_stages {description sequence {mirrored 0}} {
             }
             foreach strap [dict get $rowInfo straps] {
                 lassign $strap net level positions
-                dict lappend straps $row [list $net $level [lmap position $positions {expr {$position + $offset}}]]
+                set positions [lmap position $positions {expr {$position + $offset}}]
+                if {$mode eq "shared" && $net eq [dict get $plan output]} {
+                    dict set outputPositions $row $positions
+                    continue
+                }
+                dict lappend straps $row [list $net $level $positions]
             }
         }
 
@@ -242,17 +272,40 @@ proc wolay::place_stages {description sequence {mirrored 0}} {
         set output [dict get $plan output]
         set columns [dict get $arrangement columns]
         if {[dict get $arrangement riser] eq "left"} {
+            set edge $offset
             set riserX [expr {[wolay::position_x $offset] - $half}]
         } else {
+            set edge [expr {$offset + $columns}]
             set riserX [expr {[wolay::position_x [expr {$offset + $columns}]] + $half}]
         }
-        lappend risers [list $output $riserX]
+        if {$mode eq "shared"} {
+            # An output with one contact in each row, at the edge by its join, is
+            # joined in li1 there and leaves met1 free over the join.
+            set kind met1
+            if {[dict get $outputPositions n] eq $edge && [dict get $outputPositions p] eq $edge} {
+                set kind li
+            }
+            lappend joins [dict create net $output x $riserX kind $kind stage $output \
+                n [dict get $outputPositions n] p [dict get $outputPositions p]]
+        } else {
+            lappend risers [list $output $riserX]
+        }
         set breakAfter $forced
         set sharesEnd [dict get $arrangement shares end]
         incr offset $columns
     }
     if {[llength [dict get $nets n]] != $offset + 1} {
         error "cell $cell: [llength [dict get $nets n]] positions for $offset columns"
+    }
+
+    if {$mode eq "shared"} {
+        set arrangement [dict create columns $offset literals $literals names $names risers {} routes {} joins $joins \
+            wires {} vias {} lijoins {} shared {}]
+        foreach row {n p} rail {VGND VPWR} {
+            dict set arrangement $row [dict create kinds [dict get $kinds $row] heights [dict get $heights $row] \
+                nets [dict get $nets $row] contacts [dict get $contacts $row] straps [dict get $straps $row] rail $rail]
+        }
+        return $arrangement
     }
 
     # internal nets to their consumers' pads
@@ -285,12 +338,21 @@ proc wolay::place_stages {description sequence {mirrored 0}} {
         }
     }
 
-    set arrangement [dict create columns $offset literals $literals names $names risers $risers routes $routes]
+    set arrangement [dict create columns $offset literals $literals names $names risers $risers routes $routes \
+        wires {} vias {} lijoins {} shared {}]
     foreach row {n p} rail {VGND VPWR} {
         dict set arrangement $row [dict create kinds [dict get $kinds $row] heights [dict get $heights $row] \
             nets [dict get $nets $row] contacts [dict get $contacts $row] straps [dict get $straps $row] rail $rail]
     }
     return $arrangement
+}
+
+# A part of an arrangement that template cells may leave out
+proc wolay::part {arrangement key} {
+    if {[dict exists $arrangement $key]} {
+        return [dict get $arrangement $key]
+    }
+    return {}
 }
 
 # Row geometry: the diffusion of a finger of height h spans y0 to y1
@@ -389,7 +451,10 @@ proc wolay::paint_gates {layoutName description arrangement} {
         set liHigh [wolay::rule ${levelName}_li_high]
         wolay::shape layout li [expr {$first - $liHalfWidth}] $liLow [expr {$first + $liHalfWidth}] $liHigh
         if {$name in $inputs} {
-            error "cell [dict get $description name]: $name drives two gates, which needs routing that is not built yet"
+            if {![dict exists $arrangement shared] || $name ni [dict get $arrangement shared]} {
+                error "cell [dict get $description name]: input $name reaches two gates but is not routed as a shared input"
+            }
+            continue
         }
         lappend inputs $name
         if {$name in [dict get $ports inputs]} {
@@ -462,11 +527,34 @@ proc wolay::paint_contacts {layoutName description arrangement} {
         }
     }
 
+    # outputs joined in li1 beside their contacts, clear of the gate pads
+    foreach join [wolay::part $arrangement lijoins] {
+        lassign $join net joinX nPosition pPosition
+        set span {}
+        foreach row {n p} position [list $nPosition $pPosition] {
+            set entry [lsearch -inline -index 0 [dict get $arrangement $row contacts] $position]
+            set x [wolay::position_x $position]
+            lassign [wolay::row_span $row [lindex $entry 2]] y0 y1
+            set liBottom [expr {$y0 + $end - $liEnd}]
+            set liTop [expr {$y1 - $end + $liEnd}]
+            wolay::shape layout li [expr {min($x, $joinX) - $half}] $liBottom [expr {max($x, $joinX) + $half}] $liTop
+            dict set span $row [list $liBottom $liTop]
+        }
+        wolay::shape layout li [expr {$joinX - $half}] [lindex [dict get $span n] 0] \
+            [expr {$joinX + $half}] [lindex [dict get $span p] 1]
+    }
+
     # risers, and internal nets along their consumers' pad tracks
     set halfRiser [expr {[wolay::rule riser_width] / 2.0}]
     dict for {net riserX} $riserOf {
         wolay::shape layout metal1 [expr {$riserX - $halfRiser}] [expr {[dict get $riserY $net n] - $strapHeight / 2.0}] \
             [expr {$riserX + $halfRiser}] [expr {[dict get $riserY $net p] + $strapHeight / 2.0}]
+    }
+    foreach wire [wolay::part $arrangement wires] {
+        wolay::shape layout metal1 {*}[lrange $wire 1 end]
+    }
+    foreach via [wolay::part $arrangement vias] {
+        wolay::centred layout mcon {*}$via $mcon $mcon
     }
     foreach route [dict get $arrangement routes] {
         lassign $route net riserX padX level
