@@ -201,6 +201,9 @@ proc wolay::common_order {downEdges upEdges output folds arrange {bounds {}}} {
                        [dict get $arrangement spacers] \
                        [expr {[lindex $downCost 1] + [lindex $upCost 1]}] \
                        [dict get $arrangement straps]]
+        if {[dict exists $arrangement reach]} {
+            lappend cost [dict get $arrangement reach]
+        }
         dict set candidate cost $cost
         dict set candidate arrangement $arrangement
         if {$best eq ""} {

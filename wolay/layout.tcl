@@ -196,6 +196,10 @@ proc wolay::place_stages {description sequence {mode chain}} {
             dict set context empties left
         }
         if {$mode eq "shared"} {
+            dict set context reach 1
+            if {$side eq "right"} {
+                dict set context empties left
+            }
             set output [dict get $stage output]
             foreach row {n p} {
                 dict set bounds $row [expr {$side eq "left" ? "near_start" : "near_end"}] $output

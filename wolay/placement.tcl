@@ -179,6 +179,22 @@ proc wolay::arrange_stage {stage candidate} {
         dict incr result misses [expr {$asked && !$met}]
     }
     dict set result shares $shares
+
+    # A shared cell's stage also counts how far its output contacts lie from its
+    # join, so that its straps stay short and a stage joined on the right mirrors
+    # one joined on the left.
+    if {[dict exists $stage reach]} {
+        set edge [expr {$side eq "left" ? 0 : [llength $literals]}]
+        set reach 0
+        foreach row {n p} {
+            foreach contact [dict get $result $row contacts] {
+                if {[lindex $contact 1] eq [dict get $stage output]} {
+                    set reach [expr {max($reach, abs([lindex $contact 0] - $edge))}]
+                }
+            }
+        }
+        dict set result reach $reach
+    }
     return $result
 }
 
