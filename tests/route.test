@@ -176,3 +176,10 @@ test route-fixed-met1 "a choice over another net's strap or rail is dropped, one
              [lmap choice [wolay::clear_choices t $choices $fixed] {lindex $choice 0}]
     }
 } -result {clear {strap clear}}
+
+test route-right-join-mirrors "wddl_pre_1's Y_F, joined on the right, has its empty n columns on its left and its n outputs by its riser" -body {
+    $::layout eval {
+        set arrangement [wolay::place_cell [wolay::read_cell cells/wddl_pre_1.tcl]]
+        list [lrange [dict get $arrangement n nets] 0 4] [lrange [dict get $arrangement n nets] 9 13]
+    }
+} -result {{VGND Y_T Y_T VGND {}} {VGND VGND Y_F Y_F VGND}}
