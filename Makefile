@@ -42,7 +42,7 @@ extract: cells
 	signoff extract $(CONFIG)
 
 # The kit pairs of the dual-rail bench, extracted from the kit's own layouts
-KIT_PAIRS := and2_1 or2_1 and2_2 or2_2 a21o_1 o21a_1
+KIT_PAIRS := and2_1 or2_1 and2_2 or2_2 a21o_1 o21a_1 and2b_1 nor2_1 a22o_1
 
 kit:
 	signoff extract $(CONFIG) --to build/kit --out build/kit/log $(KIT_PAIRS:%=sky130_fd_sc_hd__%)

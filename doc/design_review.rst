@@ -138,8 +138,8 @@ Second review
        evaluation errors, and the second ao21_swap entry, ao21_swap_eval, fails
        wddl_eval_wddl_ao21_1 with 2 values at each corner; tests/wddl.test holds each
        threshold just inside and just past.
-     - fixed for the built cells, wddl_and2_1, wddl_and2_2 and wddl_ao21_1 included;
-       wddl_pre_1, wddl_and3_1 and wddl_xor2_1 get their tables when they are built
+     - fixed for the built cells, wddl_and2_1, wddl_and2_2, wddl_ao21_1, wddl_pre_1 and
+       wddl_xor2_1 included; wddl_and3_1 gets its table when it is built
    * - S2
      - With data launched by the edge that ends precharge, wddl_pre_1's false rail rises and
        then falls while the true rail rises, so both rails rise in one evaluation.
@@ -235,13 +235,19 @@ bench and the dual-rail block).
      - An input that reaches gates in two stages (each of wddl_xor2_1's four inputs,
        wddl_pre_1's D and PRE) must cross a stage's riser, which leaves no room for met1.
      - high
-     - Stages that share inputs are placed side by side with no riser between them, in an
-       order the back end chooses with their literal orders, with shared inputs nested on
-       the met1 tracks above and below the pads. Until then the back end stops on such an
-       input with the cell and the input named.
-     - ``tests/stages.test`` stages-shared-input-stops (the stop); unit tests that route
-       wddl_pre_1 and wddl_xor2_1 come with the routing.
-     - open (step 3c)
+     - A cell with such inputs is placed by ``wolay::place_shared``. Every order of its
+       stages is tried with every join side, narrowest first. An output whose contacts sit
+       beside its join is joined in li1 in the break or margin, and leaves met1 free there.
+       Every other output takes a strap level in each row for its met1 riser. The router
+       (``wolay::route_cell``) gives each shared input and each internal net one met1 track,
+       with a jog and an mcon at every pad, and keeps m1.2 between nets, rails and straps,
+       so nets pass a riser above or below it. A cell that no placement routes stops with
+       the cell, a stage and the nets in the way named.
+     - ``tests/route.test``: wddl_pre_1 at 15 sites and wddl_xor2_1 at 24 sites with the
+       track of every net, every pad reached, no two nets closer than m1.2, and three AOI22
+       stages sharing four inputs, which must stop; signoff drc, abutment, lvs, pex, lef and
+       original of both cells.
+     - done
    * - 15
      - Every arc instance carries the whole cell, so the WDDL set with one instance per arc
        would take about 21 minutes of characterisation on 2 cores.

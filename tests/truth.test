@@ -59,6 +59,18 @@ set refusals {
     dual_no_inputs          {generate: tests/cases/truth_bad/dual_no_inputs.truth:3: a dual-rail table needs at least one input pair}
     dual_twice              {generate: tests/cases/truth_bad/dual_twice.truth:3: dual-rail is given twice}
     dual_late               {generate: tests/cases/truth_bad/dual_late.truth:3: expected 'inputs : outputs', found 'dual-rail'}
+
+    pre_unknown         {generate: tests/cases/truth_bad/pre_unknown.truth:3: precharge input CLK is not among the inputs}
+    pre_no_data         {generate: tests/cases/truth_bad/pre_no_data.truth:3: a precharge table needs a data input besides PRE}
+    pre_output_high     {generate: tests/cases/truth_bad/pre_output_high.truth:4: output Y_F is high in precharge}
+    pre_output_both     {generate: tests/cases/truth_bad/pre_output_both.truth:7: output rails Y_T and Y_F are both high}
+    pre_output_neither  {generate: tests/cases/truth_bad/pre_output_neither.truth:6: neither Y_T nor Y_F is high in evaluation}
+    pre_missing         {generate: tests/cases/truth_bad/pre_missing.truth: vector {1 1} of {D PRE} is missing}
+    pre_unpaired_output {generate: tests/cases/truth_bad/pre_unpaired_output.truth:3: Y_T has no partner Y_F among the outputs}
+    pre_twice           {generate: tests/cases/truth_bad/pre_twice.truth:3: precharge is given twice}
+    pre_then_dual       {generate: tests/cases/truth_bad/pre_then_dual.truth:3: a table is either dual-rail or has a precharge input, not both}
+    dual_then_pre       {generate: tests/cases/truth_bad/dual_then_pre.truth:3: a table is either dual-rail or has a precharge input, not both}
+    pre_late            {generate: tests/cases/truth_bad/pre_late.truth:3: expected 'inputs : outputs', found 'precharge PRE'}
 }
 foreach {table message} $refusals {
     test truth-refuse-$table "the generator refuses $table" -body {
@@ -242,13 +254,18 @@ test truth-dual-columns-by-name "dual-rail columns are wired to ports by name, n
 
 proc rail_and {a b} { return "($a*$b/v(VPWR))" }
 proc rail_or {a b} { return "($a+$b-$a*$b/v(VPWR))" }
+proc rail_not {a} { return "(v(VPWR)-$a)" }
 
 set dual_stand_ins [dict create \
     wddl_and2_1 [list "A_F A_T B_F B_T" [rail_and v(A_T) v(B_T)] [rail_or v(A_F) v(B_F)]] \
     wddl_and2_2 [list "A_F A_T B_F B_T" [rail_and v(A_T) v(B_T)] [rail_or v(A_F) v(B_F)]] \
     wddl_ao21_1 [list "A1_F A1_T A2_F A2_T B1_F B1_T" \
         [rail_or [rail_and v(A1_T) v(A2_T)] v(B1_T)] \
-        [rail_and [rail_or v(A1_F) v(A2_F)] v(B1_F)]]]
+        [rail_and [rail_or v(A1_F) v(A2_F)] v(B1_F)]] \
+    wddl_pre_1 [list "D PRE" [rail_and v(D) [rail_not v(PRE)]] [rail_and [rail_not v(D)] [rail_not v(PRE)]]] \
+    wddl_xor2_1 [list "A_F A_T B_F B_T" \
+        [rail_or [rail_and v(A_T) v(B_F)] [rail_and v(A_F) v(B_T)]] \
+        [rail_or [rail_and v(A_T) v(B_T)] [rail_and v(A_F) v(B_F)]]]]
 
 proc truth_dual_stand_in {cell} {
     lassign [dict get $::dual_stand_ins $cell] inputs true false

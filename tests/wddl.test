@@ -6,14 +6,15 @@ source [file join $::root char compare.tcl]
 
 set cases tests/cases/wddl
 set and2_walk [wddl::walk [truth::read_table tests/cases/truth/wddl_and2_1.truth]]
+set pre_walk [wddl::walk [truth::read_table tests/cases/truth/wddl_pre_1.truth]]
 
 # Fixture edits
 # The fixture is one bench run of wddl_and2_1 at tt. Each edit must hit exactly
 # one measure, so that a renamed measure cannot leave the test passing on the
 # fixture's own value.
 
-proc wddl_fixture {} {
-    return [read_text [file join $::cases and2_1.txt]]
+proc wddl_fixture {{name and2_1}} {
+    return [read_text [file join $::cases $name.txt]]
 }
 
 proc wddl_set {text name value} {
@@ -32,11 +33,13 @@ proc wddl_drop {text name} {
     return $text
 }
 
-# The figures of wddl_and2_1 from a log, as a dict, with the list of unbalanced
+# The figures of one cell from a log, as a dict, with the list of unbalanced
 # cells under the key unbalanced
-proc wddl_figures {text {netlist build/extracted/wddl_and2_1.spice}} {
-    set lines [wddl::figures wddl_and2_1 [dict create wddl_and2_1 $::and2_walk] \
-        [wddl::results $text] $netlist 1.8]
+proc wddl_figures {text {netlist build/extracted/wddl_and2_1.spice} {cell wddl_and2_1} {walk ""}} {
+    if {$walk eq ""} {
+        set walk $::and2_walk
+    }
+    set lines [wddl::figures $cell [dict create $cell $walk] [wddl::results $text] $netlist 1.8]
     set figures [dict create]
     foreach line $lines {
         if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
@@ -50,6 +53,10 @@ proc wddl_figures {text {netlist build/extracted/wddl_and2_1.spice}} {
     return $figures
 }
 
+proc wddl_pre_figures {text} {
+    return [wddl_figures $text build/extracted/wddl_pre_1.spice wddl_pre_1 $::pre_walk]
+}
+
 proc wddl_errors {text} {
     set figures [wddl_figures $text]
     return [list [dict get $figures precharge_errors_wddl_and2_1] [dict get $figures eval_errors_wddl_and2_1]]
@@ -57,10 +64,13 @@ proc wddl_errors {text} {
 
 # Crossing time, in s, for a delay in ps after the last input edge of a value's
 # evaluation (edge r) or precharge (edge f)
-proc wddl_crossing {index edge delay} {
+proc wddl_crossing {index edge delay {walk ""}} {
+    if {$walk eq ""} {
+        set walk $::and2_walk
+    }
     lassign [wddl::phases $index] evaluation precharge
     set start [expr {$edge eq "r" ? $evaluation : $precharge}]
-    return [format %.6e [expr {($start + [wddl::last_edge $::and2_walk] + $delay) * 1e-12}]]
+    return [format %.6e [expr {($start + [wddl::last_edge $walk] + $delay) * 1e-12}]]
 }
 
 # Walk and deck
@@ -103,6 +113,105 @@ test wddl-deck-supplies "our cell and the kit pair draw from supplies of their o
         [regexp -line {^\.meas tran kq_wddl_and2_1_11 integ i\(vwddl_and2_1_kit_vdd\) } $deck] \
         [llength [regexp -all -line -inline {^C\S+ \S+ 0 9.4f$} $deck]]
 } -result {1 1 1 1 1 4}
+
+# wddl_pre_1 and wddl_xor2_1
+# wddl_pre_1's table names PRE as its precharge input, so its values are those
+# of D alone, PRE carries the precharge wave and D changes halfway through each
+# precharge. A table with two data inputs shows D and E changing apart.
+
+set two_walk [wddl::walk [truth::read_table $cases/two_data.truth]]
+
+test wddl-walk-pre "wddl_pre_1's values are D's, and PRE is its precharge input" -body {
+    lmap key {pairs precharge rails values} {dict get $pre_walk $key}
+} -result {D PRE {{Y_T Y_F}} {{0 Y_F} {1 {D Y_T}}}}
+
+test wddl-walk-xor "wddl_xor2_1 raises Y_T where A and B differ" -body {
+    set walk [wddl::walk [truth::read_table tests/cases/truth/wddl_xor2_1.truth]]
+    list [dict get $walk pairs] [dict get $walk values]
+} -result {{A B} {{00 {A_F B_F Y_F}} {01 {A_F B_T Y_T}} {10 {A_T B_F Y_T}} {11 {A_T B_T Y_F}}}}
+
+test wddl-source-precharge "PRE is high but in evaluation, falling at its start and rising at the precharge's" -body {
+    wddl::source_line wddl_pre_1 $pre_walk PRE 1.8
+} -result "Vwddl_pre_1_pre wddl_pre_1_pre 0 pwl(0 1.8 1500.0000p 1.8 1703.8333p 0 3000.0000p 0 3203.8333p 1.8\
+    4500.0000p 1.8 4703.8333p 0 6000.0000p 0 6203.8333p 1.8)"
+
+test wddl-source-data "D rises halfway through the precharge before value 1 and is held through its evaluation" -body {
+    wddl::source_line wddl_pre_1 $pre_walk D 1.8
+} -result "Vwddl_pre_1_d wddl_pre_1_d 0 pwl(0 0 3750.0000p 0 3953.8333p 1.8)"
+
+test wddl-source-data-both "E of the two-input table rises and falls at the data edges, and D starts low" -body {
+    list [wddl::source_line two $two_walk E 1.8] [wddl::source_line two $two_walk D 1.8]
+} -result {{Vtwo_e two_e 0 pwl(0 0 3750.0000p 0 3953.8333p 1.8 6750.0000p 1.8 6953.8333p 0 9750.0000p 0 9953.8333p 1.8)}\
+    {Vtwo_d two_d 0 pwl(0 0 6750.0000p 0 6953.8333p 1.8)}}
+
+test wddl-last-edge "the last input edge is PRE's with two data inputs, and the second pair's 20 ps later for wddl_and2_1" -body {
+    list [format %.4f [wddl::last_edge $two_walk]] [format %.4f [wddl::last_edge $and2_walk]]
+} -result {101.9167 121.9167}
+
+# Ports as the extracted netlists order them
+set pre_ports {D PRE VGND VNB VPB VPWR Y_F Y_T}
+set xor_ports {A_F A_T B_F B_T VGND VNB VPB VPWR Y_F Y_T}
+
+test wddl-deck-pre-kit "and2b_1 takes PRE on A_N and D on B, and nor2_1 D on A and PRE on B" -body {
+    set kit_ports [dict create sky130_fd_sc_hd__and2b_1 {A_N B VGND VNB VPB VPWR X} \
+        sky130_fd_sc_hd__nor2_1 {A B VGND VNB VPB VPWR Y}]
+    set lines [wddl::cell_lines wddl_pre_1 $pre_walk $pre_ports $kit_ports 1.8]
+    list [lsearch -inline -glob $lines {Xwddl_pre_1 *}] [lsearch -all -inline -glob $lines {Xkit_*}]
+} -result {{Xwddl_pre_1 wddl_pre_1_d wddl_pre_1_pre 0 0 wddl_pre_1_vdd wddl_pre_1_vdd wddl_pre_1_y_f wddl_pre_1_y_t wddl_pre_1}\
+    {{Xkit_wddl_pre_1_y_t wddl_pre_1_pre wddl_pre_1_d 0 0 wddl_pre_1_kit_vdd wddl_pre_1_kit_vdd wddl_pre_1_kit_y_t sky130_fd_sc_hd__and2b_1}\
+    {Xkit_wddl_pre_1_y_f wddl_pre_1_d wddl_pre_1_pre 0 0 wddl_pre_1_kit_vdd wddl_pre_1_kit_vdd wddl_pre_1_kit_y_f sky130_fd_sc_hd__nor2_1}}}
+
+# a22o_1 gives (A1 & A2) | (B1 & B2), so each product of t and of f takes a pin pair
+test wddl-deck-xor-kit "each rail's a22o_1 takes the two products of its rail" -body {
+    set walk [wddl::walk [truth::read_table tests/cases/truth/wddl_xor2_1.truth]]
+    set kit_ports [dict create sky130_fd_sc_hd__a22o_1 {A1 A2 B1 B2 VGND VNB VPB VPWR X}]
+    lsearch -all -inline -glob [wddl::cell_lines wddl_xor2_1 $walk $xor_ports $kit_ports 1.8] {Xkit_*}
+} -result {{Xkit_wddl_xor2_1_y_t wddl_xor2_1_a_t wddl_xor2_1_b_f wddl_xor2_1_a_f wddl_xor2_1_b_t 0 0 wddl_xor2_1_kit_vdd wddl_xor2_1_kit_vdd wddl_xor2_1_kit_y_t sky130_fd_sc_hd__a22o_1}\
+    {Xkit_wddl_xor2_1_y_f wddl_xor2_1_a_t wddl_xor2_1_b_t wddl_xor2_1_a_f wddl_xor2_1_b_f 0 0 wddl_xor2_1_kit_vdd wddl_xor2_1_kit_vdd wddl_xor2_1_kit_y_f sky130_fd_sc_hd__a22o_1}}
+
+test wddl-kit-pairs-made "make kit extracts every kit cell that the bench names" -body {
+    if {![regexp -line {^KIT_PAIRS := (.*)$} [read_text Makefile] - made]} {
+        error "the Makefile has no KIT_PAIRS line"
+    }
+    set missing {}
+    dict for {cell rails} $wddl::pairs {
+        dict for {rail kit} $rails {
+            if {[regsub {^sky130_fd_sc_hd__} [lindex $kit 0] {}] ni $made} {
+                lappend missing "$cell $rail [lindex $kit 0]"
+            }
+        }
+    }
+    set missing
+} -result {}
+
+# The second fixture is one bench run of wddl_pre_1 at tt.
+
+test wddl-pre-fixture "the wddl_pre_1 fixture gives no errors and the run's figures" -body {
+    set figures [wddl_pre_figures [wddl_fixture pre_1]]
+    lmap name {precharge_errors_wddl_pre_1 eval_errors_wddl_pre_1 delay_wddl_pre_1 delay_kit_wddl_pre_1
+        energy_wddl_pre_1_1 ned_wddl_pre_1} {dict get $figures $name}
+} -result {0 0 129.30 287.38 56.566 5.893}
+
+test wddl-pre-delay "wddl_pre_1's delay is taken from PRE's edge" -body {
+    set text [wddl_set [wddl_fixture pre_1] r_wddl_pre_1_1_y_t [wddl_crossing 1 r 300 $pre_walk]]
+    dict get [wddl_pre_figures $text] delay_wddl_pre_1
+} -result {300.00}
+
+# D takes value 1's level at 3750 ps, halfway through the precharge after value 0
+foreach {measure time expected} {
+    f_wddl_pre_1_0_y_f 3749e-12 {647.08 287.38}
+    f_wddl_pre_1_0_y_f 3751e-12 {wddl_pre_1 rail Y_F at value 0 does not pass half the supply before the data inputs change}
+    kf_wddl_pre_1_0_y_f 3749e-12 {129.30 647.08}
+    kf_wddl_pre_1_0_y_f 3751e-12 {kit pair of wddl_pre_1 rail Y_F at value 0 does not pass half the supply before the data inputs change}
+} {
+    test wddl-pre-fall-$measure-$time "a fall at $time s, against D's change at 3750 ps" -body {
+        set text [wddl_set [wddl_fixture pre_1] $measure $time]
+        if {[catch {wddl_pre_figures $text} figures]} {
+            return $figures
+        }
+        list [dict get $figures delay_wddl_pre_1] [dict get $figures delay_kit_wddl_pre_1]
+    } -result $expected
+}
 
 # Reading the fixture
 
@@ -363,6 +472,69 @@ test wddl-glitch "a true rail that pulses while the false rail rises is one eval
         [regexp -line {^eval_errors_wddl_and2_1 = 1$} $output] \
         [expr {[dict get $values e_wddl_and2_1_10_y_t] < 0.18}] [expr {[dict get $values b_wddl_and2_1_10_y_t] > 0.9}]
 } -result {0 1 1 1 1}
+
+test wddl-new-cells "extracted wddl_pre_1 and wddl_xor2_1 end right at tt, and so do their kit pairs" -body {
+    set directory [fresh_directory wddl_new_cells]
+    lassign [run_script benches/wddl/wddl.tcl -header [corner_header $directory tt] \
+        -netlist [wddl_netlist $directory {wddl_pre_1 wddl_xor2_1}] -vdd 1.8 -directory $directory/run] code output
+    set figures [printed_figures $output]
+    list $code {*}[lmap name {precharge_errors_wddl_pre_1 eval_errors_wddl_pre_1 precharge_errors_wddl_xor2_1
+        eval_errors_wddl_xor2_1} {dict get $figures $name}] \
+        [dict exists $figures delay_ratio_wddl_pre_1] [dict exists $figures delay_ratio_wddl_xor2_1]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] wddl_new_cells]
+} -result {0 0 0 0 0 1 1}
+
+# D that changes during evaluation
+# The bench's deck for the extracted wddl_pre_1 at tt, with our cell's D moved
+# to a source of its own and the kit pair left on the bench's D. Returns the
+# figures, with the measures under the key values.
+
+proc wddl_pre_data {name points} {
+    set directory [fresh_directory $name]
+    set netlist [wddl_netlist $directory wddl_pre_1]
+    set kit_ports [dict create]
+    set kit_netlists {}
+    foreach kit {sky130_fd_sc_hd__and2b_1 sky130_fd_sc_hd__nor2_1} {
+        set path [file join $::root build kit $kit.spice]
+        dict set kit_ports $kit [wddl::ports $path $kit]
+        lappend kit_netlists $path
+    }
+    set deck [wddl::deck [corner_header $directory tt] $netlist $kit_netlists wddl_pre_1 \
+        [dict create wddl_pre_1 $::pre_walk] [dict create wddl_pre_1 [wddl::ports $netlist wddl_pre_1]] $kit_ports 1.8]
+    set count [regsub -line {^(Xwddl_pre_1) wddl_pre_1_d } $deck \
+        "Vwddl_pre_1_moved wddl_pre_1_moved 0 pwl($points)\n\\1 wddl_pre_1_moved " deck]
+    if {$count != 1} {
+        error "the deck has $count instances of wddl_pre_1"
+    }
+    set values [wddl::results [command::ngspice $directory/run wddl $deck]]
+    set figures [wddl_pre_figures [read_text $directory/run/ngspice.log]]
+    dict set figures values $values
+    return $figures
+}
+
+# In value 1 D falls 500 ps into the evaluation and rises again 400 ps later.
+# Y_F rises while Y_T is still high and both fall back before the end, so only
+# the both-rails measure sees it.
+test wddl-pre-data-pulse "a low pulse on D in evaluation raises Y_F beside Y_T, which is one evaluation error" -body {
+    set figures [wddl_pre_data wddl_pre_pulse "0 0 3750p 0 3953.8333p 1.8 5000p 1.8 5203.8333p 0 5400p 0 5603.8333p 1.8"]
+    set values [dict get $figures values]
+    list [dict get $figures precharge_errors_wddl_pre_1] [dict get $figures eval_errors_wddl_pre_1] \
+        [expr {[dict get $values b_wddl_pre_1_1_y_t] > 0.9}] \
+        [expr {[dict get $values e_wddl_pre_1_1_y_t] > 1.62}] [expr {[dict get $values e_wddl_pre_1_1_y_f] < 0.18}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] wddl_pre_pulse]
+} -result {0 1 1 1 1}
+
+# D launched 750 ps into value 0's evaluation, not in the precharge before value 1
+test wddl-pre-data-late "D rising in evaluation raises Y_T after Y_F, which is one evaluation error" -body {
+    set figures [wddl_pre_data wddl_pre_late "0 0 2250p 0 2453.8333p 1.8"]
+    set values [dict get $figures values]
+    list [dict get $figures precharge_errors_wddl_pre_1] [dict get $figures eval_errors_wddl_pre_1] \
+        [expr {[dict get $values e_wddl_pre_1_0_y_t] > 1.62}] [dict exists $figures delay_wddl_pre_1]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] wddl_pre_late]
+} -result {0 1 1 1}
 
 # One delay against the committed Liberty, off the table's diagonal: slew
 # 0.023 ns (index 2) and 9.4 fF (index 4). In value 10 only B_F switches

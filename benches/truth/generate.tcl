@@ -21,6 +21,8 @@ proc truth::write_text {path text} {
 # Table reading
 # Returns a dict of inputs, outputs and rows. Each row is {vector values line},
 # where vector and values are lists of 0 and 1 in the table's column order.
+# dual is 1 when the outputs are rail pairs, and precharge names the input that
+# precharges them, or is empty when the inputs are rail pairs too.
 
 proc truth::split_row {text where} {
     set sides [split $text :]
@@ -54,6 +56,26 @@ proc truth::rail_pairs {names side where} {
     return $pairs
 }
 
+# Output rails of one row: every rail low in precharge, and exactly one rail of
+# every pair high in evaluation
+proc truth::check_outputs {output_pairs values precharge where} {
+    foreach pair $output_pairs {
+        lassign $pair base true false
+        if {$precharge} {
+            foreach rail {T F} column [list $true $false] {
+                if {[lindex $values $column]} {
+                    error "$where: output ${base}_$rail is high in precharge"
+                }
+            }
+            continue
+        }
+        switch -- [expr {[lindex $values $true] + [lindex $values $false]}] {
+            0 { error "$where: neither ${base}_T nor ${base}_F is high in evaluation" }
+            2 { error "$where: output rails ${base}_T and ${base}_F are both high" }
+        }
+    }
+}
+
 # A dual-rail row is either the precharge vector, with every rail low, or an
 # evaluation vector, with one rail of every pair high.
 proc truth::check_dual_row {input_pairs output_pairs vector values where} {
@@ -68,29 +90,10 @@ proc truth::check_dual_row {input_pairs output_pairs vector values where} {
             lappend idle $base
         }
     }
-
-    if {[llength $idle] == [llength $input_pairs]} {
-        foreach pair $output_pairs {
-            lassign $pair base true false
-            foreach rail {T F} column [list $true $false] {
-                if {[lindex $values $column]} {
-                    error "$where: output ${base}_$rail is high in precharge"
-                }
-            }
-        }
-        return
-    }
-    if {[llength $idle]} {
+    if {[llength $idle] && [llength $idle] < [llength $input_pairs]} {
         error "$where: vector {$vector} is partly precharged, with both rails of [join $idle {, }] low"
     }
-
-    foreach pair $output_pairs {
-        lassign $pair base true false
-        switch -- [expr {[lindex $values $true] + [lindex $values $false]}] {
-            0 { error "$where: neither ${base}_T nor ${base}_F is high in evaluation" }
-            2 { error "$where: output rails ${base}_T and ${base}_F are both high" }
-        }
-    }
+    truth::check_outputs $output_pairs $values [expr {[llength $idle] > 0}] $where
 }
 
 # Every vector a table must list, in its column order
@@ -126,6 +129,7 @@ proc truth::read_table {path} {
     }
     set header {}
     set dual 0
+    set precharge ""
     set rows {}
     set seen {}
     set number 0
@@ -136,11 +140,21 @@ proc truth::read_table {path} {
             continue
         }
         set where "$path:$number"
-        if {$header eq "" && $text eq "dual-rail"} {
-            if {$dual} {
-                error "$where: dual-rail is given twice"
+
+        # Directives
+        if {$header eq "" && ($text eq "dual-rail" || [regexp {^precharge\s+(\S+)$} $text - name])} {
+            set directive [expr {$text eq "dual-rail" ? "dual-rail" : "precharge"}]
+            set given [expr {$precharge ne "" ? "precharge" : ($dual ? "dual-rail" : "")}]
+            if {$given eq $directive} {
+                error "$where: $directive is given twice"
+            }
+            if {$given ne ""} {
+                error "$where: a table is either dual-rail or has a precharge input, not both"
             }
             set dual 1
+            if {$directive eq "precharge"} {
+                set precharge $name
+            }
             continue
         }
         lassign [truth::split_row $text $where] left right
@@ -164,7 +178,15 @@ proc truth::read_table {path} {
                 }
                 lappend names [string tolower $name]
             }
-            if {$dual} {
+            if {$precharge ne ""} {
+                if {$precharge ni $left} {
+                    error "$where: precharge input $precharge is not among the inputs"
+                }
+                if {[llength $left] < 2} {
+                    error "$where: a precharge table needs a data input besides $precharge"
+                }
+                set output_pairs [truth::rail_pairs $right outputs $where]
+            } elseif {$dual} {
                 if {![llength $left]} {
                     error "$where: a dual-rail table needs at least one input pair"
                 }
@@ -185,7 +207,9 @@ proc truth::read_table {path} {
                 error "$where: value '$value' is neither 0 nor 1"
             }
         }
-        if {$dual} {
+        if {$precharge ne ""} {
+            truth::check_outputs $output_pairs $right [lindex $left [lsearch -exact $inputs $precharge]] $where
+        } elseif {$dual} {
             truth::check_dual_row $input_pairs $output_pairs $left $right $where
         }
         if {[dict exists $seen $left]} {
@@ -200,7 +224,7 @@ proc truth::read_table {path} {
 
     # Every vector once
     lassign $header inputs outputs
-    if {$dual} {
+    if {$dual && $precharge eq ""} {
         set vectors [truth::dual_rail_vectors $inputs $input_pairs]
     } else {
         set vectors [truth::single_rail_vectors $inputs]
@@ -210,7 +234,7 @@ proc truth::read_table {path} {
             error "$path: vector {$vector} of {$inputs} is missing"
         }
     }
-    return [dict create inputs $inputs outputs $outputs rows $rows dual $dual]
+    return [dict create inputs $inputs outputs $outputs rows $rows dual $dual precharge $precharge]
 }
 
 # Deck pieces

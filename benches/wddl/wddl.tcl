@@ -22,6 +22,14 @@ namespace eval wddl {
             Y_T {sky130_fd_sc_hd__a21o_1 {A1 A1_T A2 A2_T B1 B1_T} X}
             Y_F {sky130_fd_sc_hd__o21a_1 {A1 A1_F A2 A2_F B1 B1_F} X}
         }
+        wddl_pre_1 {
+            Y_T {sky130_fd_sc_hd__and2b_1 {A_N PRE B D} X}
+            Y_F {sky130_fd_sc_hd__nor2_1 {A D B PRE} Y}
+        }
+        wddl_xor2_1 {
+            Y_T {sky130_fd_sc_hd__a22o_1 {A1 A_T A2 B_F B1 A_F B2 B_T} X}
+            Y_F {sky130_fd_sc_hd__a22o_1 {A1 A_T A2 B_T B1 A_F B2 B_F} X}
+        }
     }
 
     # Stimulus, in ps and fF. The slew and load are a grid point of the Liberty,
@@ -65,20 +73,30 @@ proc wddl::ports {path cell} {
     return [lmap word $card {if {[string match *=* $word]} break; set word}]
 }
 
-# A cell's walk: its pairs in table order, and for every evaluation value the
-# rails that are high, inputs and outputs, keyed by the value's bits.
+# A cell's walk: the inputs that a value's bits name, in table order, and for
+# every evaluation value the rails that are high, inputs and outputs, keyed by
+# the value's bits. The bits name the input pairs, or, in a table with a
+# precharge input (wddl_pre_1), the data inputs beside it.
 proc wddl::walk {table} {
     set inputs [dict get $table inputs]
     set outputs [dict get $table outputs]
-    set input_pairs [truth::rail_pairs $inputs inputs table]
+    set precharge [dict get $table precharge]
     set output_pairs [truth::rail_pairs $outputs outputs table]
+    if {$precharge eq ""} {
+        set input_pairs [truth::rail_pairs $inputs inputs table]
+        set pairs [lmap pair $input_pairs {lindex $pair 0}]
+        set columns [lmap pair $input_pairs {lindex $pair 1}]
+    } else {
+        set pairs [lsearch -all -inline -exact -not $inputs $precharge]
+        set columns [lmap name $pairs {lsearch -exact $inputs $name}]
+    }
     set values [dict create]
     foreach row [dict get $table rows] {
         lassign $row vector levels
-        if {[lsearch -exact $vector 1] < 0} {
+        if {$precharge eq "" ? 1 ni $vector : [lindex $vector [lsearch -exact $inputs $precharge]]} {
             continue
         }
-        set bits [join [lmap pair $input_pairs {lindex $vector [lindex $pair 1]}] {}]
+        set bits [join [lmap column $columns {lindex $vector $column}] {}]
         set raised {}
         foreach name [concat $inputs $outputs] level [concat $vector $levels] {
             if {$level} {
@@ -87,9 +105,8 @@ proc wddl::walk {table} {
         }
         dict set values $bits $raised
     }
-    set pairs [lmap pair $input_pairs {lindex $pair 0}]
     set rails [lmap pair $output_pairs {list [lindex $outputs [lindex $pair 1]] [lindex $outputs [lindex $pair 2]]}]
-    return [dict create pairs $pairs inputs $inputs rails $rails \
+    return [dict create pairs $pairs inputs $inputs precharge $precharge rails $rails \
         values [lmap bits [lsort [dict keys $values]] {list $bits [dict get $values $bits]}]]
 }
 
@@ -105,10 +122,21 @@ proc wddl::ramp {} {
     return [expr {$slew / 0.6}]
 }
 
-# Time at which the last input pair's rail passes half the supply, from a phase's start
+# Time at which the last input pair's rail passes half the supply, from a phase's
+# start. With a precharge input that is its own edge, at the start of the phase.
 proc wddl::last_edge {walk} {
     variable stagger
+    if {[dict get $walk precharge] ne ""} {
+        return [expr {[wddl::ramp] / 2.0}]
+    }
     return [expr {$stagger * ([llength [dict get $walk pairs]] - 1) + [wddl::ramp] / 2.0}]
+}
+
+# Time at which the data inputs beside a precharge input take value index's
+# levels: halfway through the precharge before it, once the outputs have fallen
+proc wddl::data_edge {index} {
+    variable phase
+    return [expr {$phase * (2 * $index + 0.5)}]
 }
 
 proc wddl::node {cell name} {
@@ -117,25 +145,51 @@ proc wddl::node {cell name} {
 
 # Deck
 
-proc wddl::source_line {cell walk rail vdd} {
+# One input's source. An input rail rises at the start of each evaluation that
+# raises it, after the pairs before it, and falls as long after the start of the
+# precharge. A precharge input is high except in evaluation, and a data input
+# beside it changes only at the data edges.
+proc wddl::source_line {cell walk input vdd} {
     variable stagger
     set ramp [wddl::ramp]
-    set order [lsearch -exact [dict get $walk pairs] [regsub {_[TF]$} $rail {}]]
-    set offset [expr {$order * $stagger}]
-    set points {0 0}
+    set precharge_input [dict get $walk precharge]
+    set values [dict get $walk values]
+    set offset 0
+    if {$precharge_input eq ""} {
+        set offset [expr {$stagger * [lsearch -exact [dict get $walk pairs] [regsub {_[TF]$} $input {}]]}]
+        set points {0 0}
+    } elseif {$input eq $precharge_input} {
+        set points [list 0 $vdd]
+    } else {
+        set level [expr {$input in [lindex $values 0 1] ? $vdd : 0}]
+        set points [list 0 $level]
+    }
+
     set index -1
-    foreach value [dict get $walk values] {
+    foreach value $values {
         incr index
-        if {$rail ni [lindex $value 1]} {
-            continue
-        }
         lassign [wddl::phases $index] evaluation precharge
-        foreach {time level} [list $evaluation 0 [expr {$evaluation + $ramp}] $vdd \
-                $precharge $vdd [expr {$precharge + $ramp}] 0] {
-            lappend points [format %.4fp [expr {$time + $offset}]] $level
+        if {$precharge_input eq ""} {
+            if {$input ni [lindex $value 1]} {
+                continue
+            }
+            set edges [list $evaluation 0 $vdd $precharge $vdd 0]
+        } elseif {$input eq $precharge_input} {
+            set edges [list $evaluation $vdd 0 $precharge 0 $vdd]
+        } else {
+            set next [expr {$input in [lindex $value 1] ? $vdd : 0}]
+            if {$next == $level} {
+                continue
+            }
+            set edges [list [wddl::data_edge $index] $level $next]
+            set level $next
+        }
+        foreach {time from to} $edges {
+            lappend points [format %.4fp [expr {$time + $offset}]] $from \
+                [format %.4fp [expr {$time + $offset + $ramp}]] $to
         }
     }
-    return "V[wddl::node $cell $rail] [wddl::node $cell $rail] 0 pwl([join $points])"
+    return "V[wddl::node $cell $input] [wddl::node $cell $input] 0 pwl([join $points])"
 }
 
 proc wddl::instance {name subckt ports connections} {
@@ -319,21 +373,29 @@ proc wddl::value_errors {cell walk bits raised values vdd {prefix ""}} {
 }
 
 # Rise in evaluation and fall in precharge of each expected rail, from the last
-# input edge, in ps; prefix k for the kit pair
+# input edge, in ps; prefix k for the kit pair. With a precharge input the fall
+# must come before the data inputs change, which would otherwise move it.
 proc wddl::value_delays {cell walk bits raised index values prefix} {
     lassign [wddl::phases $index] evaluation precharge end
     set edge [wddl::last_edge $walk]
     set tag [wddl::node $cell $bits]
+    set fall_stop $end
+    set within "in its phase"
+    if {[dict get $walk precharge] ne ""} {
+        set fall_stop [wddl::data_edge [expr {$index + 1}]]
+        set within "before the data inputs change"
+    }
     set delays {}
     foreach rail [concat {*}[dict get $walk rails]] {
         if {$rail ni $raised} {
             continue
         }
-        foreach {edge_name start stop} [list r $evaluation $precharge f $precharge $end] {
+        foreach {edge_name start stop bound} [list r $evaluation $precharge "in its phase" \
+                f $precharge $fall_stop $within] {
             set crossing [wddl::value $values ${prefix}${edge_name}_${tag}_$rail]
             if {$crossing eq "failed" || $crossing * 1e12 >= $stop} {
                 error "[expr {$prefix eq "k" ? "kit pair of " : ""}]$cell rail $rail at value $bits\
-                    does not pass half the supply in its phase"
+                    does not pass half the supply $bound"
             }
             lappend delays [expr {$crossing * 1e12 - $start - $edge}]
         }

@@ -24,12 +24,13 @@ number of columns in a row, or has a line without the colon.
 
 ## Dual-rail tables
 
-A WDDL cell's table starts with the line `dual-rail` before its header. Every port in the
-header is then one rail of a pair named X_T and X_F, and both rails of a pair stand on the
-same side of the colon. A pair holds 1 0 for a logic 1 and 0 1 for a logic 0. The table
-lists the precharge vector, with every input rail and both rails of each output at 0, and
-every evaluation vector, in which each input pair holds 1 0 or 0 1 and each output pair
-holds exactly one 1. Columns may come in any order, as in single-rail tables.
+A WDDL cell whose inputs are rail pairs has a table that starts with the line `dual-rail`
+before its header. Every port in the header is then one rail of a pair named X_T and X_F,
+and both rails of a pair stand on the same side of the colon. A pair holds 1 0 for a
+logic 1 and 0 1 for a logic 0. The table lists the precharge vector, with every input rail
+and both rails of each output at 0, and every evaluation vector, in which each input pair
+holds 1 0 or 0 1 and each output pair holds exactly one 1. Columns may come in any order,
+as in single-rail tables.
 
     # wddl_and2_1: Y = A & B, as a dual-rail pair
     dual-rail
@@ -47,6 +48,27 @@ at 0 0 while others evaluate, has an output rail at 1 in the precharge row, or h
 or neither rail of an output pair at 1 in an evaluation row. A port without the _T or _F
 suffix, a rail whose partner is missing from its side of the colon, a table without inputs
 and a directive given twice or after the header are refused as well.
+
+## Tables with a precharge input
+
+wddl_pre_1 takes single-rail data and makes the precharge wave from an input of its own, so
+its inputs are not rail pairs. Its table starts with `precharge PRE` instead, which names
+the input that precharges the outputs while it is high. The other inputs are plain data
+inputs, and the outputs are rail pairs as above. Every input vector is listed, as in a
+single-rail table. Where PRE is 1 both rails of each output pair are 0, and where PRE is 0
+exactly one rail of each pair is 1.
+
+    # wddl_pre_1: Y = D as a dual-rail pair while PRE is low, both rails low while PRE is high
+    precharge PRE
+    D PRE : Y_T Y_F
+    0 1 : 0 0
+    1 1 : 0 0
+    0 0 : 0 1
+    1 0 : 1 0
+
+The generator refuses such a table when the named input is missing from the header, when it
+is the only input, when an output rail is 1 with PRE at 1, or when both or neither rail of a
+pair is 1 with PRE at 0. A table may hold `dual-rail` or `precharge`, not both.
 
 The bench holds each vector at one operating point, so it checks the levels of precharge
 and evaluation but not the way the rails get there. Glitches and rails that rise together
