@@ -221,13 +221,46 @@ proc char::half_inputs {cell output} {
     error "cell [dict get $cell name] has no output $output"
 }
 
+# Rail pairs
+# Inputs NAME_T and NAME_F are the two rails of one dual-rail signal. Returns a
+# dict of each rail to its partner, for the pairs whose rails are both given.
+
+proc char::rail_pairs {inputs} {
+    set pairs {}
+    foreach input $inputs {
+        if {[regexp {^(.+)_([TF])$} $input - stem rail]} {
+            set partner ${stem}_[dict get {T F F T} $rail]
+            if {$partner in $inputs} {
+                dict set pairs $input $partner
+            }
+        }
+    }
+    return $pairs
+}
+
+# A WDDL block never raises both rails of a pair. Precharge (both low) is legal.
+proc char::legal {pairs vector} {
+    dict for {rail partner} $pairs {
+        if {[dict get $vector $rail] && [dict get $vector $partner]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Arcs
 # One arc per output, related input and side state of the other inputs of the
 # output's own part, in which that input switches the output. Inputs of another
 # part cannot switch it and are held at 0. Each arc records the output value
 # after the related input rises (high) and after it falls (low).
+# Where the part reads both rails of a pair (wddl_xor2_1), an arc is taken only
+# in legal side states, those that stay legal once the related input has risen,
+# and each carries as a Liberty `when` the level of every other input of the
+# cell. The other states raise both rails of a pair, so their tables would hold
+# edges that a block never makes.
 
 proc char::arcs {cell} {
+    set name [dict get $cell name]
     set held {}
     foreach input [dict get $cell inputs] {
         dict set held $input 0
@@ -235,15 +268,31 @@ proc char::arcs {cell} {
     set arcs {}
     foreach output [dict get $cell outputs] {
         set inputs [char::half_inputs $cell $output]
+        set pairs [char::rail_pairs $inputs]
         foreach related $inputs {
             set others [lsearch -all -inline -exact -not $inputs $related]
+            set legal 0
+            set illegal 0
             foreach state [char::vectors $others] {
                 set low [dict get [char::evaluate $cell [dict merge $held $state [dict create $related 0]]] $output]
                 set high [dict get [char::evaluate $cell [dict merge $held $state [dict create $related 1]]] $output]
-                if {$low != $high} {
-                    lappend arcs [dict create cell [dict get $cell name] output $output related $related \
-                        state $state low $low high $high]
+                if {$low == $high} {
+                    continue
                 }
+                set arc [dict create cell $name output $output related $related state $state low $low high $high]
+                if {[dict size $pairs]} {
+                    if {![char::legal $pairs [dict merge $state [dict create $related 1]]]} {
+                        incr illegal
+                        continue
+                    }
+                    dict set arc when [char::when [lsearch -all -inline -exact -not [dict get $cell inputs] $related] \
+                        [dict merge $held $state]]
+                }
+                incr legal
+                lappend arcs $arc
+            }
+            if {$illegal && !$legal} {
+                error "cell $name: $related switches $output only with both rails of a pair high"
             }
         }
     }

@@ -389,44 +389,80 @@ proc char::cell_leakage {cell leakage vdd} {
 }
 
 # Command line
+# Every cell by default. -only, -netlists, -lef and -out serve a trial run of a
+# few cells on other netlists (schematics, say) into a folder of its own.
 
 proc char::main {arguments} {
     variable root
     variable limits
     variable config
-    set usage "usage: tclsh char/characterise.tcl -corner NAME"
-    if {[llength $arguments] != 2 || [lindex $arguments 0] ne "-corner"} {
+    set usage "usage: tclsh char/characterise.tcl -corner NAME ?-only CELLS? ?-netlists DIRECTORY? ?-lef DIRECTORY? ?-out DIRECTORY?"
+    set options [dict create -corner "" -only "" -netlists build/extracted -lef build/lef -out ""]
+    set command "tclsh char/characterise.tcl"
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {![dict exists $options $option] || ![llength $arguments]} {
+            error $usage
+        }
+        set arguments [lassign $arguments value]
+        if {$value eq ""} {
+            error $usage
+        }
+        if {$option in {-netlists -lef -out}} {
+            set value [file normalize $value]
+        }
+        dict set options $option $value
+        append command " $option [list $value]"
+    }
+    set name [dict get $options -corner]
+    if {$name eq ""} {
         error $usage
     }
-    set name [lindex $arguments 1]
     cd $root
     set corner [char::corner $limits $name]
-    set options [char::spice_options $config]
+    set spice [char::spice_options $config]
 
-    set cells [char::library_cells]
+    set cells [char::library_cells [dict get $options -only] [dict get $options -netlists] [dict get $options -lef]]
 
-    set directory [file join build char $name]
-    file delete -force $directory
-    set command "tclsh char/characterise.tcl -corner $name"
-    set run [char::run $corner $options $cells $directory all $command]
+    set directory [dict get $options -out]
+    if {$directory eq ""} {
+        set directory [file join build char $name]
+    }
+    # Only the run's own files go, since -out may name a folder that holds others
+    foreach file {deck.sp .spiceinit commands.txt ngspice.log result.tcl} {
+        file delete [file join $directory $file]
+    }
+    set run [char::run $corner $spice $cells $directory all $command]
     set results [char::results $cells [dict get $run leakage] [dict get $run arcs] [dict get $run figures] \
         [dict get $corner vdd]]
-    char::write_text [file join $directory result.tcl] [char::result_text $command $corner $options $results]
+    char::write_text [file join $directory result.tcl] [char::result_text $command $corner $spice $results]
     puts "char: wrote [file join $directory result.tcl]"
 }
 
-# Every cell in cells/, with its extracted netlist and its area from the LEF
-proc char::library_cells {} {
-    set paths [lsort [glob -nocomplain cells/*.tcl]]
-    if {![llength $paths]} {
-        error "no cell descriptions in cells/"
+# The cells named, or every cell in cells/, each with its extracted netlist and
+# its area from the LEF
+proc char::library_cells {{names {}} {netlists build/extracted} {lef build/lef}} {
+    if {[llength $names]} {
+        set paths {}
+        foreach name $names {
+            set path cells/$name.tcl
+            if {$path in $paths} {
+                error "cell $name is named twice"
+            }
+            lappend paths $path
+        }
+    } else {
+        set paths [lsort [glob -nocomplain cells/*.tcl]]
+        if {![llength $paths]} {
+            error "no cell descriptions in cells/"
+        }
     }
     set cells {}
     foreach path $paths {
         set cell [char::read_cell $path]
         set name [dict get $cell name]
-        lappend cells [dict create cell $cell netlist build/extracted/$name.spice \
-            area [char::lef_area build/lef/$name.lef $name]]
+        lappend cells [dict create cell $cell netlist [file join $netlists $name.spice] \
+            area [char::lef_area [file join $lef $name.lef] $name]]
     }
     return $cells
 }

@@ -194,8 +194,9 @@ proc liberty::read_result {path} {
             }
         }
         set pairs {}
+        set given {}
         foreach arc [dict get $cell arcs] {
-            liberty::keys $arc [list output related sense {*}$tables] "$what arc"
+            liberty::keys $arc [list output related sense {*}$tables] "$what arc" {when}
             set output [dict get $arc output]
             set related [dict get $arc related]
             set arc_what "$what arc $related to $output"
@@ -208,10 +209,24 @@ proc liberty::read_result {path} {
             if {[dict get $arc sense] ni $senses} {
                 error "$arc_what: sense '[dict get $arc sense]' is none of [join $senses {, }]"
             }
-            if {[list $output $related] in $pairs} {
+
+            # An arc with a `when` names every other input, as the leakage states do
+            set when ""
+            if {[dict exists $arc when]} {
+                set when [dict get $arc when]
+                set others [lsearch -all -inline -exact -not $inputs $related]
+                if {![llength $others]} {
+                    error "$arc_what: a when needs another input"
+                }
+                liberty::vector $when $others $arc_what
+                append arc_what " when $when"
+            }
+            set key [list $output $related]
+            if {[dict exists $given $key] && ($when eq "" || "" in [dict get $given $key] || $when in [dict get $given $key])} {
                 error "$arc_what is given twice"
             }
-            lappend pairs [list $output $related]
+            dict lappend given $key $when
+            lappend pairs $key
             foreach kind $tables {
                 set least [expr {[string match *transition $kind] ? "positive" : ""}]
                 liberty::table [dict get $arc $kind] [llength $cell_loads] [llength $slews] "$arc_what $kind" $least
@@ -480,29 +495,35 @@ proc liberty::cell {linesName result name cell described} {
         liberty::emit lines 3 "related_power_pin : \"$power\";"
         liberty::emit lines 3 "related_ground_pin : \"$ground\";"
         foreach related $inputs {
-            set arc ""
-            foreach candidate [dict get $cell arcs] {
-                if {[dict get $candidate output] eq $pin && [dict get $candidate related] eq $related} {
-                    set arc $candidate
+            foreach arc [dict get $cell arcs] {
+                if {[dict get $arc output] ne $pin || [dict get $arc related] ne $related} {
+                    continue
                 }
+                set when ""
+                if {[dict exists $arc when]} {
+                    set when "when : \"[dict get $arc when]\";"
+                }
+                liberty::emit lines 3 "timing () \{"
+                liberty::emit lines 4 "related_pin : \"$related\";"
+                if {$when ne ""} {
+                    liberty::emit lines 4 $when
+                }
+                liberty::emit lines 4 "timing_sense : [dict get $arc sense];"
+                liberty::emit lines 4 "timing_type : combinational;"
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    liberty::lookup lines 4 $kind delay_$size $slews $loads [dict get $arc $kind]
+                }
+                liberty::emit lines 3 "\}"
+                liberty::emit lines 3 "internal_power () \{"
+                liberty::emit lines 4 "related_pin : \"$related\";"
+                if {$when ne ""} {
+                    liberty::emit lines 4 $when
+                }
+                foreach kind {rise_power fall_power} {
+                    liberty::lookup lines 4 $kind power_$size $slews $loads [dict get $arc $kind]
+                }
+                liberty::emit lines 3 "\}"
             }
-            if {$arc eq ""} {
-                continue
-            }
-            liberty::emit lines 3 "timing () \{"
-            liberty::emit lines 4 "related_pin : \"$related\";"
-            liberty::emit lines 4 "timing_sense : [dict get $arc sense];"
-            liberty::emit lines 4 "timing_type : combinational;"
-            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                liberty::lookup lines 4 $kind delay_$size $slews $loads [dict get $arc $kind]
-            }
-            liberty::emit lines 3 "\}"
-            liberty::emit lines 3 "internal_power () \{"
-            liberty::emit lines 4 "related_pin : \"$related\";"
-            foreach kind {rise_power fall_power} {
-                liberty::lookup lines 4 $kind power_$size $slews $loads [dict get $arc $kind]
-            }
-            liberty::emit lines 3 "\}"
         }
         liberty::emit lines 2 "\}"
     }

@@ -161,48 +161,64 @@ proc char::cell_result {cell area leakage arcs figures vdd} {
     }
 
     # Timing and energy tables
+    # Arcs with a `when` keep a table each, and the others of one output and
+    # related input share one, which holds their slowest side state.
     set tables {}
     foreach output [dict get $cell outputs] {
         foreach related [dict get $cell inputs] {
-            set states [dict keys [dict filter $mine script {index arc} {
-                expr {[dict get $arc output] eq $output && [dict get $arc related] eq $related}
-            }]]
-            if {![llength $states]} {
-                continue
-            }
-            set entry [dict create output $output related $related \
-                sense [char::sense [dict values $mine] $output $related]]
-            foreach edge {rise fall} {
-                set delay {}
-                set transition {}
-                set energy {}
-                for {set row 0} {$row < [llength $slews]} {incr row} {
-                    set delays {}
-                    set transitions {}
-                    set energies {}
-                    for {set column 0} {$column < [llength $loads]} {incr column} {
-                        set chosen [char::slowest [lmap index $states {
-                            dict get $figures $index "$row $column" $edge
-                        }]]
-                        lappend delays [char::number [dict get $chosen delay]]
-                        lappend transitions [char::number [dict get $chosen transition]]
-                        lappend energies [char::number [dict get $chosen energy]]
-                    }
-                    lappend delay $delays
-                    lappend transition $transitions
-                    lappend energy $energies
+            set groups {}
+            dict for {index arc} $mine {
+                if {[dict get $arc output] eq $output && [dict get $arc related] eq $related} {
+                    dict lappend groups [expr {[dict exists $arc when] ? [dict get $arc when] : ""}] $index
                 }
-                dict set entry cell_$edge $delay
-                dict set entry ${edge}_transition $transition
-                dict set entry ${edge}_power $energy
             }
-            lappend tables $entry
+            dict for {when states} $groups {
+                lappend tables [char::arc_tables $output $related $when \
+                    [char::sense [lmap index $states {dict get $mine $index}] $output $related] $states $figures]
+            }
         }
     }
 
     return [dict create area $area inputs [dict get $cell inputs] outputs [dict get $cell outputs] \
         functions [char::functions $cell] capacitance $capacitance leakage $leakage \
         loads [expr {[llength [dict get $cell inputs]] ? $own_loads : {}}] arcs $tables]
+}
+
+# One result arc from the figures of the given arc indices, each table entry
+# from the slowest of them at that grid point
+proc char::arc_tables {output related when sense states figures} {
+    variable slews
+    variable loads
+    set entry [dict create output $output related $related]
+    if {$when ne ""} {
+        dict set entry when $when
+    }
+    dict set entry sense $sense
+    foreach edge {rise fall} {
+        set delay {}
+        set transition {}
+        set energy {}
+        for {set row 0} {$row < [llength $slews]} {incr row} {
+            set delays {}
+            set transitions {}
+            set energies {}
+            for {set column 0} {$column < [llength $loads]} {incr column} {
+                set chosen [char::slowest [lmap index $states {
+                    dict get $figures $index "$row $column" $edge
+                }]]
+                lappend delays [char::number [dict get $chosen delay]]
+                lappend transitions [char::number [dict get $chosen transition]]
+                lappend energies [char::number [dict get $chosen energy]]
+            }
+            lappend delay $delays
+            lappend transition $transitions
+            lappend energy $energies
+        }
+        dict set entry cell_$edge $delay
+        dict set entry ${edge}_transition $transition
+        dict set entry ${edge}_power $energy
+    }
+    return $entry
 }
 
 # Result file

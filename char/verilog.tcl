@@ -301,7 +301,8 @@ proc verilog::nearest {values target} {
 
 # Cell reading
 # Returns a dict of name, ports {name direction}, functions {output tree} and
-# paths, each {related output rise fall slew load} in ns and pF.
+# paths, each {related output rise fall slew load conditions} in ns and pF,
+# conditions being the `when` of each timing group that the path takes.
 
 proc verilog::cell {group templates units} {
     variable target_slew
@@ -349,21 +350,32 @@ proc verilog::cell {group templates units} {
         }
         dict set functions $output $tree
 
+        # Timing groups of one related pin that differ in their `when` give one
+        # path, whose rise and fall are each the largest of theirs.
         set related_seen {}
+        set conditions {}
+        set taken {}
         foreach timing [verilog::children $pin timing] {
             set related [verilog::attribute $timing related_pin "$what timing"]
             set arc "cell $name, $related to $output"
+            set when [expr {[dict exists $timing attributes when] ? [dict get $timing attributes when] : ""}]
+            if {$when ne ""} {
+                append arc " when $when"
+            }
             if {$related ni $inputs} {
                 error "$arc: related_pin $related is no input"
             }
-            if {$related in $related_seen} {
+            if {$related in $related_seen && ($when eq "" || "" in [dict get $conditions $related]
+                    || $when in [dict get $conditions $related])} {
                 error "$arc: timing is given twice"
             }
-            lappend related_seen $related
+            if {$related ni $related_seen} {
+                lappend related_seen $related
+            }
+            dict lappend conditions $related $when
             if {[dict exists $timing attributes timing_type] && [dict get $timing attributes timing_type] ne "combinational"} {
                 error "$arc: timing_type [dict get $timing attributes timing_type] is not read here"
             }
-            set taken {}
             foreach kind {cell_rise cell_fall} {
                 set tables [verilog::children $timing $kind]
                 if {[llength $tables] != 1} {
@@ -378,12 +390,19 @@ proc verilog::cell {group templates units} {
                 if {$delay <= 0} {
                     error "$arc: $kind is $delay ns at the chosen point, and a path delay must be above 0"
                 }
-                dict set taken $kind $delay
-                dict set taken slew [lindex $slews $row]
-                dict set taken load [lindex $loads $column]
+                if {![dict exists $taken $related $kind] || $delay > [dict get $taken $related $kind]} {
+                    dict set taken $related $kind $delay
+                }
+                set point [list [lindex $slews $row] [lindex $loads $column]]
+                if {[dict exists $taken $related point] && [dict get $taken $related point] ne $point} {
+                    error "$arc: $kind is read at $point, and another table of $related at [dict get $taken $related point]"
+                }
+                dict set taken $related point $point
             }
-            lappend paths [list $related $output [dict get $taken cell_rise] [dict get $taken cell_fall] \
-                [dict get $taken slew] [dict get $taken load]]
+        }
+        foreach related $related_seen {
+            lappend paths [list $related $output [dict get $taken $related cell_rise] [dict get $taken $related cell_fall] \
+                {*}[dict get $taken $related point] [lsearch -all -inline -not -exact [dict get $conditions $related] ""]]
         }
         foreach used [function::names $tree] {
             if {$used ni $related_seen} {
@@ -404,8 +423,9 @@ proc verilog::module {cell command library} {
     if {[llength [dict get $cell paths]]} {
         lappend lines "// Path delays are cell_rise and cell_fall at the grid point nearest $target_slew ns of slew and $target_load pF of load:"
         foreach path [dict get $cell paths] {
-            lassign $path related output - - slew load
-            lappend lines [format "//   %s to %s at %.6g ns and %.6g pF" $related $output $slew $load]
+            lassign $path related output - - slew load conditions
+            set when [expr {[llength $conditions] ? " when [join $conditions { or }]" : ""}]
+            lappend lines [format "//   %s to %s%s at %.6g ns and %.6g pF" $related $output $when $slew $load]
         }
     } elseif {![llength [dict get $cell ports]]} {
         lappend lines "// No logic pins, so the module is empty."

@@ -17,7 +17,10 @@ whole circuit again and is never used.
 
 A WDDL cell whose halves share no input is two circuits joined only through the supplies.
 Such a cell gives each of its instances one arc of the true half and one of the false half
-(see Shared instances), which halves its instances.
+(see Shared instances), which halves its instances. wddl_pre_1 and wddl_xor2_1 read each
+input in both halves, so every arc of theirs keeps an instance of its own, and
+wddl_xor2_1's arcs are taken only in the side states that a WDDL block can apply (see Legal
+side states).
 
 ## Running
 
@@ -30,7 +33,22 @@ One corner alone is
 
 The command reads cells/*.tcl, build/extracted/*.spice and build/lef/*.lef, takes the
 corner from the `[[corner]]` blocks of signoff/wolay.limits.toml and the `[spice]` options
-of signoff/wolay.toml, and writes its folder build/char/CORNER/:
+of signoff/wolay.toml, and writes its folder build/char/CORNER/. A trial of a few cells,
+for example on their schematics before the layouts exist, takes these options:
+
+| Option | Default | Meaning |
+|---|---|---|
+| -only CELLS | every cell in cells/ | the cells to characterise, as one list (`-only "wddl_pre_1 wddl_xor2_1"`) |
+| -netlists DIRECTORY | build/extracted | where CELL.spice is read |
+| -lef DIRECTORY | build/lef | where CELL.lef is read for the area |
+| -out DIRECTORY | build/char/CORNER | where the files below are written |
+
+    tclsh wolay/schematic.tcl -out /tmp/sch cells/wddl_pre_1.tcl cells/wddl_xor2_1.tcl
+    tclsh char/characterise.tcl -corner ss_100C_1v60 -only "wddl_pre_1 wddl_xor2_1" \
+        -netlists /tmp/sch -out /tmp/trial
+
+Only the files in the table below are replaced in the output folder, so it may hold other
+files. The options given are part of the command that the result and the deck record.
 
 | File | Contents |
 |---|---|
@@ -66,7 +84,36 @@ Every side state that sensitises an arc is simulated. The side state covers the 
 the output's own half (for a single-rail cell, every other input), because an input of the
 other half cannot switch it. Each table entry holds the slowest state at that grid point
 (the largest delay), and that entry's transition and energy come from the same state.
-Rising and falling outputs choose their states independently.
+Rising and falling outputs choose their states independently. The one exception is a half
+that reads both rails of a pair, described next.
+
+### Legal side states
+
+Inputs named NAME_T and NAME_F are the two rails of one signal. A WDDL block never raises
+both, so where an output's half reads both rails of a pair (every pair, in wddl_xor2_1), the
+arcs are taken only in legal side states: no pair has both rails high once the related
+input has risen, which also holds its own partner low. A pair at 00 (still precharged) is
+legal. Each such arc carries its state as a Liberty `when` that names every other input of
+the cell in the cell's order, and keeps a table of its own instead of joining the slowest
+state. wddl_xor2_1 has 24 sensitising states, and exactly one per arc is legal:
+
+| Output | Related | when |
+|---|---|---|
+| Y_T | A_T | `!A_F&B_F&!B_T` |
+| Y_T | A_F | `!A_T&!B_F&B_T` |
+| Y_T | B_T | `A_F&!A_T&!B_F` |
+| Y_T | B_F | `!A_F&A_T&!B_T` |
+| Y_F | A_T | `!A_F&!B_F&B_T` |
+| Y_F | A_F | `!A_T&B_F&!B_T` |
+| Y_F | B_T | `!A_F&A_T&!B_F` |
+| Y_F | B_F | `A_F&!A_T&!B_T` |
+
+All eight are positive unate. A cell in which an input switches an output only with both
+rails of some pair high is refused, with the input and output named. wddl_and2_1,
+wddl_and2_2 and wddl_ao21_1 read one rail of each pair per half, so they keep every side
+state and no `when`. wddl_pre_1's inputs D and PRE are no pair, and each of its four arcs has
+one sensitising state anyway: D to Y_T with PRE low (positive unate), D to Y_F with PRE low,
+and PRE to Y_T with D high and to Y_F with D low (all negative unate).
 
 | Figure | Unit | Definition |
 |---|---|---|
@@ -144,7 +191,7 @@ which the layout path mirrors a cell: two chains of stages joined by internal ne
 ending in one output port and reading no input of the other. wddl_and2_1, wddl_and2_2 and
 wddl_ao21_1 each fall into two parts, and the part with the first stage (the true half)
 comes first. Every single-rail cell is one part, and so is a WDDL cell whose halves read a
-common input, such as the planned wddl_xor2_1. Their arcs keep an instance each. A cell of two parts gives its k-th
+common input (wddl_pre_1, wddl_xor2_1). Their arcs keep an instance each. A cell of two parts gives its k-th
 instance the k-th arc of its true half and the k-th arc of its false half, in the order of
 outputs, related inputs and side states, so it needs as many instances as its larger half
 has arcs. An arc left over when the halves differ gets an instance to itself.
@@ -154,6 +201,17 @@ has arcs. An arc left over when the halves differ gets an instance to itself.
 | wddl_and2_1 | 2 + 2 | 2 | 14 |
 | wddl_and2_2 | 2 + 2 | 2 | 16 |
 | wddl_ao21_1 | 5 + 5 | 5 | 21 |
+| wddl_pre_1 | 4, one part | 4 | 14 |
+| wddl_xor2_1 | 8, one part | 8 | 28 |
+
+A true-rail and a false-rail arc of wddl_xor2_1 cannot share an instance. Each arc's `when`
+fixes all three other inputs, and the other arc's related input is one of them. In a pair
+the second input rises while the first is high and falls after the first has fallen, so the
+first arc's falling edge and the second arc's rising edge would each run with the other's
+input at the wrong level, and some of those states have both rails of a pair high. Running
+the two arcs one after the other instead would need four windows in one instance, which
+costs as much simulated time per device as two instances of two windows. wddl_pre_1 has the
+same problem, since every one of its arcs holds the other input at a fixed level.
 
 Both halves draw from the instance's one supply, so the two arcs take turns. The true
 arc's input rises at the start of the first window and falls at the start of the second,
@@ -250,10 +308,10 @@ dict (`dict get [fileutil::cat $path] cells inv_1 area`).
 | capacitance | input to `{rise C fall C}` in pF |
 | leakage | list of `{when value}`, one per input vector, value in nW; `when` names every input in order (`!A1&A2&!B1`) |
 | loads | the cell's own index_2: the library loads times its output stage's drive |
-| arcs | one dict per output and related input: output, related, sense and the tables cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power |
+| arcs | one dict per output and related input, or per legal side state where the arc has a `when`: output, related, `when` where there is one, sense and the tables cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power |
 
 Each table is 7 rows (slews) of 7 values (loads). The sense is negative_unate,
-positive_unate or non_unate from the function over all side states. Functions of
+positive_unate or non_unate from the function over the arc's side states. Functions of
 multi-stage cells are written in terms of the inputs, with a double complement dropped
 (buf_2 gives `X A`). Template cells (tap_1, fill_1) have empty entries and one leakage
 entry with an empty `when`.
@@ -265,7 +323,9 @@ index per cell.
 
 tests/char.test runs with the unit tests (`make unit`) and needs build/extracted and
 build/lef, which `make extract` writes. A test that needs them fails when they are
-missing. Besides the arc enumeration, parser, table and configuration cases, it simulates:
+missing. Besides the arc enumeration (legal side states and `when` among them), parser,
+table, command-line and configuration cases, and wddl_pre_1 and wddl_xor2_1 through the
+Liberty writer and OpenSTA, it simulates:
 
 | Test | Compared with | When we ran it |
 |---|---|---|
@@ -314,3 +374,26 @@ The same run without the doubled window at the 7 grid points took 390 s, because
 them failed the settling check and ran again. At the other two (5 2 and 6 3) the levels
 passed while the input ramp was still running when the span ended, which is why the rule
 looks at the ramp and not only at the levels.
+
+### wddl_pre_1 and wddl_xor2_1
+
+Both cells were tried alone at ss_100C_1v60, before they joined `make char`, each run on one
+core with one ngspice thread (`/usr/bin/time -v taskset -c 0 tclsh char/characterise.tcl
+-corner ss_100C_1v60 -only "wddl_pre_1 wddl_xor2_1" -netlists DIRECTORY -out DIRECTORY`):
+
+| Netlists | Arc instances | Devices in them | Wall time |
+|---|---|---|---|
+| schematics from wolay/schematic.tcl | 12 (4 + 8) | 200 (4 x 10 + 8 x 20) | 2 min 20 s |
+| extracted from the first layouts of both cells | 12 (4 + 8) | 280 (4 x 14 + 8 x 28) | 4 min 39 s |
+
+Every grid point settled at its first window. In both runs every delay and transition grows
+with the load. wddl_xor2_1's delays grow with the slew everywhere. Its outputs are driven by
+an inner stage, so, as for buf_2, their transitions hardly move with the slew and dip by at
+most 1.2 ps from one slew to the next.
+wddl_pre_1's Y_F and its D_n inverter follow their ramps, and the rising delays through them
+fall at the slowest ramp into the least load (D to Y_F, extracted: 73.6 ps at 0.6507 ns,
+57.9 ps at 1.5 ns). The series pMOS of the NOR starts to conduct with the full gate drive of a
+2.95 um device, so the output crosses 50% early on a slow falling input. On the extracted
+netlists the delays into the least load are 23% to 108% above the schematics' at slews up
+to 0.6507 ns.
+

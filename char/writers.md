@@ -35,14 +35,25 @@ so a rebuild from the same result gives the same file.
 | leakage_power | one group per state, with its `when` (none for a cell without inputs) |
 | input pin | `capacitance`: rise, fall and their mean |
 | output pin | `functions`, and max_capacitance as the last of the cell's own `loads` |
-| timing, internal_power | one group each per arc, in input order; index_2 is the cell's own `loads` |
+| timing, internal_power | one group each per arc, in input order, with the arc's `when` under related_pin where it has one; index_2 is the cell's own `loads` |
 
 A WDDL cell has two output pins, and each has its own function and arcs only from the
 inputs of its own half, all positive unate: wddl_and2_1's Y_T is `A_T & B_T` with arcs
 from A_T and B_T, and its Y_F is `A_F | B_F` with arcs from A_F and B_F. Both outputs of
 wddl_and2_2 are at drive 2, so its loads and max_capacitance are twice wddl_and2_1's. The
 characteriser refuses a cell whose outputs have unequal drives, since a cell has one
-load index.
+load index. wddl_xor2_1's halves read all four rails, so each output has arcs from all four
+inputs, each with the one legal side state as its `when` on both the timing and the
+internal_power group:
+
+    timing () {
+        related_pin : "A_T";
+        when : "!A_F&B_F&!B_T";
+        timing_sense : positive_unate;
+
+The kit's sky130_fd_sc_hd libraries put `when` on internal_power and leakage_power groups
+only and never write `sdf_cond`. We write no `sdf_cond` either, since signoff and OpenSTA
+read the `when` alone (OpenSTA prints it as `when (!A_F*B_F)*!B_T` without a warning).
 
 The supply pins come from the cell's description in cells/, read by the layout path, so
 tap_1 gets only VPWR and VGND, as its LEF has. The writer also refuses a result whose signal
@@ -53,16 +64,22 @@ The corner name must agree with the result's process, temp and vdd (tt_025C_1v80
 25 C and 1.80 V). A result is refused, and nothing is written, when it is not a dict, has a
 missing or unknown key, a value that is not a finite number, a table of the wrong shape, a
 transition of 0 or less, a negative leakage, a missing or repeated leakage state, an unknown
-sense, or an input of a function without an arc to that output.
+sense, or an input of a function without an arc to that output. A `when` on an arc must
+name every other input of the cell once, in order, as a leakage state does, and an arc that
+is given twice with the same `when`, or twice where one of them has none, is refused.
 
 ## Verilog
 
 The model of a cell has its pins as ports in Liberty's order, each output's function as a
-continuous assignment, and a specify block with one path per arc, under `timescale 1ns/1ps`.
+continuous assignment, and a specify block with one path per related pin and output, under
+`timescale 1ns/1ps`. Timing groups of one pin that differ in their `when` give one path,
+whose rise and fall delays are each the largest of theirs, and the header comment names the
+conditions. The paths carry no condition, so a simulation sees a delay in every state.
 A cell without pins, such as tap_1, gets an empty module.
 
 A WDDL cell's model assigns both rails, and its specify block has a path from each input
-to its own rail only.
+to every rail whose half reads it: its own rail in wddl_and2_1, both rails in wddl_pre_1
+and wddl_xor2_1.
 
 The rise and fall delays of a path are the cell_rise and cell_fall entries at the grid point
 nearest 100 ps of input slew and 10 fF of load. Each axis is searched on its own by absolute
@@ -74,6 +91,8 @@ The reader knows only the groups and attributes that our own writer prints. It r
 group it does not know (ff, bus, statetable), a table whose template does not put the slew on
 index_1 and the load on index_2, a timing_type other than combinational, a function with
 operators other than `! & | ^` and parentheses, and any token out of place, with its line.
+It also refuses two timing groups of one pin with the same `when` or where one has none, and
+conditional groups of one pin whose tables would put the path at different grid points.
 
 ## Tests
 
@@ -81,5 +100,7 @@ tests/lib.test runs both writers on hand-written inputs in tests/cases/lib: a re
 inv_1, nand2_1, tap_1 and fill_1 on a 3 by 4 grid whose entries encode their own row and
 column, and a Liberty fragment whose two inverters put the nearest slew below the target and
 the nearest load above it, and the other way round. The bad/ and bad_lib/ folders hold one
-broken copy for each refusal. OpenSTA, Yosys and iverilog read the written files where they
-are installed, and a missing tool fails its test.
+broken copy for each refusal. The conditional arcs are the good result with one of
+nand2_1's arcs given once for each `when` and scaled, so each group shows where it came from.
+OpenSTA, Yosys and iverilog read the written files where they are installed, and a missing
+tool fails its test.
