@@ -229,6 +229,45 @@ rising delays of B_F in both and2 cells and of B1_T, and the falling delay of B1
 one at ss (B1_T rising). B_F and B1_T each pull their first stage down through one 0.42 um
 nMOS, and every entry holds the slowest of its arc's side states.
 
+### Inputs shared by two stages
+
+In wddl_pre_1 both D and PRE reach two stages, and in wddl_xor2_1 each of the four input rails
+reaches a gate in t and in f (AO22 on each rail). A met1 riser runs from the n-row strap to the
+p-row strap with only m1.2 to each rail, so nothing crosses it. Such cells are not mirrored.
+The back end tries every order of their stages with every join side, narrowest first, and
+keeps the first that routes:
+
+- An output whose one contact in each row sits beside its join is joined in li1 in the break
+  or the margin, which leaves met1 free over it (both inverters of wddl_xor2_1, wddl_pre_1's
+  D_n).
+- Every other output takes a strap level in each row, so its riser can be short and let nets
+  pass above or below it.
+- Each shared input and each internal net takes one met1 track, with a jog and an mcon at
+  every pad, and the search keeps m1.2 between nets, rails and straps.
+
+```tcl
+cell wddl_xor2_1 {
+    stage t {A_T*B_F+A_F*B_T}
+    stage Y_T {t}
+    stage f {A_T*B_T+A_F*B_F}
+    stage Y_F {f}
+}
+```
+
+| Cell | Order (join side) | Tracks (um) | Width | Floor | Area (um2) | Kit pair | Their summed area (um2) |
+|---|---|---|---|---|---|---|---|
+| wddl_pre_1 | Y_T (left, met1), D_n (left, li1), Y_F (right, met1) | D 1.53, D_n 1.53, PRE 2.21 | 6.90 um (15 sites) | 15 sites | 28.15 | and2b_1 + nor2_1 | 11.26 |
+| wddl_xor2_1 | t (left, met1), f (right, met1), Y_T (left, li1), Y_F (right, li1) | B_T 2.55, A_F 2.21, B_F 1.53, A_T 1.19, f 1.87, t 0.51 | 11.04 um (24 sites) | 24 sites | 45.04 | two a22o_1 | 17.52 |
+
+The floor is the width that the p row allows: each AOI22 or NOR2 p row is one piece joined
+through its own inner net, so the inverters sit at the ends of a piece joined through VPWR
+and the p row needs at least three pieces and two breaks of two columns. Both cells meet it.
+wddl_xor2_1's t passes under f's riser on the lowest track, because f's n strap takes the
+inner level. The tracks are printed by `tests/route.test`, and the areas are signoff's
+`CELL.area_um2` figures from `signoff run signoff/wolay.toml --only drc,abutment,lvs,pex,lef,original`
+on the commit that added the routing, where all six checks passed for both cells. Our cells
+are 2.5 and 2.6 times the area of the kit pair.
+
 ## Reference width
 
 Wref,p is the pMOS width at which our inverter, driven by a like inverter and loaded by four,
@@ -329,13 +368,24 @@ end of precharge, and an evaluation error is a wrong level at the end of evaluat
 | wddl_and2_1 at tt | and2_1, or2_1 | 0, 0 | 161.0 | 313.1 | 0.514 | 0.724 | 0.723 | 0.12% |
 | wddl_and2_2 at tt | and2_2, or2_2 | 0, 0 | 154.9 | 377.9 | 0.410 | 0.939 | 0.923 | 1.70% |
 | wddl_ao21_1 at tt | a21o_1, o21a_1 | 0, 0 | 195.6 | 190.9 | 1.025 | 0.720 | 0.719 | 0.25% |
+| wddl_pre_1 at tt | and2b_1, nor2_1 | 0, 0 | 129.0 | 287.4 | 0.449 | 0.890 | 1.082 | 17.76% |
+| wddl_xor2_1 at tt | a22o_1, a22o_1 | 0, 0 | 194.0 | 216.5 | 0.896 | 0.656 | 0.545 | 16.85% |
 | wddl_and2_1 at ss | and2_1, or2_1 | 0, 0 | 234.4 | 503.6 | 0.466 | 0.724 | 0.723 | 0.12% |
 | wddl_and2_2 at ss | and2_2, or2_2 | 0, 0 | 229.2 | 621.8 | 0.369 | 0.939 | 0.923 | 1.70% |
 | wddl_ao21_1 at ss | a21o_1, o21a_1 | 0, 0 | 293.9 | 275.4 | 1.067 | 0.720 | 0.719 | 0.25% |
+| wddl_pre_1 at ss | and2b_1, nor2_1 | 0, 0 | 194.5 | 438.2 | 0.444 | 0.890 | 1.082 | 17.76% |
+| wddl_xor2_1 at ss | a22o_1, a22o_1 | 0, 0 | 290.5 | 321.0 | 0.905 | 0.656 | 0.545 | 16.85% |
 
-No cell is above the rail-balance row's 5%, so the bench's list of unbalanced cells is empty
-(`none`). Delays run from the last input pair's 50% point to the output's, over every value,
-rising in evaluation and falling in precharge. The kit pairs' worst is the OR gate's fall in
+The two cells with shared inputs are above the rail-balance row's 5% and are the bench's
+list of unbalanced cells. Their outputs are not mirror images. wddl_pre_1's Y_F couples
+0.20 fF to PRE, whose track passes its strap, against 0.03 fF for Y_T. wddl_xor2_1's Y_T is
+joined in the break that f's route crosses, while Y_F is joined in the margin. Delays run
+from the last input pair's 50% point to the output's, over every value, rising in evaluation
+and falling in precharge. wddl_pre_1 is walked on PRE: in precharge PRE is high and D takes
+the next value halfway through, and in evaluation PRE falls with D held, so its delays run
+from PRE's 50% point. Its kit pair is and2b_1 (A_N = PRE, B = D) on the true rail and
+nor2_1 on the false rail. wddl_xor2_1's pair is a22o_1 on each rail, fed with the two
+products that t and f pull down on. The kit pairs' worst is the OR gate's fall in
 precharge, which goes through its NOR's series pull-up of 0.42 um hvt pMOS. Our wddl_ao21_1 is
 the one cell slower than its pair, by 2.5% at tt and 6.7% at ss, on the rise of Y_T when B1
 alone is high, and the stretch row delay_vs_kit_wddl_ao21_1 (1.0) is missed.
@@ -348,16 +398,23 @@ evaluation and the precharge after it, times VDD, the 3 ns of leakage included.
 | wddl_and2_1 | 58.2 to 73.8 | 50.6 to 51.4 | 21.2% and 1.6% | 9.9% and 0.6% |
 | wddl_and2_2 | 70.0 to 85.2 | 60.1 to 60.8 | 17.8% and 1.1% | 8.3% and 0.5% |
 | wddl_ao21_1 | 65.8 to 91.2 | 52.0 to 60.9 | 27.9% and 14.5% | 13.1% and 5.3% |
+| wddl_pre_1 | 56.6 to 59.9 | 40.1 to 60.4 | 5.6% and 33.6% | 2.9% and 20.2% |
+| wddl_xor2_1 | 69.9 to 102.2 | 57.3 to 65.7 | 31.6% and 12.7% | 15.1% and 6.5% |
 
-At ss the deviations are 22.2%, 18.4% and 28.8% against the pairs' 1.1%, 1.8% and 14.8%.
+At ss the deviations are 22.2%, 18.4%, 28.8%, 6.5% and 32.3% against the pairs' 1.1%, 1.8%,
+14.8%, 32.8% and 12.5%. wddl_pre_1 has only two values, and the charge of D's change in
+precharge falls to the value before it, so its figures depend on the walk's order; its pair
+is not a balanced gate at all.
 The deviation is (max - min) / max and the standard deviation sigma / mean over every value.
 The energy spread rows of signoff/wolay.toml are stretch rows bounded by the pair's figure,
 and every cell misses them. The costliest value of wddl_and2_1 is 10 (A = 1, B = 0). Only in
 that value does the NOR's series node f_p1 follow f down through A_F's pMOS, to be charged
 again in precharge, and the NAND's series node t_n1 is charged from t through A_T.
 
-Every figure above is from `signoff run signoff/wolay.toml` on the commit that added the
-bench (build/signoff/wolay/spec/wddl/CORNER/command.log). Under `taskset -c 0,1`,
+The rows of wddl_and2_1, wddl_and2_2 and wddl_ao21_1 are from `signoff run
+signoff/wolay.toml` on the commit that added the bench (build/signoff/wolay/spec/wddl/CORNER/command.log),
+and those of wddl_pre_1 and wddl_xor2_1 from `signoff sim signoff/wolay.toml wddl -j 1 --corner
+CORNER` on the commit that added the two cells. Under `taskset -c 0,1`,
 `signoff sim signoff/wolay.toml wddl --corner CORNER` took 23.0 s at tt and 23.6 s at ss,
 signoff's extraction of the three cells included, and `make kit` 3.3 s.
 
@@ -494,33 +551,47 @@ own in the circuit, one corner of seven cells had taken 9 min 15 s.
 
 ## Routed block
 
-`make block` places and routes keyadd, a single-rail 4-bit key addition with parity
+`make block` places and routes keyadd, a dual-rail 4-bit key addition with parity
 (Y = D xor K, P = the xor of Y) written by hand from every row cell, with
-OpenROAD-flow-scripts on our own platform in `blocks/platform`. Beside it, the three WDDL
-cells make the carry out of D[1:0] + K[1:0] as a static dual-rail pair (C_T, C_F) from rails
-that inv_1 makes from D and K. Every instance of the structural netlist is dont_touch before
-the floorplan, so the flow adds only taps and fill, and `blocks/cellcount.tcl` checks the
-routed netlist against the structural one. `blocks/README.md` describes the platform, the
-block and its testbench.
+OpenROAD-flow-scripts on our own platform in `blocks/platform`. Eight wddl_pre_1 turn D and K
+into WDDL pairs that PRE precharges, wddl_xor2_1 makes Y and its parity, and the other WDDL
+cells make the carry out of D[1:0] + K[1:0] and a zero flag for Y[3:2]. Static cells make
+DONE (every output pair has one rail high) and ALARM (some output pair has both rails high).
+Every instance of the structural netlist is dont_touch before the floorplan, so the flow adds
+only taps and fill, and `blocks/cellcount.tcl` checks the routed netlist against the
+structural one. The single-rail block that came before stays in
+`blocks/keyadd/keyadd_single.v` as the reference for the energy comparison.
+`blocks/README.md` describes the platform, the block, its constraints and its testbench.
+
+| Port | Direction | Function |
+|---|---|---|
+| D[3:0], K[3:0] | in | single-rail data and key, to be held while PRE is low |
+| PRE | in | precharge while high, evaluation while low |
+| Y_T[3:0], Y_F[3:0] | out | Y = D xor K |
+| P_T, P_F | out | parity of Y |
+| C_T, C_F | out | carry out of D[1:0] + K[1:0] |
+| ZH_T, ZH_F | out | Y[3:2] = 00 |
+| DONE, ALARM | out | every output pair has one rail high; some output pair has both rails high |
 
 | Figure | Value |
 |---|---|
-| Instances | 34 logic cells as in the netlist (8 nand2_1, 8 inv_1, 6 oai21_1, 5 buf_2, 2 wddl_and2_1, 1 wddl_and2_2, 1 wddl_ao21_1, 1 aoi21_1, 1 aoi31_1, 1 conb_1), 10 tap_1, 237 fill_1 |
-| Core | 27.60 x 32.64 um, 900.86 um2, eight rows |
-| Utilisation | 50.6% |
+| Instances | 46 logic cells as in the netlist (9 inv_1, 8 wddl_pre_1, 7 wddl_xor2_1, 7 oai21_1, 5 nand2_1, 3 aoi21_1, 2 wddl_and2_1, and one each of wddl_and2_2, wddl_ao21_1, aoi31_1, buf_2 and conb_1), 18 tap_1, 325 fill_1 |
+| Core | 39.56 x 40.80 um, 1614.05 um2, ten rows |
+| Utilisation | 62% (1004 um2 of cells and taps) |
 | Detailed routing | 0 violations after 4 iterations, `OR_SEED = 7` |
-| Worst path at tt | 0.827 ns, K[3] to P through 8 cells, OpenSTA with our tt Liberty and the flow's SPEF |
-| `make block` | 43.6 to 45.2 s under `taskset -c 2-7` (flow steps 19.7 to 20.1 s) |
+| Worst path at tt | 1.65 ns from PRE to DONE through 17 cells, slack 0.35 ns against the 2 ns that vclk leaves the block, from the flow's final report |
+| `make block` | 1 min 17 s under `taskset -c 0,1` |
 
-These figures are from `make block` and `signoff run signoff/wolay.toml --only routed -v`
-in the commit that added the WDDL carry. signoff's routed check passes: every row cell is
-used, Magic's and KLayout's DRC find nothing and LVS matches 173 devices. The Icarus
-testbench runs the routed netlist over all 256 values of D and K with no mismatch, with the
-models that `char/verilog.tcl` wrote from the tt Liberty in `build/lib`
-(`tclsh blocks/keyadd/simulate.tcl -models build/verilog`). It fails with 128 mismatches on the
-planted wrong gate of tests/faults/keyadd_wrong_gate.patch and with 64 on the swapped rails
-of tests/faults/keyadd_rail_swap.patch (tests/block.test). The locked row keyadd_function
-stays open with a `tool:` reason, given in signoff/pending.
+These figures are from `make block` (`build/block/reports/wolay/keyadd/base/6_finish.rpt` and
+the flow's logs) and `signoff run signoff/wolay.toml` on the commit that added wddl_pre_1 and
+wddl_xor2_1. signoff's routed check passes: every row cell is used, Magic's and KLayout's DRC
+find nothing and LVS matches 385 devices. The Icarus testbench walks all 256 values of D and K through
+precharge and evaluation on the routed netlist with the models that `char/verilog.tcl` writes
+from the tt Liberty, and checks every output pair, DONE and ALARM
+(`tclsh blocks/keyadd/simulate.tcl -models build/verilog`). It fails with 192 mismatches on
+the planted wrong gate of tests/faults/keyadd_wrong_gate.patch and with 64 on the swapped
+rails of tests/faults/keyadd_rail_swap.patch (tests/block.test). The locked row
+keyadd_function stays open with a `tool:` reason, given in signoff/pending.
 
 ## Build and CI times
 
