@@ -262,8 +262,11 @@ bench and the dual-rail block).
        ``taskset -c 0,1``, 2 min 32 s for the nine cells (24 instances, 250 devices) and
        6 min 37 s with the three WDDL cells (33 instances, 415 devices), in
        ``char/README.md``.
-     - done for wddl_and2_1, wddl_and2_2 and wddl_ao21_1; the ``when`` on wddl_xor2_1's
-       arcs is open (step 3c)
+     - done: wddl_xor2_1's eight arcs each carry the ``when`` of their one legal side state
+       (8 instances, not 24) and wddl_pre_1 has 4; ``make char`` with all fourteen cells
+       (45 instances, 695 devices) took 43 min 28 s inside ``.ci/run`` under
+       ``taskset -c 0,1``, far above the 11 minutes planned, and it is listed in
+       ``signoff/pending``
    * - 16
      - wddl_pre_1's single-rail D_n inverter switches with the data, so the block's energy
        spread would mostly measure it and hide a rail imbalance.

@@ -4,7 +4,8 @@ package require tcltest
 namespace import -force ::tcltest::*
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
-set ::scratch [file join $::root build tests]
+source [file join $::root tests support.tcl]
+set ::scratch [temporaryDirectory]
 file mkdir $::scratch
 
 proc marker_report {gds} {

@@ -29,8 +29,8 @@ proc wolay::shared_inputs {description} {
 # Every order of the stages is tried with every choice of join side. A join facing a
 # neighbour sits in a break, so the columns of each candidate follow from its order
 # and sides alone. Candidates are routed narrowest first, in the order tried, and the
-# first that routes is taken; the build stops only when none does. A stage's plan depends only on its context, so plans
-# are kept while the candidates are laid out.
+# first that routes is taken; the build stops only when none does. A stage's plan
+# depends only on its context, so plans are kept while the candidates are laid out.
 proc wolay::place_shared {description} {
     set cell [dict get $description name]
     set stages [dict get $description stages]

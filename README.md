@@ -595,31 +595,28 @@ keyadd_function stays open with a `tool:` reason, given in signoff/pending.
 
 ## Build and CI times
 
-| Step | 8 cores | `taskset -c 0,1` |
+| Step | Time | Run |
 |---|---|---|
-| `make cells` (12 cells, one Magic session) | 0.85 s | 0.89 s |
-| `make wref` (one ngspice session) | 7.5 s | 7.9 s |
-| `make char` (both corners side by side, 12 cells) | | 19 min 43 s |
-| `make block` (34 logic cells) | | 42 s |
-| `make kit` (six kit cells for the dual-rail bench) | 2.0 s | 3.3 s |
-| dual-rail bench, one corner (`signoff sim signoff/wolay.toml wddl --corner CORNER`) | 21.5 s | 23.0 s (tt), 23.6 s (ss) |
-| `.ci/run` on a clean clone with an empty HOME | | 28 min 50 s |
+| `make cells` (14 cells, one Magic session) | 1.9 s | `taskset -c 4,5`, commit e9316f2 |
+| `make wref` (one ngspice session) | 7.9 s | `taskset -c 0,1`, first landing |
+| `make kit` (nine kit cells for the dual-rail bench) | 5.0 s | `taskset -c 4,5`, commit 03320aa |
+| `make char` (both corners side by side, 14 cells, 45 arc instances, 695 devices) | 43 min 28 s | inside `.ci/run` under `taskset -c 0,1`, commit 03320aa |
+| `make block` (46 logic cells) | 1 min 17 s | `taskset -c 0,1`, commit 03320aa |
+| dual-rail bench, one corner, five cells (`signoff sim signoff/wolay.toml wddl --corner CORNER`) | 52 s (tt), 57 s (ss) | 8 cores, the first layouts of the two new cells |
+| `.ci/run` on a clean clone with an empty HOME | 57 min 38 s | `taskset -c 0,1`, commit 03320aa, 900 tests passed |
 
-The `make char` and `.ci/run` times were taken with `/usr/bin/time` on this machine for the
-commits that made the largest time step follow the fastest output edge, except the `.ci/run`
-row, which is from the commit that added the dual-rail bench (797 tests passed, against 28 min
-47 s and 728 tests before it). `make char` ran
-under `taskset -c 2,3` beside the same command on the commit before under `taskset -c 0,1`
-(13 min 14 s), with a few minutes of unit tests on core 0 during the second. The rows taken earlier, on the commit that added the three WDDL
-cells, had `make char` at 6 min 37 s and `.ci/run` at 12 min 23 s (693 tests) while other
-jobs used the remaining cores. The same commit's `make char` took twice as long here, so
-only the two `make char` runs above compare with each other. The `make block` time is from that commit and the
-`make wref` times are from the first landing. Before the WDDL cells, `.ci/run` took 5 min
-32 s on 8 cores and 5 min 41 s under `taskset -c 0,1`, `make char` 2 min 32 s and
-`make block` 54 to 57 s under `taskset -c 0,1`. `.ci/run` is mostly serial: the
-characterisation, the block, the unit tests (of which `tests/char.test`
-takes the most) and the signoff run, whose checks run side by side and whose longest are
-the seven planted faults, the arcs and logic checks and abutment (30 to 60 s each).
+The `make char` time is the span from the deck to the ss result in that `.ci/run`, and the
+same command alone took 46 min 12 s while other jobs loaded the machine. With the twelve
+cells before wddl_pre_1 and wddl_xor2_1 it took 19 min 43 s (33 instances, 415 devices), so
+the 280 devices of the two new cells' 12 instances cost about 24 minutes. The characterisation
+is now three quarters of `.ci/run`, and it is far above the architecture's budget of about
+11 minutes for the WDDL set. In the run above the unit tests took 6 min 46 s and the signoff
+run 6 min 0 s, one after the other. `tests/run` now starts the signoff run beside the unit
+tests, which keep their files outside build/ because signoff copies build/ for its planted
+faults. Side by side under `taskset -c 0,1` the two took 10 min 37 s (892 tests passed,
+SIGNOFF OPEN), against 12 min 46 s one after the other, so `.ci/run` should take about
+55 minutes. That leaves no room in the 60 minutes for the next cells, and the
+characterisation time is listed in signoff/pending.
 
 ## Open items
 

@@ -357,8 +357,13 @@ one per leakage vector of a cell without arcs (conb_1's three devices). Measured
 | twelve cells, with wddl_and2_1 (2 instances), wddl_and2_2 (2) and wddl_ao21_1 (5) | 33 | 415 | 6 min 37 s |
 | the same twelve cells, step rule before the repair (commit 0861cfe), measured again | 33 | 415 | 13 min 14 s |
 | the same twelve cells, step following the fastest output edge | 33 | 415 | 19 min 43 s |
+| fourteen cells, with wddl_pre_1 (4 instances) and wddl_xor2_1 (8) | 45 | 695 | 46 min 12 s |
+| the same fourteen cells, inside `.ci/run` on a clean clone (commit 03320aa) | 45 | 695 | 43 min 28 s |
 
-The last two rows were measured side by side, `taskset -c 0,1` and `taskset -c 2,3` on two
+The fourteen-cell run alone had the machine loaded by other jobs, and the `.ci/run` figure is
+the span from its deck to its ss result. The two new cells' 280 devices made the corner more
+than twice as long, and the ss corner reran three grid points (3 0, 4 0 and 4 1) with the
+window doubled. The twelve-cell rows below the first two were measured side by side, `taskset -c 0,1` and `taskset -c 2,3` on two
 clones, with a few minutes of unit tests on core 0 and the other cores idle. The commit of
 the second row took twice as long here as when that row was first taken, so only the last
 two rows compare with each other. The new rule costs half as much again. Counted as each
