@@ -74,11 +74,21 @@ test route-no-clash "no two nets' met1 in wddl_pre_1 and wddl_xor2_1 come closer
             foreach wire [dict get $arrangement wires] {
                 dict lappend byNet [lindex $wire 0] [lrange $wire 1 end]
             }
+            set riserOf {}
+            foreach riser [dict get $arrangement risers] {
+                dict set riserOf {*}$riser
+            }
             foreach row {n p} {
                 foreach strap [dict get $arrangement $row straps] {
                     lassign $strap net level positions
-                    dict lappend byNet $net [wolay::output_strap $row $level $positions [wolay::position_x [lindex $positions 0]]]
+                    set x [expr {[dict exists $riserOf $net] ? [dict get $riserOf $net] : [wolay::position_x [lindex $positions 0]]}]
+                    dict lappend byNet $net [wolay::output_strap $row $level $positions $x]
+                    dict set levelOf $net $row [wolay::strap_y $row $level]
                 }
+            }
+            dict for {net x} $riserOf {
+                dict lappend byNet $net [list [expr {$x - 0.085}] [expr {[dict get $levelOf $net n] - 0.115}] \
+                    [expr {$x + 0.085}] [expr {[dict get $levelOf $net p] + 0.115}]]
             }
             set nets [dict keys $byNet]
             foreach first $nets {

@@ -249,20 +249,31 @@ proc wolay::route_cell {description arrangement} {
                     set levels [dict create n $levelN p $levelP]
                     if {![llength $readerPads]} {
                         set rectangles [concat $straps [list [list [expr {$x - $halfRiser}] $low [expr {$x + $halfRiser}] $high]]]
-                        lappend choices [list $riserLength $levels $rectangles {}]
+                        lappend choices [list $riserLength $levels $rectangles {} {}]
                         continue
                     }
                     foreach track $tracks {
                         lassign [wolay::track_wire $track $x $readerPads] rectangles vias
                         set bottom [expr {min($low, $track - $halfWire)}]
                         set top [expr {max($high, $track + $halfWire)}]
+
+                        # The straps and the riser between them are painted with the
+                        # stage's contacts, so only the riser's reach to a track
+                        # beyond them is painted here.
+                        set painted $rectangles
+                        if {$bottom < $low} {
+                            lappend painted [list [expr {$x - $halfRiser}] $bottom [expr {$x + $halfRiser}] $low]
+                        }
+                        if {$top > $high} {
+                            lappend painted [list [expr {$x - $halfRiser}] $high [expr {$x + $halfRiser}] $top]
+                        }
                         lappend rectangles {*}$straps [list [expr {$x - $halfRiser}] $bottom [expr {$x + $halfRiser}] $top]
                         set jogs 0
                         foreach pad $readerPads {
                             set jogs [expr {$jogs + abs([lindex $pad 1] - $track)}]
                         }
                         lappend choices [list [expr {$top - $bottom + $jogs}] \
-                            [dict merge $levels [dict create track $track]] $rectangles $vias]
+                            [dict merge $levels [dict create track $track]] $rectangles $vias $painted]
                     }
                 }
             }
@@ -295,8 +306,11 @@ proc wolay::route_cell {description arrangement} {
     set vias {}
     set nets {}
     dict for {net choice} $chosen {
-        lassign $choice settings rectangles points
+        lassign $choice settings rectangles points painted
         dict set nets $net $settings
+        if {[llength $choice] > 3} {
+            set rectangles $painted
+        }
         foreach rectangle $rectangles {
             lappend wires [list $net {*}$rectangle]
         }
@@ -343,7 +357,8 @@ proc wolay::clear_choices {net choices fixed} {
 }
 
 # Depth-first search with forward checking. domains is a list of {net where
-# choices}, choices {settings rectangles vias}. Returns a dict of net to choice,
+# choices}, choices {settings rectangles vias ?painted?}, where painted, if given,
+# is the part of the rectangles that is not painted with the stage's contacts. Returns a dict of net to choice,
 # or an empty string with blocked set to {net where nets_in_its_way}.
 proc wolay::route_search {domains chosen blockedName} {
     upvar 1 $blockedName blocked
