@@ -19,7 +19,7 @@ LIBRARIES := $(CORNERS:%=build/lib/wolay__%.lib)
 .PHONY: all cells schematics layouts extract kit count char $(CORNERS:%=char-%) lib verilog views wref \
 	truth-deck static-deck block unit signoff test clean
 
-all: cells char lib verilog block
+all: cells kit char lib verilog block
 
 cells: schematics layouts
 

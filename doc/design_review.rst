@@ -1,10 +1,10 @@
 Design review
 =============
 
-The findings against the plan are kept here in six sets. The first came with the plan
+The findings against the plan are kept here in seven sets. The first came with the plan
 itself, in its design review. The second is a set of cases found later by reading the plan
-and the specification, with nothing simulated. The step 2 and step 3 sets are the reviews of
-the plan held before those steps were filed. The complex-gates set holds cases met while the
+and the specification, with nothing simulated. The step 2, step 3 and step 5 sets are the
+reviews of the plan held before those steps were filed. The complex-gates set holds cases met while the
 complex gates were built, each shown by the build or test named in its row, and the
 characterisation set cases found in the committed Liberty. Each row below gives the failing
 case, how bad it is, what was done about it, the test or run that shows it, and where it
@@ -292,6 +292,81 @@ bench and the dual-rail block).
      - Corrected in the plan.
      - ``tests/folding.test`` carries 2.95 um for aoi21_1's and aoi31_1's pMOS.
      - done
+
+Step 5 review
+-------------
+
+These are findings 19 to 23 of the step 5 review of the plan (the WDDL register, the SABL
+gates and balanced routing). None of step 5 is built yet, so every row is open and names the
+step that closes it. The three parts stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 19
+     - ``make char`` took 23 minutes of a 32-minute ``.ci/run`` for 695 devices (main
+       bf44344, ``taskset -c 0,1``). Sixteen register probes (1,056 devices) in the shared
+       transient would add about as much again, and a configuration of its own for each
+       later group another 20 minutes, past the 60 minutes.
+     - medium
+     - Step 5 lands only after the characterisation repair cuts ``make char`` to a third.
+       Every step 5 cell joins the one configuration (finding 21). The register's constraint
+       search is a counted bisection after the grid on a few probes, whose number a trial at
+       ss sets before the register lands.
+     - The side-by-side ``make char`` ratio of the characterisation repair, in the README;
+       the register's trial at ss and its CI time under ``taskset -c 0,1``.
+     - open (the characterisation repair, then step 5a)
+   * - 20
+     - With ``legal = "!(D_T&D_F)"`` signoff clocks in D = 00. Both masters then hold 0 and
+       the cell gives Q = 00, while ``IQN&!CLK`` says that Q_F is 1, so the logic check fails
+       a correct wddl_dff_1.
+     - high
+     - The configuration states ``legal = "D_T ^ D_F"``, the constraint arcs are launched with
+       both rails switching together, and the 00 capture is a stated case of the register
+       bench (Q stays 00 through the next evaluation).
+     - signoff logic and arcs of wddl_dff_1; the register bench's 00 case.
+     - open (step 5a)
+   * - 21
+     - A configuration of its own for the register or the SABL gates must include the locked
+       limits, whose rows name the main cells and benches, and the register's block needs
+       wddl_xor2_1, which that configuration would not list, so its routed LVS fails.
+     - high
+     - Every step 5 cell joins ``signoff/wolay.toml`` and the key-add block (a register bank
+       on Y, the parity through SABL gates). ``tests/run`` builds the groups in order and
+       stops before a later group when an earlier build fails.
+     - signoff routed with every row cell at each step 5 landing.
+     - open (steps 5a and 5b)
+   * - 22
+     - A schematic sabl_and2_1 gave an energy deviation of 2.2% to 5.0% at tt, depending on
+       the DPDN's sizes, and removing the cross connection lowered it. An energy row would
+       fail a correct cell and pass the fault, because the spread comes from the sense
+       amplifier's decision time.
+     - medium
+     - The fault is caught by a row of our own that holds every DPDN inner node within 50 mV
+       of ground at the end of each evaluation (without the cross connection, m stays near
+       -0.2 V at A = B = 0). The energy spread is a stretch row set from the first built
+       cell.
+     - The inner-node row and the [[fault]] entry for the removed cross connection.
+     - open (step 5b)
+   * - 23
+     - The routed SPEF holds wire capacitance only (pair differences of 0.13 to 1.19 fF),
+       while one inv_1 input is 2.72 fF. A balancing load sized from the wires overshoots
+       (d[0] goes from 21% one way to 61% the other), and the largest real difference is in
+       the pins (wddl_ao21_1's B1_T at 4.57 fF against B1_F at 3.31 fF).
+     - medium
+     - Balance the total load of each rail (wire, sink pins from the Liberty, the driver's
+       output), with load units of at most 5% of the lightest rail, and keep a load only when
+       it shrinks the pair's difference. A row of our own holds the balanced route's largest
+       imbalance at or under the default's.
+     - ``make block BALANCE=1`` printing both routes side by side in one run, and its row.
+     - open (step 5c)
 
 Complex gates
 -------------

@@ -5,8 +5,7 @@ namespace import -force ::tcltest::*
 
 set ::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::root tests support.tcl]
-set ::scratch [temporaryDirectory]
-file mkdir $::scratch
+set ::scratch [fresh_directory gds]
 
 proc marker_report {gds} {
     set report [exec python3 [file join $::root tests gds_marker.py] $gds]

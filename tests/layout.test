@@ -50,9 +50,13 @@ test order-oai21 "oai21 has no common trail and breaks once" -body {
     stage_order (A1+A2)*B1
 } -result {{A1 A2 B1} {1 0 3 2}}
 
+test order-six "a stage of six literals is ordered" -body {
+    stage_order A*B+C*D+E*F
+} -result {{A B D C E F} {1 0 5 2}}
+
 test order-seven "more than six literals are refused" -body {
-    list [catch {stage_order A*B*C*D*E*F*G} message] $message
-} -match glob -result {1 {*more than the six*}}
+    list [catch {stage_order A*B+C*D+E*F+G} message] $message
+} -result {1 {stage Y has 7 literals, more than the six the order search takes}}
 
 test trail-break "a row with no trail for the order breaks once" -body {
     # Y-A-m and n-B-VGND share no net, so the order A B needs one break

@@ -132,11 +132,11 @@ proc normalised {text} {
     return [join $lines \n]
 }
 
+# An empty folder in the scratch directory, which cleanupTests removes at the end
+# of the test file
 proc fresh_directory {name} {
-    set directory [file join [temporaryDirectory] $name]
-    file delete -force $directory
-    file mkdir $directory
-    return $directory
+    file delete -force [file join [temporaryDirectory] $name]
+    return [makeDirectory $name]
 }
 
 # ngspice run

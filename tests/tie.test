@@ -72,14 +72,11 @@ test tie-extracted "the extracted conb_1 settles from every start at tt" -body {
 } -result 0
 
 test tie-broken "a tie cell whose pMOS gate is tied high never pulls HI up" -body {
-    set netlist [file join [temporaryDirectory] conb_1_broken.spice]
-    set channel [open $netlist w]
-    puts $channel ".subckt conb_1 VGND VNB VPB VPWR HI LO
+    set netlist [makeFile ".subckt conb_1 VGND VNB VPB VPWR HI LO
 Xdiode hold hold VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 Xup HI VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=1.475 l=0.15
 Xdown LO HI VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-.ends"
-    close $channel
+.ends" conb_1_broken.spice]
     tie::run [fresh_directory tie-broken] [corner_header [fresh_directory tie_models] tt] $netlist 1.8
 } -result 6
 

@@ -18,8 +18,9 @@ its reviews are kept in `doc/design_review.rst`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell in `cells/` into `build/` (schematic, .mag, GDS and LEF), characterises it and writes the Liberty and the Verilog |
+| `make` | builds every cell in `cells/` into `build/` (schematic, .mag, GDS and LEF), extracts the kit pairs of the dual-rail bench, characterises the cells, writes the Liberty and the Verilog and routes the block, which leaves the tree ready for `signoff run signoff/wolay.toml` |
 | `make cells` | the layouts and schematics alone |
+| `make kit` | extracts the kit cells that the dual-rail bench runs beside ours into `build/kit` |
 | `make char` | extracts the cells and characterises both corners side by side into `build/char` |
 | `make lib` | writes `build/lib/wolay__CORNER.lib` from the characterisation |
 | `make verilog` | writes `build/verilog/CELL.v` from the committed `views/lib/wolay__tt_025C_1v80.lib` |
