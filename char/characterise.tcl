@@ -193,10 +193,13 @@ proc char::add_instances {planName cell groups} {
 }
 
 # Run
-# points: list of {row column} grid indices. Returns the arcs, the instances,
-# the leakage in A of each vector and each arc's figures at each point.
+# points: list of {row column} grid indices. given: a dict of point to the
+# largest time step in s (step) and the window scale (scale) that the point
+# must start from, as a run at a tenth of another's step takes them. Returns
+# the arcs, the instances, the leakage in A of each vector, each arc's figures
+# at each point, and the step and window scale of each point.
 
-proc char::run {corner options cells directory {points all} {command char::run}} {
+proc char::run {corner options cells directory {points all} {command char::run} {given {}}} {
     variable slews
     variable loads
     set vdd [dict get $corner vdd]
@@ -217,17 +220,33 @@ proc char::run {corner options cells directory {points all} {command char::run}}
     set session [char::session_open $directory [char::deck $title $corner $options $plan $vdd]]
     try {
         # Leakage
+        # The operating points' plots would stay in memory through the first
+        # transient, so they go once the currents are read.
         set reply [char::session_exchange session [char::leakage_commands $leaks $arcs $instances $vdd]]
         set leakage [char::parse_measures $reply [char::leakage_names [llength $leaks]]]
         set currents [char::pair_currents $arcs $instances $leaks $leakage]
+        char::session_exchange session [list {destroy all} [char::save_command $arcs $instances]]
 
         # Grid points
+        # Each point starts from the edge and the window scale of the point at
+        # the next faster slew and the same load, where that has run.
         set figures {}
+        set done {}
         foreach point $points {
             lassign $point row column
-            dict for {index arc_figures} [char::run_point session $arcs $instances $currents $row $column $vdd] {
+            set guide {}
+            set before [list [expr {$row - 1}] $column]
+            if {[dict exists $done $before]} {
+                set guide [dict filter [dict get $done $before] key edge scale]
+            }
+            if {[dict exists $given $point]} {
+                set guide [dict create forced [dict get $given $point step] scale [dict get $given $point scale]]
+            }
+            set outcome [char::run_point session $arcs $instances $currents $row $column $vdd $guide]
+            dict for {index arc_figures} [dict get $outcome figures] {
                 dict set figures $index $point $arc_figures
             }
+            dict set done $point [dict remove $outcome figures]
         }
     } on error {message details} {
         char::session_abandon session
@@ -238,7 +257,9 @@ proc char::run {corner options cells directory {points all} {command char::run}}
     set leakage_by_vector [lmap leak $leaks name [char::leakage_names [llength $leaks]] {
         list [dict get $leak cell] [dict get $leak vector] [dict get $leakage $name]
     }]
-    return [dict create arcs $arcs instances $instances leakage $leakage_by_vector figures $figures points $points]
+    return [dict create arcs $arcs instances $instances leakage $leakage_by_vector figures $figures points $points \
+        steps [dict map {point outcome} $done {dict get $outcome step}] \
+        scales [dict map {point outcome} $done {dict get $outcome scale}]]
 }
 
 # Leakage of each arc of a pair over its two spans, as a dict of arc index to
@@ -305,44 +326,79 @@ proc char::pair_terms {arcs instances currents levels loads} {
     return $terms
 }
 
-# One grid point, rerun with a doubled window while any output has not
-# settled. A pair's half window must hold the whole input ramp, because the
-# output levels cannot show a ramp that is still running, so where the ramp
-# is longer the point starts with the window doubled as often as that needs.
-# Returns a dict of arc index to the arc's figures.
-proc char::run_point {sessionName arcs instances currents row column vdd} {
+# One grid point. It runs again with a doubled window while any output has
+# not settled, and with a smaller step while its fastest edge has fewer than
+# steps_per_edge steps. A pair's half window must hold the whole input ramp,
+# because the output levels cannot show a ramp that is still running, so where
+# the ramp is longer the point starts with the window doubled as often as that
+# needs. guide: the fastest edge (edge) and the window scale (scale) of the
+# point at the next faster slew and the same load, where that has run, and a
+# step that the point must take (forced). Returns the figures (arc index to
+# the arc's figures), the fastest edge measured, the step and the window scale.
+proc char::run_point {sessionName arcs instances currents row column vdd {guide {}}} {
     upvar 1 $sessionName session
     variable slews
     variable loads
     variable reruns
+    variable step_margin
+    variable steps_per_edge
     set slew [lindex $slews $row]
     set arc_loads [lmap arc $arcs {expr {[lindex $loads $column] * [dict get $arc drive]}}]
     set where "grid point $row $column (slew $slew ns)"
-    set edge [char::fastest_edge $arcs $slew $arc_loads]
     set most [tcl::mathfunc::max {*}$arc_loads]
+    if {[dict exists $guide forced]} {
+        set edge [expr {$steps_per_edge * [dict get $guide forced]}]
+    } elseif {[dict exists $guide edge]} {
+        set edge [expr {$step_margin * [dict get $guide edge]}]
+    } else {
+        set edge [char::fastest_edge $arcs $slew $arc_loads]
+    }
     set scale [char::first_scale $arcs $slew $edge $most]
+    if {[dict exists $guide scale]} {
+        set scale [expr {max($scale, [dict get $guide scale])}]
+    }
     for {set attempt 0} {1} {incr attempt} {
         set window [char::window $slew $edge $most $scale]
-        set commands [char::point_commands $arcs $instances $slew $arc_loads $window $vdd]
-        set names [char::measure_names $commands]
-        set reply [char::session_exchange session $commands]
-        char::session_exchange session {{destroy all}}
-
-        # Levels first, because a measurement may fail only for want of time
-        set levels [lsearch -all -inline -glob $names level_*]
-        set read [char::read_reply $reply $levels]
-        if {[dict size [dict get $read values]] != [llength $levels]} {
-            error "$where: output levels are missing, ngspice reported: [lrange [dict get $read problems] 0 1]"
-        }
-        set late [char::unsettled $arcs $instances [dict get $read values] $vdd]
-        if {![llength $late]} {
-            break
+        set outcome [char::point_once session $arcs $instances $currents $slew $arc_loads $window $vdd $where]
+        if {[dict exists $outcome late]} {
+            set late [dict get $outcome late]
+            set failure [list "has not settled" [lindex $late 0]]
+            set scale [expr {2 * $scale}]
+            set reason "not settled ([llength $late] outputs), rerun with $scale times the window"
+        } elseif {![dict exists $guide forced] && ![char::step_holds [dict get $window step] [dict get $outcome edge]]} {
+            set measured [dict get $outcome edge]
+            set failure [list "has an edge under $steps_per_edge steps" \
+                "an edge of [char::number $measured] s at a step of [dict get $window step] s"]
+            set edge [expr {$step_margin * $measured}]
+            set reason "has an edge under $steps_per_edge steps, rerun with a step of [char::number [expr {$edge / $steps_per_edge}]] s"
+        } else {
+            return [dict merge $outcome [dict create step [dict get $window step] scale $scale]]
         }
         if {$attempt == $reruns} {
-            error "$where has not settled after $reruns reruns: [lindex $late 0]"
+            error "$where [lindex $failure 0] after $reruns reruns: [lindex $failure 1]"
         }
-        set scale [expr {2 * $scale}]
-        puts "char: grid point $row $column not settled ([llength $late] outputs), rerun with $scale times the window"
+        puts "char: grid point $row $column $reason"
+    }
+}
+
+# One run of a grid point. Returns the outputs that have not settled (late),
+# or the figures and the fastest edge measured.
+proc char::point_once {sessionName arcs instances currents slew arc_loads window vdd where} {
+    upvar 1 $sessionName session
+    set commands [char::point_commands $arcs $instances $slew $arc_loads $window $vdd]
+    set names [char::measure_names $commands]
+    set reply [char::session_exchange session $commands]
+    char::session_exchange session {{destroy all}}
+
+    # Levels first, because a measurement may fail only for want of time
+    set levels [lsearch -all -inline -glob $names level_*]
+    set read [char::read_reply $reply $levels]
+    if {[dict size [dict get $read values]] != [llength $levels]} {
+        error "$where: output levels are missing, ngspice reported: [lrange [dict get $read problems] 0 1]"
+    }
+    set late [char::unsettled $arcs $instances [dict get $read values] $vdd]
+    if {[llength $late]} {
+        return [dict create late $late]
     }
     if {[catch {char::parse_measures $reply $names} values]} {
         error "$where: $values"
@@ -355,7 +411,7 @@ proc char::run_point {sessionName arcs instances currents row column vdd} {
         set arc_terms [expr {[dict exists $terms $index] ? [dict get $terms $index] : {}}]
         dict set figures $index [char::arc_figures $index $arc $values $vdd $window $load $arc_terms]
     }
-    return $figures
+    return [dict create figures $figures edge [char::measured_edge $figures]]
 }
 
 # The least power of two by which the window must grow for every arc's span to
@@ -435,7 +491,8 @@ proc char::main {arguments} {
     set run [char::run $corner $spice $cells $directory all $command]
     set results [char::results $cells [dict get $run leakage] [dict get $run arcs] [dict get $run figures] \
         [dict get $corner vdd]]
-    char::write_text [file join $directory result.tcl] [char::result_text $command $corner $spice $results]
+    char::write_text [file join $directory result.tcl] \
+        [char::result_text $command $corner $spice $results [dict get $run steps] [dict get $run scales]]
     puts "char: wrote [file join $directory result.tcl]"
 }
 

@@ -22,24 +22,62 @@ proc converge::agrees {value reference} {
 }
 
 # Finer run
-# A script run in the caller's scope with the largest step divided by refine
+# The largest step and the window scale of every grid point as the
+# characterisation took them, from the steps and scales tables of its result
+# file, as a dict of point to {step S scale K}, the step in s
 
-proc converge::finer {script} {
-    variable refine
-    set saved $char::steps_per_edge
-    set char::steps_per_edge [expr {$saved * $refine}]
-    try {
-        return [uplevel 1 $script]
-    } finally {
-        set char::steps_per_edge $saved
+proc converge::steps {path name} {
+    if {![file isfile $path]} {
+        error "no result file $path"
     }
+    set result [fileutil::cat $path]
+    if {[catch {dict size $result}] || ![dict exists $result corner]} {
+        error "$path is not a result file"
+    }
+    if {[dict get $result corner] ne $name} {
+        error "$path is a result of [dict get $result corner], not $name"
+    }
+    set points {}
+    foreach key {steps scales} {
+        if {![dict exists $result $key]} {
+            error "$path has no $key"
+        }
+        set table [dict get $result $key]
+        if {[catch {llength $table} count] || $count != [llength $char::slews]} {
+            error "$path: $key must have [llength $char::slews] rows"
+        }
+        set row 0
+        foreach values $table {
+            if {[catch {llength $values} count] || $count != [llength $char::loads]} {
+                error "$path: $key row $row must have [llength $char::loads] values"
+            }
+            set column 0
+            foreach value $values {
+                if {$key eq "steps" && (![string is double -strict $value] || !($value > 0 && $value < 1e-9))} {
+                    error "$path: step '$value' at $row $column is not a positive number under 1 ns"
+                }
+                if {$key eq "scales" && (![string is integer -strict $value] || $value < 1)} {
+                    error "$path: scale '$value' at $row $column is not a whole number from 1"
+                }
+                dict set points [list $row $column] [string range $key 0 end-1] $value
+                incr column
+            }
+            incr row
+        }
+    }
+    return $points
 }
 
-# Some rows of the grid at one corner, written as a dict of the corner, the
-# largest-step divisor, the rows, the arcs' names, the leakage and the figures.
+# Some rows of the grid at one corner at a tenth of the steps of a result
+# file, each point starting from its window scale there, written as a dict of
+# the corner, the largest-step divisor, the rows, the arcs' names, the leakage
+# and the figures.
 
-proc converge::run {name rows path} {
+proc converge::run {name rows path {result ""}} {
     variable refine
+    if {$result eq ""} {
+        set result [file join build char $name result.tcl]
+    }
     set corner [char::corner $char::limits $name]
     set options [char::spice_options $char::config]
     set cells [char::library_cells]
@@ -52,9 +90,13 @@ proc converge::run {name rows path} {
             lappend points [list $row $column]
         }
     }
+    set given [dict filter [converge::steps $result $name] script {point -} {expr {$point in $points}}]
+    set finer [dict map {point entry} $given {
+        dict set entry step [char::number [expr {[dict get $entry step] / $refine}]]
+    }]
     set directory [file join build converge $name [join $rows _]]
     file delete -force $directory
-    set run [converge::finer {char::run $corner $options $cells $directory $points "tclsh char/converge.tcl run"}]
+    set run [char::run $corner $options $cells $directory $points "tclsh char/converge.tcl run" $finer]
     set part [dict create corner $name refine $refine rows $rows arcs [converge::arc_names [dict get $run arcs]] \
         leakage [dict get $run leakage] figures [dict get $run figures]]
     char::write_text $path $part\n
@@ -244,12 +286,15 @@ proc converge::report {worst} {
 # Command line
 
 proc converge::main {arguments} {
-    set usage "usage: tclsh char/converge.tcl run -corner NAME -rows ROWS -out PART\
+    set usage "usage: tclsh char/converge.tcl run -corner NAME -rows ROWS -out PART ?-result RESULT?\
         | merge -corner NAME -out RESULT PART... | compare LIBERTY FINER_LIBERTY"
     set arguments [lassign $arguments mode]
     switch -- $mode {
         run - merge {
             set options [dict create -corner "" -rows "" -out ""]
+            if {$mode eq "run"} {
+                dict set options -result ""
+            }
             while {[llength $arguments] && [string match -* [lindex $arguments 0]]} {
                 set arguments [lassign $arguments option value]
                 if {![dict exists $options $option] || $value eq ""} {
@@ -259,10 +304,11 @@ proc converge::main {arguments} {
             }
             cd $char::root
             if {$mode eq "run"} {
-                if {[llength $arguments] || "" in [dict values $options]} {
+                if {[llength $arguments] || "" in [dict values [dict remove $options -result]]} {
                     error $usage
                 }
-                converge::run [dict get $options -corner] [dict get $options -rows] [dict get $options -out]
+                converge::run [dict get $options -corner] [dict get $options -rows] [dict get $options -out] \
+                    [dict get $options -result]
             } else {
                 if {![llength $arguments] || [dict get $options -corner] eq "" || [dict get $options -out] eq ""
                         || [dict get $options -rows] ne ""} {

@@ -13,12 +13,25 @@ namespace eval char {
     variable settle_base 0.5e-9
     variable settle_per_farad 45e3
 
-    # Largest time step: a tenth of the fastest output edge that any arc in the
-    # session can give at the grid point (char::fastest_edge)
+    # Largest time step: a tenth of the fastest output edge at the grid point.
+    # A measured edge is the rail-to-rail time of a straight edge with the
+    # measured 20%-80% transition, as for the input ramp. The edge measured at
+    # the next faster slew and the same load, times the margin, sets the step.
+    # The margin covers an edge that is faster at the slower slew, and it was
+    # set against a run at a tenth of the step: at 0.9 three WDDL transitions at
+    # ss_100C_1v60, 1.5 ns and 25.4 fF came out 1.02% off. The first row has no
+    # such edge and takes the model of char::fastest_edge as it is.
     variable edge_base 10e-12
     variable edge_per_farad 5e3
     variable edge_ramp_share 0.07
     variable steps_per_edge 10
+    variable step_margin 0.75
+
+    # A first stage that reads the input follows its ramp, so its output can
+    # switch within one step at the slow ramps into large loads. ngspice places a
+    # time point at every corner of a PWL source and shortens the steps after
+    # it, so a source of its own puts corners at these shares of every input ramp.
+    variable ramp_corners {0.25 0.5 0.75}
 
     # The quiet interval before each edge, as a share of the window
     variable quiet_share 0.02
@@ -75,12 +88,48 @@ proc char::follows_ramp {arc} {
 }
 
 # The least output edge over every arc of the session, loads in pF in arc order
+# (the model, for the first row)
 proc char::fastest_edge {arcs slew loads} {
     if {![llength $arcs] || [llength $arcs] != [llength $loads]} {
         error "[llength $arcs] arcs for [llength $loads] loads"
     }
     set edges [lmap arc $arcs load $loads {char::output_edge $slew $load [char::follows_ramp $arc]}]
     return [tcl::mathfunc::min {*}$edges]
+}
+
+# Measured edges
+# The fastest output edge of a grid point in s, the least rising or falling
+# transition of any arc there over 0.6. The least is taken over every side
+# state, so it can be faster than any entry of the Liberty tables. figures:
+# arc index to the arc's figures at the point, transitions in ns.
+
+proc char::measured_edge {figures} {
+    set least ""
+    dict for {index arc} $figures {
+        foreach edge {rise fall} {
+            if {![dict exists $arc $edge transition]} {
+                error "arc $index has no $edge transition"
+            }
+            set value [dict get $arc $edge transition]
+            if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+                error "arc $index: $edge transition '$value' is not a positive number"
+            }
+            if {$least eq "" || $value < $least} {
+                set least $value
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "no arc to take an edge from"
+    }
+    return [expr {$least * 1e-9 / 0.6}]
+}
+
+# An edge of at least steps_per_edge steps; the tolerance covers the six digits
+# of the step
+proc char::step_holds {step edge} {
+    variable steps_per_edge
+    return [expr {$edge >= $steps_per_edge * $step * (1 - 1e-6)}]
 }
 
 # Windows
@@ -123,6 +172,30 @@ proc char::pulse {vdd window {shift 0}} {
     dict with window {}
     return [list 0 $vdd [char::time [expr {$rise + $shift}]] [char::time $ramp] [char::time $ramp] \
         [char::time [expr {$width - $ramp}]] [char::time [expr {4 * $stop}]]]
+}
+
+# Corners of the pacing source: the ramp_corners shares of every input ramp,
+# the level alternating between 0 and 1 V, and a last corner at the end of the
+# pulses
+proc char::pace {arcs window} {
+    variable ramp_corners
+    dict with window {}
+    set times {}
+    foreach arc $arcs {
+        set schedule [char::schedule $arc $window]
+        foreach start [list [dict get $schedule rise] [dict get $schedule fall]] {
+            foreach share $ramp_corners {
+                lappend times [char::time [expr {$start + $share * $ramp}]]
+            }
+        }
+    }
+    set corners {}
+    set level 0
+    foreach time [lsort -real -unique $times] {
+        lappend corners $time $level
+        set level [expr {1 - $level}]
+    }
+    return [concat $corners [char::time [expr {4 * $stop}]] $level]
 }
 
 # Time of a level check, given in windows after the first edge
@@ -216,7 +289,7 @@ proc char::deck {title corner options plan vdd} {
     foreach netlist [dict get $plan netlists] {
         lappend lines ".include [file normalize $netlist]"
     }
-    lappend lines "" "Vpwr vpwr 0 {vdd}"
+    lappend lines "" "Vpwr vpwr 0 {vdd}" "Vpace pace 0 PWL(0 0 1 0)" "Rpace pace 0 1k"
 
     set index 0
     set designated {}
@@ -345,6 +418,23 @@ proc char::leakage_commands {leaks arcs instances vdd} {
     return $lines
 }
 
+# Nodes that the grid point commands read, saved alone, because ngspice
+# otherwise keeps every node of every instance for each transient
+proc char::save_command {arcs instances} {
+    set nodes {}
+    set index 0
+    foreach arc $arcs {
+        incr index
+        lappend nodes [char::node in $index] qin_$index
+    }
+    set instance 0
+    foreach entry $instances {
+        incr instance
+        lappend nodes qsup_$instance {*}[dict values [char::output_nodes [dict get $entry cell_data] arc $instance]]
+    }
+    return "save [join [lmap node $nodes {string cat v( $node )}]]"
+}
+
 proc char::leakage_names {count} {
     set names {}
     for {set index 1} {$index <= $count} {incr index} {
@@ -374,6 +464,7 @@ proc char::point_commands {arcs instances slew loads window vdd} {
         lappend lines "alter @vin_$index\[pulse\] = \[ [char::pulse $vdd $window $shift] \]" \
             "alter cload_$index = [char::number [expr {$load * 1e-12}]]"
     }
+    lappend lines "alter @vpace\[pwl\] = \[ [char::pace $arcs $window] \]"
     lappend lines "tran [dict get $window step] [char::time [expr {[dict get $window stop] + $quiet}]] 0 [dict get $window step]"
 
     set instance 0

@@ -120,7 +120,7 @@ proc liberty::read_result {path} {
         error "no result file $path"
     }
     set result [fileutil::cat $path]
-    liberty::keys $result {corner process vdd temp options slews loads cells} "the result" {generated}
+    liberty::keys $result {corner process vdd temp options slews loads cells} "the result" {generated steps scales}
     liberty::check_corner $result
     set slews [liberty::axis [dict get $result slews] slews]
     set loads [liberty::axis [dict get $result loads] loads]

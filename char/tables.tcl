@@ -225,7 +225,7 @@ proc char::arc_tables {output related when sense states figures} {
 # One dict. Its first key says how it was made, so the first line names the
 # command and the file still reads as a dict.
 
-proc char::result_text {command corner options cells} {
+proc char::result_text {command corner options cells {steps {}} {scales {}}} {
     variable slews
     variable loads
     set lines [list "generated [list "by $command; do not edit"]" \
@@ -235,8 +235,17 @@ proc char::result_text {command corner options cells} {
         "temp [dict get $corner temp]" \
         "options [list $options]" \
         "slews [list $slews]" \
-        "loads [list $loads]" \
-        "cells \{"]
+        "loads [list $loads]"]
+    foreach key {steps scales} table [list $steps $scales] {
+        if {[dict size $table]} {
+            lappend lines "$key \{"
+            for {set row 0} {$row < [llength $slews]} {incr row} {
+                lappend lines "  [list [lmap column [lsearch -all $loads *] {dict get $table [list $row $column]}]]"
+            }
+            lappend lines "\}"
+        }
+    }
+    lappend lines "cells \{"
     dict for {name result} $cells {
         lappend lines "  $name \{"
         dict for {key value} $result {

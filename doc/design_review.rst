@@ -433,12 +433,16 @@ finer time step, on the same extracted netlists.
        Liberty held their transitions up to 8.7% long (buf_2's rising X at 1 fF, 50.0 ps
        against 46.7 ps at a tenth of the step).
      - high
-     - The largest step is a tenth of the fastest output edge that any arc of the session
-       can give at the grid point (``char::fastest_edge``). Only an output whose own stage
-       reads the related input follows the ramp.
-     - ``tests/char.test`` (char-slow-step: buf_2 and wddl_and2_1 at 1.5 ns and the least
-       load against a tenth of the step, within 1% or 0.5 ps); the whole characterisation
-       at a tenth of the step (``char/converge.tcl``), in the README.
+     - The largest step is a tenth of the fastest output edge at the grid point. Every row
+       after the first takes it from the least transition measured at the next faster slew
+       and the same load, over 0.6 and with a margin of 0.75, and a point whose own fastest
+       edge holds fewer than ten steps runs again (``char::measured_edge``,
+       ``char::run_point``). The first row takes the model of ``char::fastest_edge``.
+     - ``tests/char.test`` (char-step-converged: buf_2, oai21_1 and every WDDL cell at
+       1.5 ns into the least load, 0.2821 ns into the largest and 0.01 ns into the least,
+       against a tenth of the step, within 1% or 0.5 ps; char-step-rule and
+       char-measured-edge for the rule); the whole characterisation at a tenth of the step
+       (``char/converge.tcl``), in the README.
      - done
    * - K2
      - At 0.2821 ns into 185 fF the step follows the output (93.5 ps), while a WDDL cell's
@@ -446,9 +450,12 @@ finer time step, on the same extracted netlists.
        Eight delays of the WDDL cells at tt come out 1.0% to 1.3% off a run at a tenth of
        the step, within the specification's 5%.
      - low
-     - None yet. Counting internal nets as stages that follow the ramp would roughly double
-       the transient's time points, which is left for a change of its own.
-     - ``tests/char.test`` (char-internal-step-miss, which holds the three arcs of
-       wddl_and2_1 that miss); the whole characterisation at a tenth of the step, in the
-       README.
-     - open, listed in ``signoff/pending``
+     - A PWL source of its own puts corners at a quarter, a half and three quarters of every
+       input ramp. ngspice places a time point at each corner and shortens the steps after
+       it, so the first stage's edge is crossed in short steps. In a run of wddl_and2_1 and
+       wddl_ao21_1 alone at that point the worst delay moved from 1.33% to 0.33% off a tenth
+       of the step, in the same time.
+     - ``tests/char.test`` (char-step-converged holds every WDDL cell at that point within
+       1% or 0.5 ps of a tenth of the step); the whole characterisation at a tenth of the
+       step, in the README.
+     - done

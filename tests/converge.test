@@ -84,14 +84,67 @@ test converge-absent "a missing Liberty file fails" -body {
     error_of {converge::tables $cases/absent.lib}
 } -result {no Liberty file tests/cases/converge/absent.lib}
 
-# The finer run's step
+# The steps and scales of the characterisation
+# A result file's steps and scales tables, 7 rows of 7. Row 3 holds steps of
+# 1 ps to 7 ps and column 5 scales of 2, so a point read from the wrong row or
+# column shows.
 
-test converge-finer-step "inside a finer run the largest step is a tenth" -body {
-    set edge [char::output_edge 1.5 0.0005 0]
-    set step [dict get [char::window 1.5 $edge 0.0005] step]
-    set finer [converge::finer {dict get [char::window 1.5 $edge 0.0005] step}]
-    list [format %.4g $step] [format %.4g $finer] [format %.4g [dict get [char::window 1.5 $edge 0.0005] step]]
-} -result {1.25e-12 1.25e-13 1.25e-12}
+proc converge_steps_file {name text} {
+    set path [file join [fresh_directory converge-steps-$name] steps.tcl]
+    char::write_text $path $text
+    return $path
+}
+
+proc converge_table {key {change {}}} {
+    set rows {}
+    for {set row 0} {$row < 7} {incr row} {
+        if {$key eq "steps"} {
+            lappend rows [lmap column {1 2 3 4 5 6 7} {expr {$row == 3 ? "${column}e-12" : "2e-12"}}]
+        } else {
+            lappend rows [lmap column {0 1 2 3 4 5 6} {expr {$column == 5 ? 2 : 1}}]
+        }
+    }
+    if {[llength $change]} {
+        lset rows {*}$change
+    }
+    return $rows
+}
+
+proc converge_result {corner {steps {}} {scales {}}} {
+    return "corner $corner\nsteps [list [converge_table steps $steps]]\nscales [list [converge_table scales $scales]]\n"
+}
+
+test converge-steps "each point's step and scale from the tables, rows by slew and columns by load" -body {
+    set steps [converge::steps [converge_steps_file good [converge_result tt_025C_1v80]] tt_025C_1v80]
+    list [dict size $steps] [dict get $steps {3 1}] [dict get $steps {3 6}] [dict get $steps {1 3}] \
+        [dict get $steps {1 5}]
+} -result {49 {step 2e-12 scale 1} {step 7e-12 scale 1} {step 2e-12 scale 1} {step 2e-12 scale 2}}
+
+test converge-steps-refused "a missing, garbled or short table fails" -body {
+    set paths [list \
+        [converge_steps_file value [converge_result tt_025C_1v80 {3 2 2x-12}]] \
+        [converge_steps_file zero [converge_result tt_025C_1v80 {5 5 0}]] \
+        [converge_steps_file scale [converge_result tt_025C_1v80 {} {2 4 1.5}]] \
+        [converge_steps_file short [converge_result tt_025C_1v80 {4 {1e-12 1e-12}}]] \
+        [converge_steps_file rows "corner tt_025C_1v80\nsteps [list [lrange [converge_table steps] 0 5]]\n"] \
+        [converge_steps_file none "corner tt_025C_1v80\n"] \
+        [converge_steps_file noscales "corner tt_025C_1v80\nsteps [list [converge_table steps]]\n"] \
+        [converge_steps_file other [converge_result ss_100C_1v60]] \
+        [converge_steps_file garbled "corner \{tt_025C_1v80\n"] \
+        $cases/absent.tcl]
+    lmap path $paths {
+        string map [list [temporaryDirectory]/ ""] [error_of {converge::steps $path tt_025C_1v80}]
+    }
+} -result {{converge-steps-value/steps.tcl: step '2x-12' at 3 2 is not a positive number under 1 ns}\
+    {converge-steps-zero/steps.tcl: step '0' at 5 5 is not a positive number under 1 ns}\
+    {converge-steps-scale/steps.tcl: scale '1.5' at 2 4 is not a whole number from 1}\
+    {converge-steps-short/steps.tcl: steps row 4 must have 7 values}\
+    {converge-steps-rows/steps.tcl: steps must have 7 rows}\
+    {converge-steps-none/steps.tcl has no steps}\
+    {converge-steps-noscales/steps.tcl has no scales}\
+    {converge-steps-other/steps.tcl is a result of ss_100C_1v60, not tt_025C_1v80}\
+    {converge-steps-garbled/steps.tcl is not a result file}\
+    {no result file tests/cases/converge/absent.tcl}}
 
 # Parts of a finer run, written here without figures: each join below fails
 # before it reads one.
@@ -133,7 +186,7 @@ test converge-merge-garbled "a part that is no dict fails, and so does a missing
 } -match glob -result {{*/garbled.tcl is not a part of a finer run} {no part tests/cases/converge/absent.tcl}}
 
 test converge-command-usage "the command without a mode, and run without rows, exit 1" -body {
-    set usage "usage: tclsh char/converge.tcl run -corner NAME -rows ROWS -out PART\
+    set usage "usage: tclsh char/converge.tcl run -corner NAME -rows ROWS -out PART ?-result RESULT?\
         | merge -corner NAME -out RESULT PART... | compare LIBERTY FINER_LIBERTY"
     list [expr {[error_of {converge::main {}}] eq $usage}] \
         [expr {[error_of {converge::main {run -corner tt_025C_1v80 -out part.tcl}}] eq $usage}] \

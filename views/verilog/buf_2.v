@@ -13,7 +13,7 @@ module buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.110, 0.117);
+        (A => X) = (0.111, 0.117);
     endspecify
 endmodule
 `endcelldefine

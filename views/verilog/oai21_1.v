@@ -19,7 +19,7 @@ module oai21_1 (
     specify
         (A1 => Y) = (0.102, 0.091);
         (A2 => Y) = (0.114, 0.108);
-        (B1 => Y) = (0.121, 0.111);
+        (B1 => Y) = (0.122, 0.111);
     endspecify
 endmodule
 `endcelldefine

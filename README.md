@@ -446,11 +446,11 @@ Verilog with a fresh build.
 
 | Corner | Cell | Pin | Delay rise / fall (ps) | hd delay rise / fall (ps) | Energy rise + fall (fJ) | hd energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | A | 94.4 / 95.8 | 120.3 / 86.6 | 7.99 | 5.34 |
+| tt_025C_1v80 | inv_1 | A | 94.3 / 95.8 | 120.3 / 86.6 | 7.99 | 5.34 |
 | tt_025C_1v80 | nand2_1 | A | 98.4 / 79.9 | 129.6 / 105.2 | 10.89 | 5.50 |
 | tt_025C_1v80 | nand2_1 | B | 104.2 / 76.7 | 137.1 / 106.2 | 14.32 | 8.80 |
 | ss_100C_1v60 | inv_1 | A | 110.1 / 137.8 | 158.2 / 133.9 | 6.59 | 4.97 |
-| ss_100C_1v60 | nand2_1 | A | 115.0 / 115.6 | 180.2 / 196.4 | 8.96 | 5.05 |
+| ss_100C_1v60 | nand2_1 | A | 115.0 / 115.6 | 180.2 / 196.4 | 8.97 | 5.05 |
 | ss_100C_1v60 | nand2_1 | B | 122.2 / 115.6 | 190.8 / 203.7 | 11.71 | 7.47 |
 
 buf_2's loads are the library's doubled, so its grid point nearest 100 ps and 10 fF is
@@ -459,8 +459,8 @@ way (`tclsh char/compare.tcl ... 0.1223 0.007 buf_2:sky130_fd_sc_hd__buf_2:X`).
 
 | Corner | Cell | Pin | Delay rise / fall (ps) | hd delay rise / fall (ps) | Energy rise + fall (fJ) | hd energy rise + fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | buf_2 | A | 110.5 / 116.7 | 135.3 / 160.7 | 35.68 | 26.18 |
-| ss_100C_1v60 | buf_2 | A | 157.9 / 149.7 | 219.8 / 271.5 | 28.77 | 22.25 |
+| tt_025C_1v80 | buf_2 | A | 110.5 / 116.7 | 135.3 / 160.7 | 35.69 | 26.18 |
+| ss_100C_1v60 | buf_2 | A | 158.0 / 149.7 | 219.8 / 271.5 | 28.78 | 22.25 |
 
 The figures are at 0.1223 ns input slew and 9.4 fF load, from `tclsh char/compare.tcl
 views/lib/wolay__CORNER.lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib
@@ -470,15 +470,23 @@ its tables at the same point. Our rising edges are faster because our pMOS is 1.
 against hd's 1.0 um, and our cells draw more energy for the same reason and for their
 larger diffusion. The energies are the sum of the rise and fall internal energies of the
 pin, as each library defines them, so the kit's figures follow its own convention.
-These entries, and those of the WDDL table above, were read again from the Liberty of the
-commit that changed the time step rule and had not moved, because the step at 0.1223 ns and
-7 or 9.4 fF is the same under both rules.
+These entries were read again from the Liberty of the commit that took the step from the
+measured edges, whose step at 0.1223 ns is 6.3 ps at tt against 5.7 ps before. inv_1's
+rising delay at tt and buf_2's at ss moved by 0.1 ps and three energies by 0.01 fJ. The WDDL
+table above keeps the figures of the commit that it names, and every delay in it moved by at
+most 0.1 ps under the new rule.
 
-The largest time step at each grid point is a tenth of the fastest output edge that any arc
-can give there. buf_2's output and every WDDL rail are driven by an internal stage and switch
-in 40 to 50 ps whatever the input ramp, so the step is that of the least load at every slew
-(`char/README.md`). The rule before took a tenth of 7% of the ramp at the slow ramps, which
-left those cells' transitions up to 8.7% long at tt and 5.9% at ss.
+The largest time step at each grid point is a tenth of the fastest output edge there, and
+the edge is measured (`char/README.md`). Each point takes the least 20%-80% transition of any
+arc at the next faster slew and the same load, over 0.6, as its edge, and 0.75 of a tenth of
+that as its step. A point whose own fastest edge holds fewer than ten steps runs again with a
+smaller one. Only the first row, at 0.01 ns, keeps the model that the rule used before (10 ps
++ 5 ps/fF of the arc's load, or 7% of a ramp that the output follows). A PWL source of its
+own puts a corner at a quarter, a half and three quarters of every input ramp, because
+ngspice places a time point at each corner, and the WDDL first stages that follow a slow
+ramp are then crossed in short steps (design review K2). Each transient saves only the nodes
+that the measurements read, and the leakage operating points' plots are destroyed before the
+first transient.
 
 We ran the whole characterisation again at a tenth of the step at both corners, one process
 per corner and slew row (`tclsh char/converge.tcl run -corner CORNER -rows ROW -out PART`,

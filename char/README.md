@@ -143,23 +143,48 @@ Each grid point has one window per edge, chosen from its slew and its largest lo
 the transient stops one quiet interval after the second window:
 
     width = ramp + 0.5 ns + 45 ps/fF x largest load
-    step  = a tenth of the fastest output edge that any arc of the session can give
+    step  = a tenth of the fastest output edge at the grid point
 
-An arc's fastest edge is 10 ps + 5 ps/fF times its own load. Where the output's own stage
-reads the related input, and no internal net that this input switches, the output follows
-the ramp, and its edge is 7% of the ramp where that is longer (175 ps at 1.5 ns). An output
-driven by an internal stage switches at its own speed whatever the ramp: buf_2's X and every
-WDDL rail rise and fall in 40 to 50 ps at 1.5 ns into the least load. The library holds such
-cells at drive 1, so the step at every slew is that of the least load, 1.25 ps at 0.5 fF.
+The edge is measured wherever it can be. After each grid point the characteriser takes the
+least 20%-80% transition of any arc there, over every side state and both edges, and divides
+it by 0.6. That is the rail-to-rail time of a straight edge with that transition, the same
+convention as for the input ramp. The point one slew slower in the same load column takes
+0.75 of a tenth of that edge as its step. The margin covers an edge that is a little faster
+at the slower slew, as wddl_xor2_1's are by up to 1.2 ps, and it was set against the run at
+a tenth of the step below. With 0.9, three WDDL rising transitions at ss_100C_1v60, 1.5 ns
+and 25.4 fF came out 1.02% off the finer run (2 ps of 205 ps), and a run of that point with
+0.75 put every delay and transition of the library within 0.64%. After its run, a point's
+own fastest edge must hold at least ten steps. Where it does not, the point runs again with
+0.75 of a tenth of its own edge, within the same three reruns as the settling check below,
+and `char: grid point R C has an edge under 10 steps` is printed. The first row (0.01 ns) has
+no faster slew and takes the model that the rule used before. There an arc's edge is 10 ps +
+5 ps/fF times its own load, or 7% of the ramp where its output follows the ramp and that is
+longer, and the step is a tenth of the least.
 
-The step used to be the larger of the least load's edge and the ramp's share, for every arc
-alike. That suits a one-stage cell, whose output follows its ramp, but at 1.5 ns it gave a
-17.5 ps step, and the multi-stage cells' 20% to 80% edges fell across two or three time
-points. Their transitions came out up to 8.7% long at the slow ramps (buf_2's rising X at
-1.5 ns and 1 fF, 50.0 ps against 46.7 ps at a tenth of the step), which put 173 entries of
-the tt Liberty outside 1% or 0.5 ps of the new rule's figures. `tests/char.test`
-(char-slow-step) runs buf_2 and wddl_and2_1 at 1.5 ns and the least load at the step and at a
-tenth of it, and holds every delay and transition within 1% or 0.5 ps.
+The measured edges follow what each point gives. At the least load the steps of rows 1 to 6
+are 1.3 to 2.8 times the model's at tt_025C_1v80 (1.68 ps to 3.48 ps against 1.25 ps) and 1.8
+to 3.6 times at ss_100C_1v60, whose edges are all slower than the model, which was made at tt.
+At 1.5 ns the fastest outputs are the WDDL rails and buf_2's X, driven by an inner stage. At
+the largest load the least transition over every side state (about 640 ps at tt) is faster
+than any Liberty entry, and the steps there are 0.85 of the model's at tt (80 ps against
+93.5 ps) and 1.28 times at ss. These figures are the `steps` tables of the result files that
+`make char` wrote for the commit that brought the rule in.
+
+A first stage that reads the related input follows the input ramp. At the slow ramps into
+large loads it switches within one step of the output's edge (design review K2). At
+0.2821 ns into 185 fF the step was 93.5 ps while wddl_and2_1's first stage switched in about
+90 ps, and eight delays of the WDDL cells came out 1.0% to 1.3% off a run at a tenth of the
+step. The deck therefore holds a PWL source of its own (Vpace, on a resistor and nothing
+else) with a corner at a quarter, a half and three quarters of every input ramp of the
+point. ngspice places a time point at every corner of a source and shortens the steps that
+follow it, so each ramp is crossed in short steps whatever the step limit. In a `char::run`
+of wddl_and2_1 and wddl_ao21_1 alone at that point at tt, the worst delay moved from 1.33%
+off the run at a tenth of the step to 0.33%, in the same time.
+
+Each transient saves only the nodes that the measurements read (`save`), and the leakage
+operating points' plots are destroyed before the first transient. Without the `save` list
+ngspice keeps every node of every instance, and the 1,458 `meas`, `let` and `print`
+commands of a grid point search all of them.
 
 The input rises after one quiet interval and falls one window later. At ss_100C_1v60 the
 slowest arc (aoi31_1's B1) came within 2% of its rail 0.41 ns after a fast edge into the
@@ -177,12 +202,13 @@ one, entry by entry:
     tclsh char/liberty.tcl -result build/converge/tt.result.tcl -out build/converge/wolay__tt_025C_1v80.lib
     tclsh char/converge.tcl compare views/lib/wolay__tt_025C_1v80.lib build/converge/wolay__tt_025C_1v80.lib
 
-One `run` per slew row lets the rows go side by side, and `merge` refuses a row that is
-missing or given twice. `compare` prints, for each cell and table kind, the largest
-difference and the largest share with their entries, then every entry outside 1% or
-0.5 ps. The README gives the figures. At tt_025C_1v80 eight delays of the WDDL cells at
-0.2821 ns into the largest load are 1.0% to 1.3% off, because the first stage's output
-follows that ramp within one 93.5 ps step and the rule does not count internal nets.
+`run` takes each point's step and window scale from the `steps` and `scales` tables of
+build/char/CORNER/result.tcl (`-result` names another), divides the step by ten and starts
+from the same scale, so the finer run is a tenth of the step that the characterisation took
+at every point. One `run` per slew row lets the rows go side by side, and `merge` refuses a
+row that is missing or given twice. `compare` prints, for each cell and table kind, the
+largest difference and the largest share with their entries, then every entry outside 1% or
+0.5 ps. The README gives the figures.
 
 ## Shared instances
 
@@ -298,6 +324,8 @@ dict (`dict get [fileutil::cat $path] cells inv_1 area`).
 | options | the `[spice]` options used, as `{gmin=1e-15}` |
 | slews | index_1 in ns |
 | loads | index_2 in pF, for drive 1 |
+| steps | the largest time step of each grid point in s, 7 rows (slews) of 7 (loads) |
+| scales | the window scale of each grid point as it was last run, 1 or a power of two, in the same layout |
 | cells | a dict of cell name to the entries below |
 
 | Cell entry | Value |
@@ -337,7 +365,7 @@ Liberty writer and OpenSTA, it simulates:
 | char-pair-delays-lone | the same, delays and transitions within 0.1% | within 0.0007% |
 | char-pair-leakage | an operating point of our own, every vector of wddl_and2_1 in an instance of its own with its inputs tied, within 0.01% | all 16 vectors within 5e-7 |
 | char-pair-first-scale | the window that a pair needs at 0.6507 ns and 0.5 fF (grid point 5 0), twice 1.607 ns | as expected |
-| char-slow-step | buf_2 and wddl_and2_1 at 1.5 ns and the least load (grid point 6 0), every delay and transition against a run at a tenth of the step, within 1% or 0.5 ps | 0.063% (0.027 ps), on wddl_and2_1's rising Y_T from B_T; with the old step rule ten transitions were out, up to 8.6% |
+| char-step-converged | buf_2, oai21_1 and every WDDL cell at 1.5 ns into the least load, 0.2821 ns into the largest and 0.01 ns into the least, after the point before each in its column, against a run at a tenth of each point's step, every delay and transition within 1% or 0.5 ps | passed in 611 s on a loaded machine; on a copy whose steps were four times the rule's (`steps_per_edge` 2.5) it failed with 139 figures outside (15 at 0 0, 68 at 4 6, 56 at 6 0) |
 
 The same paired run gives the cases of a missing or garbled figure of the second arc,
 and the unit cases cover the pairing, the plan, the commands of a pair, the leakage vector
