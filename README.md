@@ -490,59 +490,59 @@ first transient.
 
 We ran the whole characterisation again at a tenth of the step at both corners, one process
 per corner and slew row (`tclsh char/converge.tcl run -corner CORNER -rows ROW -out PART`,
-then `tclsh char/converge.tcl merge` and `char/liberty.tcl`), and compared every delay and
-transition entry of the committed Liberty with it (`tclsh char/converge.tcl compare
-views/lib/wolay__CORNER.lib FINER.lib`). Each cell gives the largest share and, apart from
-it, the largest difference in picoseconds over the table's 49 entries of every arc:
+then `tclsh char/converge.tcl merge` and `char/liberty.tcl`). Each point of the finer run
+takes a tenth of the step and the same window scale that `make char` recorded in its result.
+Every delay and transition entry of the committed Liberty was compared with the finer one
+(`tclsh char/converge.tcl compare views/lib/wolay__CORNER.lib FINER.lib`). None of the 7,840
+entries at either corner lies outside 1% or 0.5 ps. Each cell gives the largest share and,
+apart from it, the largest difference in picoseconds over the table's 49 entries of every arc:
 
 | Corner | Cell | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | 0.54%, 2.30 ps | 0.41%, 2.59 ps | 0.35%, 2.48 ps | 0.32%, 3.21 ps |
-| tt_025C_1v80 | nand2_1 | 0.56%, 2.35 ps | 0.67%, 1.88 ps | 0.27%, 3.04 ps | 0.49%, 4.58 ps |
-| tt_025C_1v80 | aoi21_1 | 0.46%, 2.13 ps | 0.67%, 2.63 ps | 0.32%, 3.35 ps | 0.51%, 4.28 ps |
-| tt_025C_1v80 | oai21_1 | 0.53%, 2.58 ps | 0.46%, 2.14 ps | 0.31%, 3.49 ps | 0.50%, 3.85 ps |
-| tt_025C_1v80 | aoi31_1 | 0.47%, 2.18 ps | 0.96%, 2.69 ps | 0.31%, 3.29 ps | 0.50%, 4.59 ps |
-| tt_025C_1v80 | buf_2 | 0.87%, 7.06 ps | 0.94%, 8.66 ps | 0.31%, 1.18 ps | 0.38%, 2.18 ps |
-| tt_025C_1v80 | wddl_and2_1 | 1.33%, 10.78 ps | 1.20%, 11.44 ps | 0.37%, 1.81 ps | 0.29%, 2.26 ps |
-| tt_025C_1v80 | wddl_and2_2 | 0.88%, 7.36 ps | 1.02%, 9.39 ps | 0.37%, 1.88 ps | 0.38%, 2.26 ps |
-| tt_025C_1v80 | wddl_ao21_1 | 1.11%, 9.24 ps | 1.13%, 10.88 ps | 0.35%, 1.91 ps | 0.32%, 2.24 ps |
-| ss_100C_1v60 | inv_1 | 0.54%, 2.87 ps | 0.37%, 5.14 ps | 0.21%, 2.90 ps | 0.11%, 1.60 ps |
-| ss_100C_1v60 | nand2_1 | 0.53%, 2.99 ps | 0.40%, 4.15 ps | 0.21%, 2.83 ps | 0.20%, 2.80 ps |
-| ss_100C_1v60 | aoi21_1 | 0.37%, 2.25 ps | 0.38%, 5.26 ps | 0.15%, 1.88 ps | 0.18%, 2.44 ps |
-| ss_100C_1v60 | oai21_1 | 0.50%, 3.01 ps | 0.48%, 4.58 ps | 0.13%, 1.79 ps | 0.18%, 2.44 ps |
-| ss_100C_1v60 | aoi31_1 | 0.39%, 2.41 ps | 0.37%, 5.31 ps | 0.16%, 1.89 ps | 0.15%, 2.20 ps |
-| ss_100C_1v60 | buf_2 | 0.58%, 5.93 ps | 0.35%, 4.49 ps | 0.22%, 1.27 ps | 0.14%, 1.56 ps |
-| ss_100C_1v60 | wddl_and2_1 | 0.83%, 8.51 ps | 0.66%, 9.78 ps | 0.21%, 1.26 ps | 0.09%, 1.26 ps |
-| ss_100C_1v60 | wddl_and2_2 | 0.60%, 6.05 ps | 0.49%, 6.25 ps | 0.20%, 1.48 ps | 0.15%, 1.56 ps |
-| ss_100C_1v60 | wddl_ao21_1 | 0.60%, 6.11 ps | 0.44%, 6.38 ps | 0.22%, 1.30 ps | 0.10%, 1.29 ps |
+| tt_025C_1v80 | aoi21_1 | 0.07%, 0.52 ps | 0.09%, 0.69 ps | 0.24%, 2.48 ps | 0.38%, 2.88 ps |
+| tt_025C_1v80 | aoi31_1 | 0.07%, 0.50 ps | 0.15%, 0.75 ps | 0.22%, 2.39 ps | 0.35%, 3.42 ps |
+| tt_025C_1v80 | buf_2 | 0.28%, 2.54 ps | 0.23%, 2.25 ps | 0.65%, 1.47 ps | 0.55%, 2.17 ps |
+| tt_025C_1v80 | inv_1 | 0.08%, 0.37 ps | 0.09%, 0.72 ps | 0.51%, 2.30 ps | 0.53%, 2.15 ps |
+| tt_025C_1v80 | nand2_1 | 0.08%, 0.48 ps | 0.09%, 0.59 ps | 0.29%, 2.64 ps | 0.49%, 2.60 ps |
+| tt_025C_1v80 | oai21_1 | 0.08%, 0.55 ps | 0.09%, 0.55 ps | 0.23%, 2.51 ps | 0.39%, 3.40 ps |
+| tt_025C_1v80 | wddl_and2_1 | 0.41%, 3.98 ps | 0.51%, 5.18 ps | 0.69%, 1.45 ps | 0.64%, 2.25 ps |
+| tt_025C_1v80 | wddl_and2_2 | 0.31%, 2.52 ps | 0.35%, 3.20 ps | 0.71%, 1.49 ps | 0.63%, 2.19 ps |
+| tt_025C_1v80 | wddl_ao21_1 | 0.33%, 3.23 ps | 0.34%, 3.24 ps | 0.71%, 1.51 ps | 0.58%, 2.25 ps |
+| tt_025C_1v80 | wddl_pre_1 | 0.28%, 2.52 ps | 0.23%, 2.44 ps | 0.55%, 2.34 ps | 0.39%, 2.11 ps |
+| tt_025C_1v80 | wddl_xor2_1 | 0.33%, 3.05 ps | 0.30%, 2.85 ps | 0.75%, 1.51 ps | 0.66%, 2.29 ps |
+| ss_100C_1v60 | aoi21_1 | 0.07%, 0.67 ps | 0.08%, 0.76 ps | 0.31%, 3.63 ps | 0.34%, 3.87 ps |
+| ss_100C_1v60 | aoi31_1 | 0.07%, 0.68 ps | 0.11%, 1.14 ps | 0.31%, 4.46 ps | 0.28%, 3.92 ps |
+| ss_100C_1v60 | buf_2 | 0.29%, 3.76 ps | 0.26%, 3.86 ps | 0.64%, 2.15 ps | 0.56%, 2.47 ps |
+| ss_100C_1v60 | inv_1 | 0.09%, 0.78 ps | 0.06%, 0.67 ps | 0.43%, 2.20 ps | 0.26%, 3.47 ps |
+| ss_100C_1v60 | nand2_1 | 0.08%, 0.62 ps | 0.08%, 0.55 ps | 0.41%, 2.41 ps | 0.38%, 3.38 ps |
+| ss_100C_1v60 | oai21_1 | 0.07%, 0.67 ps | 0.09%, 0.56 ps | 0.31%, 3.50 ps | 0.34%, 3.61 ps |
+| ss_100C_1v60 | wddl_and2_1 | 0.38%, 3.38 ps | 0.37%, 5.69 ps | 0.64%, 2.06 ps | 0.43%, 2.07 ps |
+| ss_100C_1v60 | wddl_and2_2 | 0.28%, 3.03 ps | 0.33%, 3.99 ps | 0.63%, 2.45 ps | 0.51%, 2.48 ps |
+| ss_100C_1v60 | wddl_ao21_1 | 0.38%, 4.68 ps | 0.29%, 3.48 ps | 0.61%, 2.42 ps | 0.38%, 2.05 ps |
+| ss_100C_1v60 | wddl_pre_1 | 0.32%, 3.12 ps | 0.22%, 3.72 ps | 0.44%, 3.78 ps | 0.29%, 3.56 ps |
+| ss_100C_1v60 | wddl_xor2_1 | 0.30%, 3.64 ps | 0.25%, 3.79 ps | 0.73%, 2.32 ps | 0.43%, 2.10 ps |
 
 The differences of several picoseconds are at the largest loads, where the delays are up to
-1.3 ns. Of the 5,488 entries at each corner, every one at ss_100C_1v60 and all but eight at
-tt_025C_1v80 lie within 1% or 0.5 ps of the finer run. The eight are delays at 0.2821 ns
-into 185 fF (370 fF for wddl_and2_2), all within the specification's 5%:
+1.3 ns. The eight delays at 0.2821 ns into 185 fF that were 1.0% to 1.3% off under the rule
+before (design review K2) are now within 0.35% of the finer run:
 
 | Cell | Arc | Table | Liberty (ns) | Tenth of the step (ns) | Off |
 |---|---|---|---|---|---|
-| wddl_and2_1 | A_F to Y_F | cell_rise | 0.8202 | 0.8095 | +1.33% |
-| wddl_and2_1 | A_T to Y_T | cell_fall | 0.9613 | 0.9499 | +1.20% |
-| wddl_and2_1 | B_T to Y_T | cell_fall | 0.9729 | 0.9632 | +1.01% |
-| wddl_and2_2 | A_F to Y_F | cell_fall | 0.9294 | 0.9200 | +1.02% |
-| wddl_ao21_1 | A2_F to Y_F | cell_rise | 0.8441 | 0.8351 | +1.08% |
-| wddl_ao21_1 | B1_F to Y_F | cell_rise | 0.8405 | 0.8312 | +1.11% |
-| wddl_ao21_1 | A1_F to Y_F | cell_fall | 0.9734 | 0.9625 | +1.13% |
-| wddl_ao21_1 | A1_T to Y_T | cell_fall | 0.9701 | 0.9592 | +1.13% |
+| wddl_and2_1 | A_F to Y_F | cell_rise | 0.8082 | 0.8094 | -0.15% |
+| wddl_and2_1 | A_T to Y_T | cell_fall | 0.9472 | 0.9498 | -0.28% |
+| wddl_and2_1 | B_T to Y_T | cell_fall | 0.9625 | 0.9632 | -0.07% |
+| wddl_and2_2 | A_F to Y_F | cell_fall | 0.9168 | 0.9200 | -0.35% |
+| wddl_ao21_1 | A2_F to Y_F | cell_rise | 0.8350 | 0.8351 | -0.01% |
+| wddl_ao21_1 | B1_F to Y_F | cell_rise | 0.8306 | 0.8312 | -0.07% |
+| wddl_ao21_1 | A1_F to Y_F | cell_fall | 0.9593 | 0.9625 | -0.34% |
+| wddl_ao21_1 | A1_T to Y_T | cell_fall | 0.9569 | 0.9592 | -0.24% |
 
-At that point the step follows the 185 fF output (93.5 ps), while the first stage's output
-follows the 0.47 ns ramp and switches in about 90 ps, within one step. In a `char::run` of
-wddl_and2_1 and buf_2 alone at that point, with `char::steps_per_edge` at 40 (a 23.4 ps
-step) and at 1000, every delay agreed within 0.06%. The rule does not count internal nets
-yet, which is listed in `signoff/pending` and held by the test char-internal-step-miss.
-Counting them as stages that follow the ramp would roughly double the transient's time
-points (about 129,000 against 64,000, each grid point's stop time over its largest step,
-summed over the grid), so it was left for a change of its own. The Liberty committed before
-the new rule had 187 entries at tt and 143 at ss outside 1% or 0.5 ps of the same finer
-run. Apart from the same eight delays, all were transitions of buf_2 and the WDDL cells at
-the slow ramps, up to 8.7% long at tt and 5.9% at ss.
+Against the Liberty committed before this rule, the new one differs by more than 1% or
+0.5 ps in 16 entries at tt_025C_1v80 and one at ss_100C_1v60, all of them delays at that
+point, which moved towards the finer run. A finer run of the 1.5 ns row against a
+characterisation with a margin of 0.9 found three WDDL rising transitions outside at
+ss_100C_1v60 and 25.4 fF (up to 1.02%), which set the margin at 0.75. `tests/char.test` (char-step-converged) runs the three hardest points live in
+CI, for buf_2, oai21_1 and every WDDL cell.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|

@@ -387,9 +387,18 @@ one per leakage vector of a cell without arcs (conb_1's three devices). Measured
 | the same twelve cells, step following the fastest output edge | 33 | 415 | 19 min 43 s |
 | fourteen cells, with wddl_pre_1 (4 instances) and wddl_xor2_1 (8) | 45 | 695 | 46 min 12 s |
 | the same fourteen cells, inside `.ci/run` on a clean clone (commit 03320aa) | 45 | 695 | 43 min 28 s |
+| the same fourteen cells, bf44344, side by side with the next row | 45 | 695 | 36 min 37 s |
+| the same fourteen cells, steps from the measured edges (commit d8ec5ec) | 45 | 695 | 18 min 55 s |
 
 The fourteen-cell run alone had the machine loaded by other jobs, and the `.ci/run` figure is
-the span from its deck to its ss result. The two new cells' 280 devices made the corner more
+the span from its deck to its ss result. The last two rows were measured side by side,
+`taskset -c 0,1` for bf44344 and `taskset -c 2,3` for d8ec5ec, each `make char` on a clean
+clone with nothing else running. The measured steps halve the corner: counted as each grid
+point's stop time over its largest step, tt_025C_1v80 goes from about 64,700 time points to
+40,100 and ss_100C_1v60 from 68,900 to 32,400. The `save` list and the operating points'
+plots that the first transient no longer carries cut each point's time further, and they were
+not timed apart in these runs. The ratio is 0.52, not the third that the characterisation
+repair asks for, and signoff/pending keeps the row. The two new cells' 280 devices made the corner more
 than twice as long, and the ss corner reran three grid points (3 0, 4 0 and 4 1) with the
 window doubled. The twelve-cell rows below the first two were measured side by side, `taskset -c 0,1` and `taskset -c 2,3` on two
 clones, with a few minutes of unit tests on core 0 and the other cores idle. The commit of
