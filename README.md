@@ -606,26 +606,29 @@ keyadd_function stays open with a `tool:` reason, given in signoff/pending.
 
 | Step | Time | Run |
 |---|---|---|
-| `make cells` (14 cells, one Magic session) | 1.9 s | `taskset -c 4,5`, commit e9316f2 |
+| `make cells` (14 cells, one Magic session) | 3 s | inside `.ci/run` under `taskset -c 0,1`, commit c588d90 |
+| `signoff extract` and `make kit` (nine kit cells for the dual-rail bench) | 10 s | the same run |
+| `make char` (both corners side by side, 14 cells, 45 arc instances, 695 devices) | 17 min 18 s | the same run |
+| `make lib` and `make verilog` | 1 s | the same run |
+| `make block` (46 logic cells) | 1 min 2 s | the same run |
+| 904 unit tests beside the signoff run | 19 min 9 s, the signoff run 7 min 51 s | the same run |
+| `.ci/run` on a clean clone with an empty HOME | 37 min 43 s | `taskset -c 0,1`, commit c588d90, 912 tests passed, SIGNOFF OPEN |
+| `make char` on a clean clone, side by side | 36 min 37 s (bf44344, `taskset -c 0,1`) against 18 min 55 s (d8ec5ec, `taskset -c 2,3`), a ratio of 0.52 | nothing else running |
 | `make wref` (one ngspice session) | 7.9 s | `taskset -c 0,1`, first landing |
-| `make kit` (nine kit cells for the dual-rail bench) | 5.0 s | `taskset -c 4,5`, commit 03320aa |
-| `make char` (both corners side by side, 14 cells, 45 arc instances, 695 devices) | 43 min 28 s | inside `.ci/run` under `taskset -c 0,1`, commit 03320aa |
-| `make block` (46 logic cells) | 1 min 17 s | `taskset -c 0,1`, commit 03320aa |
 | dual-rail bench, one corner, five cells (`signoff sim signoff/wolay.toml wddl --corner CORNER`) | 52 s (tt), 57 s (ss) | 8 cores, the first layouts of the two new cells |
-| `.ci/run` on a clean clone with an empty HOME | 57 min 38 s | `taskset -c 0,1`, commit 03320aa, 900 tests passed |
 
-The `make char` time is the span from the deck to the ss result in that `.ci/run`, and the
-same command alone took 46 min 12 s while other jobs loaded the machine. With the twelve
-cells before wddl_pre_1 and wddl_xor2_1 it took 19 min 43 s (33 instances, 415 devices), so
-the 280 devices of the two new cells' 12 instances cost about 24 minutes. The characterisation
-is now three quarters of `.ci/run`, and it is far above the architecture's budget of about
-11 minutes for the WDDL set. In the run above the unit tests took 6 min 46 s and the signoff
-run 6 min 0 s, one after the other. `tests/run` now starts the signoff run beside the unit
-tests, which keep their files outside build/ because signoff copies build/ for its planted
-faults. Side by side under `taskset -c 0,1` the two took 10 min 37 s (892 tests passed,
-SIGNOFF OPEN), against 12 min 46 s one after the other, so `.ci/run` should take about
-55 minutes. That leaves no room in the 60 minutes for the next cells, and the
-characterisation time is listed in signoff/pending.
+The steps of `.ci/run` are spans between the file times of their outputs in build/ (the
+layouts' stamp, the kit pairs, the deck and the two results of the characterisation, the
+Liberty, the routed block, the signoff log and the unit tests' log), with nothing else
+running on the machine. `/usr/bin/time -v` gave the whole. The characterisation takes
+the steps from the measured edges (`char/README.md`), and the side-by-side pair is the
+measurement of that change. The ratio of 0.52 is short of the third that the
+characterisation repair asks for, which is listed in signoff/pending. The unit tests now
+take longer than the signoff run beside them. They took 6 min 46 s in the run of commit
+03320aa, and most of the growth is char-step-converged, which runs the three hardest grid
+points at the step and at a tenth of it (611 s alone, on a loaded machine). The signoff run and the unit tests run side by side because each leaves a
+core idle for much of its time, and the unit tests keep their files outside build/ because
+signoff copies build/ for its planted faults.
 
 ## Open items
 
