@@ -179,7 +179,7 @@ else) with a corner at a quarter, a half and three quarters of every input ramp 
 point. ngspice places a time point at every corner of a source and shortens the steps that
 follow it, so each ramp is crossed in short steps whatever the step limit. In a `char::run`
 of wddl_and2_1 and wddl_ao21_1 alone at that point at tt, the worst delay moved from 1.33%
-off the run at a tenth of the step to 0.33%, in the same time.
+off the run at a tenth of the step to 0.33%, and that run took no longer.
 
 Each transient saves only the nodes that the measurements read (`save`), and the leakage
 operating points' plots are destroyed before the first transient. Without the `save` list
@@ -391,22 +391,24 @@ one per leakage vector of a cell without arcs (conb_1's three devices). Measured
 | the same fourteen cells, steps from the measured edges (commit d8ec5ec) | 45 | 695 | 18 min 55 s |
 
 The fourteen-cell run alone had the machine loaded by other jobs, and the `.ci/run` figure is
-the span from its deck to its ss result. The last two rows were measured side by side,
-`taskset -c 0,1` for bf44344 and `taskset -c 2,3` for d8ec5ec, each `make char` on a clean
-clone with nothing else running. The measured steps halve the corner: counted as each grid
-point's stop time over its largest step, tt_025C_1v80 goes from about 64,700 time points to
-40,100 and ss_100C_1v60 from 68,900 to 32,400. The `save` list and the operating points'
-plots that the first transient no longer carries cut each point's time further, and they were
-not timed apart in these runs. The ratio is 0.52, not the third that the characterisation
-repair asks for, and signoff/pending keeps the row. The two new cells' 280 devices made the corner more
+the span from its deck to its ss result. The two new cells' 280 devices made the corner more
 than twice as long, and the ss corner reran three grid points (3 0, 4 0 and 4 1) with the
 window doubled. The twelve-cell rows below the first two were measured side by side, `taskset -c 0,1` and `taskset -c 2,3` on two
 clones, with a few minutes of unit tests on core 0 and the other cores idle. The commit of
-the second row took twice as long here as when that row was first taken, so only the last
-two rows compare with each other. The new rule costs half as much again. Counted as each
+the second row took twice as long here as when that row was first taken, so only the third
+and fourth rows compare with each other. The new rule costs half as much again. Counted as each
 grid point's stop time over its largest step, it adds about 34,000 time points to the 30,000
 of the old rule, 32,000 of them at the two slowest ramps. Grid point 6 0 alone goes from
 about 700 steps of 17.5 ps to 9,700 of 1.25 ps.
+
+The last two rows were measured side by side, `taskset -c 0,1` for bf44344 and
+`taskset -c 2,3` for d8ec5ec, each `make char` on a clean clone with nothing else running.
+Counted as each grid point's stop time over its largest step, the measured steps take
+tt_025C_1v80 from about 64,700 time points to 40,100 and ss_100C_1v60 from 68,900 to 32,400.
+The `save` list and the operating points' plots, which the first transient no longer
+carries, cut each point's time further, and they were not timed apart in these runs. The
+ratio of the pair is 0.52, not the third that the characterisation repair asks for, and
+signoff/pending keeps the row.
 
 The WDDL cells cost more per device than the nine others. We ran tt_025C_1v80 alone through
 char::run, four runs side by side on the other six cores: the nine cells took 129 s, the
