@@ -265,8 +265,10 @@ bench and the dual-rail block).
      - done: wddl_xor2_1's eight arcs each carry the ``when`` of their one legal side state
        (8 instances, not 24) and wddl_pre_1 has 4; ``make char`` with all fourteen cells
        (45 instances, 695 devices) took 43 min 28 s inside ``.ci/run`` under
-       ``taskset -c 0,1``, far above the 11 minutes planned, and it is listed in
-       ``signoff/pending``
+       ``taskset -c 0,1``, far above the 11 minutes planned. With the steps taken from the
+       measured edges it took 18 min 55 s against bf44344's 36 min 37 s, side by side on a
+       quiet machine, and 17 min 18 s inside ``.ci/run`` (commit c588d90). It is still
+       above the plan and listed in ``signoff/pending``
    * - 16
      - wddl_pre_1's single-rail D_n inverter switches with the data, so the block's energy
        spread would mostly measure it and hide a rail imbalance.
