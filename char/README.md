@@ -210,6 +210,29 @@ row that is missing or given twice. `compare` prints, for each cell and table ki
 largest difference and the largest share with their entries, then every entry outside 1% or
 0.5 ps. The README gives the figures.
 
+## Settled state
+
+`char/settled.tcl` simulates every arc again with each edge starting from an operating
+point of its own, and compares a Liberty file with it. Every arc and input edge is an
+instance of its own on a common supply, with the side state tied, the related input on a
+PWL source that holds its level before the edge in the operating point, and the load on
+the arc's output alone. The input switches 10 ps into the transient. The largest step is a
+tenth of the ramp and never more than 2 ps, and the transient stops 1 ns plus 50 ps/fF of
+the largest load after the ramp. Every output must be within 2% of VDD from its rail before
+the edge and at the stop, or the run fails. Each delay entry is compared with the slowest
+side state at that grid point, and each transition entry with that state's own transition,
+within the specification's 5% or 2 ps.
+
+    tclsh char/settled.tcl -corner ss_100C_1v60 -lib views/lib/wolay__ss_100C_1v60.lib -rows "0 1"
+
+It prints the largest share off for each cell and table kind, then every entry outside,
+and exits with status 1 if there is one. `-only CELLS` and `-arcs` (a list of `{cell output
+related}` triples, such as `{wddl_pre_1 Y_T PRE}`) narrow the run, and `-out` names its
+folder (build/settled/CORNER by default). tests/settled.test holds its limits, the slowest
+state in either order, a missing table, a grid that is not the library's and an unsettled
+stop, and compares inv_1's figures at grid point 1 2 with char::run's (within 0.2% when we
+ran it).
+
 ## Shared instances
 
 The halves of a cell are found from its description by `wolay::halves`, the same rule by
