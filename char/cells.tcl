@@ -331,19 +331,21 @@ proc char::pairs {cell arcs} {
     return $groups
 }
 
-# Input events of an instance, in the order the levels are checked. Each entry
-# is a label, the check's place in windows after the first edge, and the level
-# of each arc's related input there, in the instance's arc order. Every input
-# rises at its arc's offset and falls one window later, so a lone arc rises at
-# 0 and falls at 1. In a pair the second arc does both half a window after the
-# first, and each edge has half a window to itself.
+# Level checks of an instance in the two transients of a grid point. Each
+# entry is a label, the transient (the related inputs' edge), the check's
+# place in windows after the first edge, and the level of each arc's related
+# input there, in the instance's arc order. A lone arc's input switches at 0,
+# and the output is checked before its edge and at the stop. In a pair the
+# second arc switches half a window after the first, and each edge has half a
+# window to itself.
 proc char::checks {count} {
     switch -- $count {
         1 {
-            return {{start 0 {0}} {rise 1 {1}} {fall 2 {0}}}
+            return {{before_rise rise 0 {0}} {rise rise 1 {1}} {before_fall fall 0 {1}} {fall fall 1 {0}}}
         }
         2 {
-            return {{start 0 {0 0}} {rise_1 0.5 {1 0}} {rise_2 1 {1 1}} {fall_1 1.5 {0 1}} {fall_2 2 {0 0}}}
+            return {{before_rise rise 0 {0 0}} {rise_1 rise 0.5 {1 0}} {rise_2 rise 1 {1 1}}
+                {before_fall fall 0 {1 1}} {fall_1 fall 0.5 {0 1}} {fall_2 fall 1 {0 0}}}
         }
     }
     error "an instance carries 1 or 2 arcs, not $count"
@@ -372,7 +374,7 @@ proc char::sense {arcs output related} {
 proc char::instance_inputs {arcs values} {
     set inputs {}
     foreach check [char::checks [llength $arcs]] {
-        lassign $check label - related
+        lassign $check label - - related
         set levels $values
         foreach arc $arcs level $related {
             dict set levels [dict get $arc related] $level

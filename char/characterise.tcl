@@ -294,8 +294,8 @@ proc char::pair_currents {arcs instances leaks leakage} {
 
 # Energy terms of each arc of a pair at one grid point, as a dict of arc index
 # to {rise {leakage A loaded C} fall {...}}. A load that is still charging when
-# its own span ends draws the rest of its charge in the next span, which is
-# the other arc's. So loaded counts the charge that the supply put into both
+# the first arc's span ends draws the rest of its charge in the second arc's
+# span. So loaded counts the charge that the supply put into both
 # loads over the span, each load's capacitance times its output's rise between
 # the checks around the span, and a falling output counts nothing. levels are
 # the check levels in V, loads the arcs' loads in pF.
@@ -310,7 +310,7 @@ proc char::pair_terms {arcs instances currents levels loads} {
         }
         set labels [lmap check [char::checks 2] {lindex $check 0}]
         foreach index $members place {0 1} {
-            foreach edge {rise fall} first [list $place [expr {$place + 2}]] {
+            foreach edge {rise fall} first [list $place [expr {$place + 3}]] {
                 set loaded 0.0
                 foreach other $members {
                     set node [string tolower [dict get [lindex $arcs [expr {$other - 1}]] output]]
@@ -381,29 +381,41 @@ proc char::run_point {sessionName arcs instances currents row column vdd {guide 
     }
 }
 
-# One run of a grid point. Returns the outputs that have not settled (late),
-# or the figures and the fastest edge measured.
+# One run of a grid point: a transient for the related inputs' rising edges
+# and one for their falling edges, each from its own operating point. Returns
+# the outputs that have not settled (late), or the figures and the fastest edge
+# measured.
 proc char::point_once {sessionName arcs instances currents slew arc_loads window vdd where} {
     upvar 1 $sessionName session
-    set commands [char::point_commands $arcs $instances $slew $arc_loads $window $vdd]
-    set names [char::measure_names $commands]
-    set reply [char::session_exchange session $commands]
-    char::session_exchange session {{destroy all}}
+    set replies {}
+    set levels {}
+    foreach edge {rise fall} {
+        set commands [char::point_commands $arcs $instances $slew $arc_loads $window $vdd $edge]
+        set names [char::measure_names $commands]
+        set reply [char::session_exchange session $commands]
+        char::session_exchange session {{destroy all}}
+        lappend replies $reply $names
 
-    # Levels first, because a measurement may fail only for want of time
-    set levels [lsearch -all -inline -glob $names level_*]
-    set read [char::read_reply $reply $levels]
-    if {[dict size [dict get $read values]] != [llength $levels]} {
-        error "$where: output levels are missing, ngspice reported: [lrange [dict get $read problems] 0 1]"
+        # Levels first, because a measurement may fail only for want of time
+        set wanted [lsearch -all -inline -glob $names level_*]
+        set read [char::read_reply $reply $wanted]
+        if {[dict size [dict get $read values]] != [llength $wanted]} {
+            error "$where: output levels are missing, ngspice reported: [lrange [dict get $read problems] 0 1]"
+        }
+        set levels [dict merge $levels [dict get $read values]]
     }
-    set late [char::unsettled $arcs $instances [dict get $read values] $vdd]
+    set late [char::unsettled $arcs $instances $levels $vdd]
     if {[llength $late]} {
         return [dict create late $late]
     }
-    if {[catch {char::parse_measures $reply $names} values]} {
-        error "$where: $values"
+    set values {}
+    foreach {reply names} $replies {
+        if {[catch {char::parse_measures $reply $names} parsed]} {
+            error "$where: $parsed"
+        }
+        set values [dict merge $values $parsed]
     }
-    set terms [char::pair_terms $arcs $instances $currents [dict get $read values] $arc_loads]
+    set terms [char::pair_terms $arcs $instances $currents $levels $arc_loads]
     set figures {}
     set index 0
     foreach arc $arcs load $arc_loads {

@@ -133,9 +133,12 @@ proc char::step_holds {step edge} {
 }
 
 # Windows
-# A grid point's edges and stop time, in s, from its slew, the fastest output
-# edge in s and the largest load in pF. The input rises at rise and falls at
-# fall, each ramp lasting ramp; each edge's window is width long.
+# A grid point runs two transients, one for each input edge, each from its own
+# operating point. The input holds its level before the edge in the operating
+# point and switches at start, its ramp lasting ramp. Each edge's window is
+# width long, and the transient stops at stop, one window after start. Times
+# are in s, from the slew, the fastest output edge in s and the largest load
+# in pF.
 
 proc char::ramp {slew} {
     return [expr {$slew * 1e-9 / 0.6}]
@@ -149,10 +152,9 @@ proc char::window {slew edge most {scale 1}} {
     set ramp [format %.6g [char::ramp $slew]]
     set width [expr {$scale * [format %.6g [expr {$ramp + $settle_base + $settle_per_farad * $most * 1e-12}]]}]
     set quiet [format %.6g [expr {$quiet_share * $width}]]
-    set rise $quiet
-    set fall [expr {$rise + $width}]
-    set stop [expr {$fall + $width}]
-    return [dict create ramp $ramp width $width quiet $quiet rise $rise fall $fall stop $stop \
+    set start $quiet
+    set stop [expr {$start + $width}]
+    return [dict create ramp $ramp width $width quiet $quiet start $start stop $stop \
         step [format %.6g [expr {$edge / $steps_per_edge}]]]
 }
 
@@ -166,27 +168,25 @@ proc char::time {value} {
     return [format %.12g $value]
 }
 
-# Input pulse: low, a rising ramp at rise, high until fall, a falling ramp.
-# A shift in s moves both edges later.
-proc char::pulse {vdd window {shift 0}} {
+# Input pulse of one transient: the level before the edge, a ramp at start to
+# the other level, held past the stop. A shift in s moves the edge later.
+proc char::pulse {vdd window edge {shift 0}} {
     dict with window {}
-    return [list 0 $vdd [char::time [expr {$rise + $shift}]] [char::time $ramp] [char::time $ramp] \
-        [char::time [expr {$width - $ramp}]] [char::time [expr {4 * $stop}]]]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] before after
+    return [list $before $after [char::time [expr {$start + $shift}]] [char::time $ramp] [char::time $ramp] \
+        [char::time [expr {2 * $stop}]] [char::time [expr {8 * $stop}]]]
 }
 
 # Corners of the pacing source: the ramp_corners shares of every input ramp,
-# the level alternating between 0 and 1 V, and a last corner at the end of the
-# pulses
+# the level alternating between 0 and 1 V, and a last corner past the stop
 proc char::pace {arcs window} {
     variable ramp_corners
     dict with window {}
     set times {}
     foreach arc $arcs {
-        set schedule [char::schedule $arc $window]
-        foreach start [list [dict get $schedule rise] [dict get $schedule fall]] {
-            foreach share $ramp_corners {
-                lappend times [char::time [expr {$start + $share * $ramp}]]
-            }
+        set start [dict get [char::schedule $arc $window] start]
+        foreach share $ramp_corners {
+            lappend times [char::time [expr {$start + $share * $ramp}]]
         }
     }
     set corners {}
@@ -200,17 +200,15 @@ proc char::pace {arcs window} {
 
 # Time of a level check, given in windows after the first edge
 proc char::check_time {window place} {
-    dict with window {}
-    set start [lindex [list $rise $fall $stop] [expr {int($place)}]]
-    return [expr {$start + ($place - int($place)) * $width}]
+    return [expr {[dict get $window start] + $place * [dict get $window width]}]
 }
 
-# An arc's own edges and the length of each edge's span, in s
+# An arc's own edge and the length of its span, in s
 proc char::schedule {arc window} {
     set width [dict get $window width]
     set shift [expr {[dict get $arc offset] * $width}]
-    return [dict create shift $shift rise [expr {[dict get $window rise] + $shift}] \
-        fall [expr {[dict get $window fall] + $shift}] span [expr {[dict get $arc span] * $width}]]
+    return [dict create shift $shift start [expr {[dict get $window start] + $shift}] \
+        span [expr {[dict get $arc span] * $width}]]
 }
 
 # Names
@@ -279,17 +277,8 @@ proc char::integrator {kind index} {
 # own. A cell without arcs gets an instance for each leakage vector.
 
 proc char::deck {title corner options plan vdd} {
-    set lines [list "* $title" \
-        ".lib [char::model_library] [dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=$vdd"]
-    if {$options ne ""} {
-        lappend lines ".options $options"
-    }
-    foreach netlist [dict get $plan netlists] {
-        lappend lines ".include [file normalize $netlist]"
-    }
-    lappend lines "" "Vpwr vpwr 0 {vdd}" "Vpace pace 0 PWL(0 0 1 0)" "Rpace pace 0 1k"
+    set lines [char::deck_head $title $corner $options [dict get $plan netlists] $vdd]
+    lappend lines "Vpace pace 0 PWL(0 0 1 0)" "Rpace pace 0 1k"
 
     set index 0
     set designated {}
@@ -344,6 +333,22 @@ proc char::deck {title corner options plan vdd} {
     }
     lappend lines "" ".end"
     return [join $lines \n]\n
+}
+
+# Title, models, corner, options, netlists and the common supply
+proc char::deck_head {title corner options netlists vdd} {
+    set lines [list "* $title" \
+        ".lib [char::model_library] [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=$vdd"]
+    if {$options ne ""} {
+        lappend lines ".options $options"
+    }
+    foreach netlist $netlists {
+        lappend lines ".include [file normalize $netlist]"
+    }
+    lappend lines "" "Vpwr vpwr 0 {vdd}"
+    return $lines
 }
 
 proc char::model_library {} {
@@ -444,14 +449,15 @@ proc char::leakage_names {count} {
 }
 
 # Grid point commands
-# Loads in pF for each arc. The charge meters are read by meas, whose figures
-# carry six digits, and their differences are printed in full, because the
-# meter of a leaking instance sits at up to a hundred volts. Each arc's
-# figures are taken over its own edges and spans. A lone arc's leakage is
-# read over the quiet interval before each edge. An arc of a pair takes its
-# leakage from the operating points instead.
+# The commands of one transient, for the related inputs' edge given. Loads in
+# pF for each arc. The charge meters are read by meas, whose figures carry six
+# digits, and their differences are printed in full, because the meter of a
+# leaking instance sits at up to a hundred volts. Each arc's figures are taken
+# over its own edge and span. A lone arc's leakage is read over the quiet
+# interval before its edge. An arc of a pair takes its leakage from the
+# operating points instead.
 
-proc char::point_commands {arcs instances slew loads window vdd} {
+proc char::point_commands {arcs instances slew loads window vdd edge} {
     set half [char::number [expr {$vdd / 2.0}]]
     set low [char::number [expr {0.2 * $vdd}]]
     set high [char::number [expr {0.8 * $vdd}]]
@@ -461,7 +467,7 @@ proc char::point_commands {arcs instances slew loads window vdd} {
     foreach arc $arcs load $loads {
         incr index
         set shift [dict get [char::schedule $arc $window] shift]
-        lappend lines "alter @vin_$index\[pulse\] = \[ [char::pulse $vdd $window $shift] \]" \
+        lappend lines "alter @vin_$index\[pulse\] = \[ [char::pulse $vdd $window $edge $shift] \]" \
             "alter cload_$index = [char::number [expr {$load * 1e-12}]]"
     }
     lappend lines "alter @vpace\[pwl\] = \[ [char::pace $arcs $window] \]"
@@ -477,43 +483,38 @@ proc char::point_commands {arcs instances slew loads window vdd} {
             dict with schedule {}
             set input [char::node in $index]
             set output [char::node arc $instance [dict get $arc output]]
-            foreach edge {rise fall} start [list $rise $fall] {
-                set tag ${index}_$edge
-                set from [char::time $start]
-                set direction [expr {[dict get $arc [expr {$edge eq "rise" ? "high" : "low"}]] ? "rise" : "fall"}]
-                lassign [expr {$direction eq "rise" ? [list $low $high] : [list $high $low]}] first second
-                lappend lines \
-                    "meas tran delay_$tag trig v($input) val=$half $edge=1 td=$from targ v($output) val=$half $direction=1 td=$from" \
-                    "meas tran slew_$tag trig v($output) val=$first $direction=1 td=$from targ v($output) val=$second $direction=1 td=$from"
-            }
-            set end [expr {$fall + $span}]
+            set tag ${index}_$edge
+            set from [char::time $start]
+            set direction [expr {[dict get $arc [expr {$edge eq "rise" ? "high" : "low"}]] ? "rise" : "fall"}]
+            lassign [expr {$direction eq "rise" ? [list $low $high] : [list $high $low]}] first second
+            lappend lines \
+                "meas tran delay_$tag trig v($input) val=$half $edge=1 td=$from targ v($output) val=$half $direction=1 td=$from" \
+                "meas tran slew_$tag trig v($output) val=$first $direction=1 td=$from targ v($output) val=$second $direction=1 td=$from"
+            set end [expr {$start + $span}]
+            set readings {}
+            set charges {}
             if {[llength $members] == 1} {
-                set readings [list sup 0 [expr {$rise - $quiet}] sup 1 $rise sup 2 [expr {$fall - $quiet}] sup 3 $fall \
-                    sup 4 $end in 1 $rise in 3 $fall in 4 $end]
-                set charges {quiet rise sup 1 0 drawn rise sup 3 1 quiet fall sup 3 2 drawn fall sup 4 3
-                    input rise in 3 1 input fall in 3 4}
-            } else {
-                set middle [expr {$rise + $span}]
-                set readings [list sup 1 $rise sup 3 $fall sup 4 $end sup 5 $middle in 1 $rise in 3 $fall in 4 $end \
-                    in 5 $middle]
-                set charges {drawn rise sup 5 1 drawn fall sup 4 3 input rise in 5 1 input fall in 3 4}
+                set readings [list sup 0 [expr {$start - $quiet}]]
+                set charges {quiet sup 1 0}
             }
+            lappend readings sup 1 $start sup 2 $end in 1 $start in 2 $end
+            lappend charges drawn sup 2 1 input in {*}[expr {$edge eq "rise" ? {2 1} : {1 2}}]
             foreach {meter time at} $readings {
                 set node q${meter}_[expr {$meter eq "sup" ? $instance : $index}]
-                lappend lines "meas tran ${meter}_${index}_$time find v($node) at=[char::time $at]"
+                lappend lines "meas tran ${meter}_${tag}_$time find v($node) at=[char::time $at]"
             }
-            foreach {kind edge meter later earlier} $charges {
-                set name ${kind}_${index}_$edge
-                lappend lines "let $name = ${meter}_${index}_$later - ${meter}_${index}_$earlier" "print $name"
+            foreach {kind meter later earlier} $charges {
+                lappend lines "let ${kind}_$tag = ${meter}_${tag}_$later - ${meter}_${tag}_$earlier" "print ${kind}_$tag"
             }
         }
-        set checks [char::checks [llength $members]]
         foreach output [dict get $entry cell_data outputs] {
             set node [char::node arc $instance $output]
-            foreach check $checks {
-                lassign $check label place
-                set at [char::check_time $window $place]
-                lappend lines "meas tran level_${instance}_${label}_[string tolower $output] find v($node) at=[char::time $at]"
+            foreach check [char::checks [llength $members]] {
+                lassign $check label transient place
+                if {$transient eq $edge} {
+                    set at [char::check_time $window $place]
+                    lappend lines "meas tran level_${instance}_${label}_[string tolower $output] find v($node) at=[char::time $at]"
+                }
             }
         }
     }

@@ -83,17 +83,7 @@ proc settled::cases {cells {arcs {}}} {
 # on a PWL source and its load on the arc's output alone.
 
 proc settled::deck {title corner options netlists cases vdd} {
-    set lines [list "* $title" \
-        ".lib [char::model_library] [dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=$vdd"]
-    if {$options ne ""} {
-        lappend lines ".options $options"
-    }
-    foreach netlist $netlists {
-        lappend lines ".include [file normalize $netlist]"
-    }
-    lappend lines "" "Vpwr vpwr 0 {vdd}"
+    set lines [char::deck_head $title $corner $options $netlists $vdd]
     set index 0
     foreach case $cases {
         incr index

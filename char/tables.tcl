@@ -36,7 +36,7 @@ proc char::unsettled {arcs instances values vdd} {
                 set expected [expr {[lindex $outputs $position] * $vdd}]
                 set level [dict get $values $name]
                 if {abs($level - $expected) > $settle_limit * $vdd} {
-                    lappend late "$what at $level V after $label, expected $expected V"
+                    lappend late "$what at $level V at the $label check, expected $expected V"
                 }
             }
             incr position

@@ -84,7 +84,7 @@ First review
      - Characterising all cells in one circuit with ``alterparam`` and ``reset`` takes 34 to
        93 minutes a corner.
      - medium
-     - One instance, source and load per arc, all arcs in one transient, ``alter`` only.
+     - One instance, source and load per arc, all arcs in the same transients, ``alter`` only.
      - Characterisation time on 8 and 2 cores in the README.
      - done
    * - 8
@@ -415,8 +415,8 @@ Complex gates
 Characterisation
 ----------------
 
-These are cases found by comparing the committed Liberty with ngspice runs of our own at a
-finer time step, on the same extracted netlists.
+These are cases found by comparing the committed Liberty with ngspice runs of our own, at a
+finer time step or from a settled state, on the same extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -460,4 +460,11 @@ finer time step, on the same extracted netlists.
      - ``tests/char.test`` (char-step-converged holds every WDDL cell at that point within
        1% or 0.5 ps of a tenth of the step); the whole characterisation at a tenth of the
        step, in the README.
+     - done
+   * - K3
+     - A falling input followed its rise by one window, before a stack's inner node settled
+       (wddl_pre_1 PRE to Y_T, ss, 0.01 ns, 0.5 fF: 44.6 against 48.6 ps).
+     - high
+     - Each edge starts from an operating point.
+     - ``tests/settled.test``; ``char/settled.tcl``
      - done

@@ -242,6 +242,33 @@ test settled-unsettled "a stop before the output has settled fails the point" -b
     regsub {at \S+ V} [error_of {settled_run short tt_025C_1v80 inv_1 {} {{0 0}} settle_base 30e-12 settle_per_farad 0}] {at V}
 } -result {grid point 0 0 (slew 0.01 ns, load 0.0005 pF): case 1 (inv_1 Y from A, input rise) is at V at its end, expected 0 V}
 
+# Step against a tenth of it
+# 0.01 ns into 0.5 fF gives the fastest edges of the grid. wddl_and2_2 and
+# wddl_pre_1 gave the largest differences there when every cell was run at
+# both steps (0.22% at tt and 0.47% at ss, both wddl_and2_2).
+
+test settled-step-converged "at 0.01 ns and 0.5 fF every delay and transition agrees with a tenth of the step" -body {
+    set misses {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        lassign [settled_run step_$corner $corner {wddl_and2_2 wddl_pre_1} {} {{0 0}}] cases figures
+        lassign [settled_run finer_$corner $corner {wddl_and2_2 wddl_pre_1} {} {{0 0}} \
+            steps_per_ramp 100 largest_step 0.2e-12] - finer
+        set index 0
+        foreach case $cases {
+            incr index
+            foreach figure {delay transition} {
+                set value [dict get $figures $index {0 0} $figure]
+                set reference [dict get $finer $index {0 0} $figure]
+                if {![converge::agrees $value $reference]} {
+                    lappend misses "$corner [dict get $case cell] [dict get $case output] from\
+                        [dict get $case related] ([dict get $case edge]) $figure $value against $reference"
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
 # Fast, light end
 # From the operating point, wddl_pre_1's PRE falling to Y_T at ss_100C_1v60 and
 # wddl_ao21_1's B1_F to Y_F at tt_025C_1v80 at 0.01 ns and 0.5 fF, every side
@@ -261,11 +288,8 @@ proc settled_fast_light {} {
     return $outside
 }
 
-# Listed miss: the characteriser lowers each related input one window after
-# raising it, before the inner node of a series stack has settled, so these
-# two entries are short of the settled state (signoff/pending).
-test settled-fast-light-miss "two entries at 0.01 ns and 0.5 fF are short of the settled state (listed miss)" -body {
+test settled-fast-light "every entry at 0.01 ns and 0.5 fF of those two arcs is within 5% or 2 ps of the settled state" -body {
     settled_fast_light
-} -result {{wddl_pre_1 cell_rise PRE to Y_T: 44.6 ps against 48.6 ps} {wddl_ao21_1 fall_transition B1_F to Y_F: 20.5 ps against 25.6 ps}}
+} -result {}
 
 cleanupTests

@@ -19,7 +19,7 @@ module aoi21_1 (
     specify
         (A1 => Y) = (0.100, 0.091);
         (A2 => Y) = (0.107, 0.089);
-        (B1 => Y) = (0.122, 0.157);
+        (B1 => Y) = (0.125, 0.157);
     endspecify
 endmodule
 `endcelldefine

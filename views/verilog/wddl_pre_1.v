@@ -20,9 +20,9 @@ module wddl_pre_1 (
 
     specify
         (D => Y_F) = (0.092, 0.104);
-        (PRE => Y_F) = (0.106, 0.129);
+        (PRE => Y_F) = (0.109, 0.129);
         (D => Y_T) = (0.133, 0.156);
-        (PRE => Y_T) = (0.107, 0.127);
+        (PRE => Y_T) = (0.109, 0.127);
     endspecify
 endmodule
 `endcelldefine

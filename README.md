@@ -193,37 +193,38 @@ with the and gate's A, A_F with the or gate's A).
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | wddl_and2_1 | Y_T | A_T | 109.3 / 139.5 | and2_1 | 182.0 / 196.4 |
 | tt_025C_1v80 | wddl_and2_1 | Y_T | B_T | 108.7 / 147.8 | and2_1 | 182.4 / 216.0 |
-| tt_025C_1v80 | wddl_and2_1 | Y_F | A_F | 131.4 / 137.7 | or2_1 | 159.1 / 287.8 |
-| tt_025C_1v80 | wddl_and2_1 | Y_F | B_F | 161.1 / 152.9 | or2_1 | 156.4 / 270.4 |
+| tt_025C_1v80 | wddl_and2_1 | Y_F | A_F | 131.5 / 137.7 | or2_1 | 159.1 / 287.8 |
+| tt_025C_1v80 | wddl_and2_1 | Y_F | B_F | 161.1 / 155.6 | or2_1 | 156.4 / 270.4 |
 | tt_025C_1v80 | wddl_and2_2 | Y_T | A_T | 98.7 / 122.7 | and2_2 | 169.3 / 211.3 |
-| tt_025C_1v80 | wddl_and2_2 | Y_T | B_T | 96.3 / 129.8 | and2_2 | 169.2 / 232.9 |
+| tt_025C_1v80 | wddl_and2_2 | Y_T | B_T | 96.4 / 129.8 | and2_2 | 169.2 / 232.9 |
 | tt_025C_1v80 | wddl_and2_2 | Y_F | A_F | 121.8 / 118.6 | or2_2 | 140.9 / 335.9 |
-| tt_025C_1v80 | wddl_and2_2 | Y_F | B_F | 149.4 / 131.9 | or2_2 | 139.1 / 316.5 |
-| tt_025C_1v80 | wddl_ao21_1 | Y_T | A1_T | 128.1 / 150.0 | a21o_1 | 164.1 / 212.6 |
-| tt_025C_1v80 | wddl_ao21_1 | Y_T | A2_T | 127.0 / 159.7 | a21o_1 | 167.0 / 233.4 |
-| tt_025C_1v80 | wddl_ao21_1 | Y_T | B1_T | 195.6 / 175.0 | a21o_1 | 136.8 / 209.7 |
+| tt_025C_1v80 | wddl_and2_2 | Y_F | B_F | 149.4 / 134.7 | or2_2 | 139.1 / 316.5 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_T | A1_T | 128.2 / 150.0 | a21o_1 | 164.1 / 212.6 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_T | A2_T | 127.1 / 159.7 | a21o_1 | 167.0 / 233.4 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_T | B1_T | 195.6 / 178.4 | a21o_1 | 136.8 / 209.7 |
 | tt_025C_1v80 | wddl_ao21_1 | Y_F | A1_F | 128.5 / 152.7 | o21a_1 | 180.5 / 241.2 |
-| tt_025C_1v80 | wddl_ao21_1 | Y_F | A2_F | 151.0 / 165.6 | o21a_1 | 164.9 / 226.8 |
-| tt_025C_1v80 | wddl_ao21_1 | Y_F | B1_F | 152.3 / 181.9 | o21a_1 | 176.9 / 164.7 |
-| ss_100C_1v60 | wddl_and2_1 | Y_T | A_T | 157.8 / 193.5 | and2_1 | 312.2 / 354.7 |
-| ss_100C_1v60 | wddl_and2_1 | Y_T | B_T | 158.2 / 202.9 | and2_1 | 321.1 / 395.2 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_F | A2_F | 151.0 / 168.1 | o21a_1 | 164.9 / 226.8 |
+| tt_025C_1v80 | wddl_ao21_1 | Y_F | B1_F | 152.3 / 184.7 | o21a_1 | 176.9 / 164.7 |
+| ss_100C_1v60 | wddl_and2_1 | Y_T | A_T | 157.9 / 193.5 | and2_1 | 312.2 / 354.7 |
+| ss_100C_1v60 | wddl_and2_1 | Y_T | B_T | 158.3 / 202.9 | and2_1 | 321.1 / 395.2 |
 | ss_100C_1v60 | wddl_and2_1 | Y_F | A_F | 186.6 / 196.0 | or2_1 | 254.5 / 588.3 |
-| ss_100C_1v60 | wddl_and2_1 | Y_F | B_F | 234.5 / 216.0 | or2_1 | 251.0 / 550.7 |
+| ss_100C_1v60 | wddl_and2_1 | Y_F | B_F | 234.5 / 219.4 | or2_1 | 251.0 / 550.7 |
 | ss_100C_1v60 | wddl_and2_2 | Y_T | A_T | 143.1 / 157.4 | and2_2 | 304.2 / 399.1 |
-| ss_100C_1v60 | wddl_and2_2 | Y_T | B_T | 142.8 / 165.8 | and2_2 | 312.1 / 444.8 |
+| ss_100C_1v60 | wddl_and2_2 | Y_T | B_T | 142.9 / 165.8 | and2_2 | 312.1 / 444.8 |
 | ss_100C_1v60 | wddl_and2_2 | Y_F | A_F | 174.7 / 156.7 | or2_2 | 225.9 / 719.2 |
-| ss_100C_1v60 | wddl_and2_2 | Y_F | B_F | 221.3 / 174.9 | or2_2 | 224.0 / 677.2 |
-| ss_100C_1v60 | wddl_ao21_1 | Y_T | A1_T | 183.5 / 212.1 | a21o_1 | 287.9 / 360.7 |
+| ss_100C_1v60 | wddl_and2_2 | Y_F | B_F | 221.3 / 178.8 | or2_2 | 224.0 / 677.2 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_T | A1_T | 183.5 / 212.2 | a21o_1 | 287.9 / 360.7 |
 | ss_100C_1v60 | wddl_ao21_1 | Y_T | A2_T | 186.0 / 224.1 | a21o_1 | 296.9 / 391.2 |
-| ss_100C_1v60 | wddl_ao21_1 | Y_T | B1_T | 293.8 / 246.1 | a21o_1 | 223.1 / 351.0 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_T | B1_T | 293.9 / 250.7 | a21o_1 | 223.1 / 351.0 |
 | ss_100C_1v60 | wddl_ao21_1 | Y_F | A1_F | 183.8 / 215.8 | o21a_1 | 326.9 / 415.8 |
-| ss_100C_1v60 | wddl_ao21_1 | Y_F | A2_F | 217.9 / 234.4 | o21a_1 | 295.3 / 388.4 |
-| ss_100C_1v60 | wddl_ao21_1 | Y_F | B1_F | 226.5 / 255.2 | o21a_1 | 312.1 / 269.5 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_F | A2_F | 217.9 / 237.8 | o21a_1 | 295.3 / 388.4 |
+| ss_100C_1v60 | wddl_ao21_1 | Y_F | B1_F | 226.6 / 259.4 | o21a_1 | 312.1 / 269.5 |
 
 Our figures are the entries of the Liberty made by `make char` and `make lib` on the commit
-that added the shared instances, and the kit's come from `tclsh char/compare.tcl KIT KIT
-0.1223 0.0094 sky130_fd_sc_hd__and2_1:sky130_fd_sc_hd__and2_1:X ...` with KIT the kit's
-sky130_fd_sc_hd Liberty of the corner (0.007 for and2_2 and or2_2). Our rails are faster on
+that starts every edge from an operating point of its own (design review K3), and the kit's
+come from `tclsh char/compare.tcl KIT KIT 0.1223 0.0094
+sky130_fd_sc_hd__and2_1:sky130_fd_sc_hd__and2_1:X ...` with KIT the kit's sky130_fd_sc_hd
+Liberty of the corner (0.007 for and2_2 and or2_2). Our rails are faster on
 most arcs because each output inverter's pMOS is a full Wref,p (1.475 um) and every stage is
 sized to the reference inverter's strength. Ours is slower on four entries at tt (the
 rising delays of B_F in both and2 cells and of B1_T, and the falling delay of B1_F) and on
@@ -424,8 +425,10 @@ signoff's extraction of the three cells included, and `make kit` 3.3 s.
 The characteriser (`char/`, described in `char/README.md`) runs one single-threaded
 ngspice process per corner, tt_025C_1v80 and ss_100C_1v60, on the netlists that
 `signoff extract` writes. Every arc (cell, related pin and sensitising side state) has its
-own input source and load, every instance its own supply source, and all arcs share one
-transient per grid point. A single-rail arc has an instance to itself. A WDDL cell whose
+own input source and load, every instance its own supply source, and all arcs share the
+two transients of a grid point, one for the rising input edges and one for the falling.
+Each starts from its own operating point, so every edge starts from a settled state
+(design review K3). A single-rail arc has an instance to itself. A WDDL cell whose
 halves share no input carries one true-rail arc and one false-rail arc in each instance,
 the false one switching half a window later so that each half's supply charge is measured
 apart (design review 15, described in `char/README.md`). Between the 49 points of the 7 by 7 slew and load grid only `alter` changes
@@ -470,11 +473,8 @@ its tables at the same point. Our rising edges are faster because our pMOS is 1.
 against hd's 1.0 um, and our cells draw more energy for the same reason and for their
 larger diffusion. The energies are the sum of the rise and fall internal energies of the
 pin, as each library defines them, so the kit's figures follow its own convention.
-These entries were read again from the Liberty of the commit that took the step from the
-measured edges, whose step at 0.1223 ns is 6.3 ps at tt against 5.7 ps before. inv_1's
-rising delay at tt and buf_2's at ss moved by 0.1 ps and three energies by 0.01 fJ. The WDDL
-table above keeps the figures of the commit that it names, and every delay in it moved by at
-most 0.1 ps under the new rule.
+These entries were read again from the Liberty of the commit that starts every edge from
+an operating point of its own, and none of them moved.
 
 The largest time step at each grid point is a tenth of the fastest output edge there, and
 the edge is measured (`char/README.md`). Each point takes the least 20%-80% transition of any
@@ -488,8 +488,14 @@ ramp are then crossed in short steps (design review K2). Each transient saves on
 that the measurements read, and the leakage operating points' plots are destroyed before the
 first transient.
 
-We ran the whole characterisation again at a tenth of the step at both corners, one process
-per corner and slew row (`tclsh char/converge.tcl run -corner CORNER -rows ROW -out PART`,
+Every delay and transition entry of the two fastest slew rows (0.01 ns and 0.023 ns) at every
+load was also compared with `char/settled.tcl`, which starts each edge of every arc from an
+operating point of its own, with every arc in an instance of its own (`char/README.md`,
+section Settled state). Of the 2,240 entries at each corner the farthest is 0.41% off at
+tt_025C_1v80 and 0.50% at ss_100C_1v60, well within the specification's 5% or 2 ps.
+
+We ran the whole characterisation again at a tenth of the step at both corners, with every
+edge starting from its own operating point, one process per corner and slew row (`tclsh char/converge.tcl run -corner CORNER -rows ROW -out PART`,
 then `tclsh char/converge.tcl merge` and `char/liberty.tcl`). Each point of the finer run
 takes a tenth of the step and the same window scale that `make char` recorded in its result.
 Every delay and transition entry of the committed Liberty was compared with the finer one
@@ -499,28 +505,28 @@ apart from it, the largest difference in picoseconds over the table's 49 entries
 
 | Corner | Cell | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | aoi21_1 | 0.07%, 0.52 ps | 0.09%, 0.69 ps | 0.24%, 2.48 ps | 0.38%, 2.88 ps |
-| tt_025C_1v80 | aoi31_1 | 0.07%, 0.50 ps | 0.15%, 0.75 ps | 0.22%, 2.39 ps | 0.35%, 3.42 ps |
-| tt_025C_1v80 | buf_2 | 0.28%, 2.54 ps | 0.23%, 2.25 ps | 0.65%, 1.47 ps | 0.55%, 2.17 ps |
-| tt_025C_1v80 | inv_1 | 0.08%, 0.37 ps | 0.09%, 0.72 ps | 0.51%, 2.30 ps | 0.53%, 2.15 ps |
-| tt_025C_1v80 | nand2_1 | 0.08%, 0.48 ps | 0.09%, 0.59 ps | 0.29%, 2.64 ps | 0.49%, 2.60 ps |
-| tt_025C_1v80 | oai21_1 | 0.08%, 0.55 ps | 0.09%, 0.55 ps | 0.23%, 2.51 ps | 0.39%, 3.40 ps |
-| tt_025C_1v80 | wddl_and2_1 | 0.41%, 3.98 ps | 0.51%, 5.18 ps | 0.69%, 1.45 ps | 0.64%, 2.25 ps |
-| tt_025C_1v80 | wddl_and2_2 | 0.31%, 2.52 ps | 0.35%, 3.20 ps | 0.71%, 1.49 ps | 0.63%, 2.19 ps |
-| tt_025C_1v80 | wddl_ao21_1 | 0.33%, 3.23 ps | 0.34%, 3.24 ps | 0.71%, 1.51 ps | 0.58%, 2.25 ps |
-| tt_025C_1v80 | wddl_pre_1 | 0.28%, 2.52 ps | 0.23%, 2.44 ps | 0.55%, 2.34 ps | 0.39%, 2.11 ps |
-| tt_025C_1v80 | wddl_xor2_1 | 0.33%, 3.05 ps | 0.30%, 2.85 ps | 0.75%, 1.51 ps | 0.66%, 2.29 ps |
-| ss_100C_1v60 | aoi21_1 | 0.07%, 0.67 ps | 0.08%, 0.76 ps | 0.31%, 3.63 ps | 0.34%, 3.87 ps |
-| ss_100C_1v60 | aoi31_1 | 0.07%, 0.68 ps | 0.11%, 1.14 ps | 0.31%, 4.46 ps | 0.28%, 3.92 ps |
-| ss_100C_1v60 | buf_2 | 0.29%, 3.76 ps | 0.26%, 3.86 ps | 0.64%, 2.15 ps | 0.56%, 2.47 ps |
-| ss_100C_1v60 | inv_1 | 0.09%, 0.78 ps | 0.06%, 0.67 ps | 0.43%, 2.20 ps | 0.26%, 3.47 ps |
-| ss_100C_1v60 | nand2_1 | 0.08%, 0.62 ps | 0.08%, 0.55 ps | 0.41%, 2.41 ps | 0.38%, 3.38 ps |
-| ss_100C_1v60 | oai21_1 | 0.07%, 0.67 ps | 0.09%, 0.56 ps | 0.31%, 3.50 ps | 0.34%, 3.61 ps |
-| ss_100C_1v60 | wddl_and2_1 | 0.38%, 3.38 ps | 0.37%, 5.69 ps | 0.64%, 2.06 ps | 0.43%, 2.07 ps |
-| ss_100C_1v60 | wddl_and2_2 | 0.28%, 3.03 ps | 0.33%, 3.99 ps | 0.63%, 2.45 ps | 0.51%, 2.48 ps |
-| ss_100C_1v60 | wddl_ao21_1 | 0.38%, 4.68 ps | 0.29%, 3.48 ps | 0.61%, 2.42 ps | 0.38%, 2.05 ps |
-| ss_100C_1v60 | wddl_pre_1 | 0.32%, 3.12 ps | 0.22%, 3.72 ps | 0.44%, 3.78 ps | 0.29%, 3.56 ps |
-| ss_100C_1v60 | wddl_xor2_1 | 0.30%, 3.64 ps | 0.25%, 3.79 ps | 0.73%, 2.32 ps | 0.43%, 2.10 ps |
+| tt_025C_1v80 | aoi21_1 | 0.07%, 0.30 ps | 0.09%, 0.69 ps | 0.24%, 2.45 ps | 0.38%, 2.88 ps |
+| tt_025C_1v80 | aoi31_1 | 0.07%, 0.46 ps | 0.15%, 0.75 ps | 0.22%, 2.39 ps | 0.35%, 3.42 ps |
+| tt_025C_1v80 | buf_2 | 0.28%, 2.54 ps | 0.38%, 3.73 ps | 0.65%, 1.47 ps | 0.55%, 1.87 ps |
+| tt_025C_1v80 | inv_1 | 0.08%, 0.59 ps | 0.09%, 0.72 ps | 0.51%, 2.30 ps | 0.53%, 2.15 ps |
+| tt_025C_1v80 | nand2_1 | 0.08%, 0.59 ps | 0.09%, 0.59 ps | 0.29%, 2.64 ps | 0.49%, 2.60 ps |
+| tt_025C_1v80 | oai21_1 | 0.08%, 0.45 ps | 0.09%, 0.55 ps | 0.23%, 2.50 ps | 0.39%, 3.40 ps |
+| tt_025C_1v80 | wddl_and2_1 | 0.41%, 3.98 ps | 0.51%, 5.15 ps | 0.69%, 1.45 ps | 0.64%, 2.26 ps |
+| tt_025C_1v80 | wddl_and2_2 | 0.31%, 2.52 ps | 0.35%, 3.20 ps | 0.71%, 1.49 ps | 0.64%, 1.99 ps |
+| tt_025C_1v80 | wddl_ao21_1 | 0.33%, 3.23 ps | 0.34%, 3.55 ps | 0.71%, 1.51 ps | 0.58%, 2.25 ps |
+| tt_025C_1v80 | wddl_pre_1 | 0.28%, 2.52 ps | 0.37%, 3.87 ps | 0.55%, 2.36 ps | 0.39%, 2.05 ps |
+| tt_025C_1v80 | wddl_xor2_1 | 0.33%, 3.05 ps | 0.35%, 3.54 ps | 0.75%, 1.51 ps | 0.66%, 2.26 ps |
+| ss_100C_1v60 | aoi21_1 | 0.06%, 0.68 ps | 0.08%, 0.76 ps | 0.32%, 3.50 ps | 0.34%, 3.93 ps |
+| ss_100C_1v60 | aoi31_1 | 0.06%, 0.66 ps | 0.11%, 1.14 ps | 0.31%, 4.49 ps | 0.27%, 3.98 ps |
+| ss_100C_1v60 | buf_2 | 0.29%, 3.77 ps | 0.26%, 3.90 ps | 0.64%, 2.13 ps | 0.56%, 2.52 ps |
+| ss_100C_1v60 | inv_1 | 0.09%, 0.45 ps | 0.07%, 0.67 ps | 0.43%, 2.00 ps | 0.26%, 3.40 ps |
+| ss_100C_1v60 | nand2_1 | 0.08%, 0.59 ps | 0.08%, 0.55 ps | 0.41%, 2.05 ps | 0.38%, 3.35 ps |
+| ss_100C_1v60 | oai21_1 | 0.07%, 0.88 ps | 0.09%, 0.56 ps | 0.31%, 3.49 ps | 0.34%, 3.58 ps |
+| ss_100C_1v60 | wddl_and2_1 | 0.38%, 3.40 ps | 0.37%, 5.72 ps | 0.64%, 2.06 ps | 0.43%, 2.04 ps |
+| ss_100C_1v60 | wddl_and2_2 | 0.28%, 3.02 ps | 0.35%, 4.43 ps | 0.63%, 2.46 ps | 0.51%, 2.48 ps |
+| ss_100C_1v60 | wddl_ao21_1 | 0.38%, 4.71 ps | 0.31%, 3.49 ps | 0.61%, 2.41 ps | 0.38%, 2.04 ps |
+| ss_100C_1v60 | wddl_pre_1 | 0.33%, 3.10 ps | 0.22%, 3.74 ps | 0.44%, 3.83 ps | 0.29%, 3.56 ps |
+| ss_100C_1v60 | wddl_xor2_1 | 0.30%, 3.61 ps | 0.26%, 4.31 ps | 0.73%, 2.32 ps | 0.43%, 2.12 ps |
 
 The differences of several picoseconds are at the largest loads, where the delays are up to
 1.3 ns. The eight delays at 0.2821 ns into 185 fF that were 1.0% to 1.3% off under the rule
@@ -529,19 +535,17 @@ before (design review K2) are now within 0.35% of the finer run:
 | Cell | Arc | Table | Liberty (ns) | Tenth of the step (ns) | Off |
 |---|---|---|---|---|---|
 | wddl_and2_1 | A_F to Y_F | cell_rise | 0.8082 | 0.8094 | -0.15% |
-| wddl_and2_1 | A_T to Y_T | cell_fall | 0.9472 | 0.9498 | -0.28% |
-| wddl_and2_1 | B_T to Y_T | cell_fall | 0.9625 | 0.9632 | -0.07% |
+| wddl_and2_1 | A_T to Y_T | cell_fall | 0.9477 | 0.9498 | -0.22% |
+| wddl_and2_1 | B_T to Y_T | cell_fall | 0.9630 | 0.9632 | -0.02% |
 | wddl_and2_2 | A_F to Y_F | cell_fall | 0.9168 | 0.9200 | -0.35% |
 | wddl_ao21_1 | A2_F to Y_F | cell_rise | 0.8350 | 0.8351 | -0.01% |
 | wddl_ao21_1 | B1_F to Y_F | cell_rise | 0.8306 | 0.8312 | -0.07% |
 | wddl_ao21_1 | A1_F to Y_F | cell_fall | 0.9593 | 0.9625 | -0.34% |
-| wddl_ao21_1 | A1_T to Y_T | cell_fall | 0.9569 | 0.9592 | -0.24% |
+| wddl_ao21_1 | A1_T to Y_T | cell_fall | 0.9574 | 0.9592 | -0.19% |
 
-Against the Liberty committed before this rule, the new one differs by more than 1% or
-0.5 ps in 16 entries at tt_025C_1v80 and one at ss_100C_1v60, all of them delays at that
-point, which moved towards the finer run. A finer run of the 1.5 ns row against a
-characterisation with a margin of 0.9 found three WDDL rising transitions outside at
-ss_100C_1v60 and 25.4 fF (up to 1.02%), which set the margin at 0.75. `tests/char.test` (char-step-converged) runs the three hardest points live in
+A finer run of the 1.5 ns row against a characterisation with a margin of 0.9 found three
+WDDL rising transitions outside at ss_100C_1v60 and 25.4 fF (up to 1.02%), which set the
+margin at 0.75. `tests/char.test` (char-step-converged) runs the three hardest points live in
 CI, for buf_2, oai21_1 and every WDDL cell.
 
 | Step | 8 cores | `taskset -c 0,1` |
@@ -613,17 +617,17 @@ keyadd_function stays open with a `tool:` reason, given in signoff/pending.
 | `make block` (46 logic cells) | 1 min 2 s | the same run |
 | 904 unit tests beside the signoff run | 19 min 9 s, the signoff run 7 min 51 s | the same run |
 | `.ci/run` on a clean clone with an empty HOME | 37 min 43 s | `taskset -c 0,1`, commit c588d90, 912 tests passed, SIGNOFF OPEN |
-| `make char` on a clean clone, side by side | 36 min 37 s (bf44344, `taskset -c 0,1`) against 18 min 55 s (d8ec5ec, `taskset -c 2,3`), a ratio of 0.52 | nothing else running |
+| `make char` on a clean clone, side by side | 47 min 37 s (bf44344, `taskset -c 0,1`) against 27 min 8 s (each edge from its own operating point, `taskset -c 2,3`), a ratio of 0.57 | nothing else running |
 | `make wref` (one ngspice session) | 7.9 s | `taskset -c 0,1`, first landing |
 | dual-rail bench, one corner, five cells (`signoff sim signoff/wolay.toml wddl --corner CORNER`) | 52 s (tt), 57 s (ss) | 8 cores, the first layouts of the two new cells |
 
 The steps of `.ci/run` are spans between the file times of their outputs in build/ (the
 layouts' stamp, the kit pairs, the deck and the two results of the characterisation, the
 Liberty, the routed block, the signoff log and the unit tests' log), with nothing else
-running on the machine. `/usr/bin/time -v` gave the whole. The characterisation takes
-the steps from the measured edges (`char/README.md`), and the side-by-side pair is the
-measurement of that change. The ratio of 0.52 is short of the third that the
-characterisation repair asks for, which is listed in signoff/pending. The unit tests now
+running on the machine. `/usr/bin/time -v` gave the whole. The side-by-side pair measures
+the characteriser that starts every edge from its own operating point against bf44344
+(`char/README.md`). The ratio of 0.57 is short of the third that the characterisation
+repair asks for, which is listed in signoff/pending. The unit tests now
 take longer than the signoff run beside them. They took 6 min 46 s in the run of commit
 03320aa, and most of the growth is char-step-converged, which runs the three hardest grid
 points at the step and at a tenth of it (611 s alone, on a loaded machine). The signoff run and the unit tests run side by side because each leaves a

@@ -9,11 +9,11 @@ ngspice cannot remove an instance from a circuit, and every instance is evaluate
 every time step, so the circuit holds exactly what is measured. Every arc gets an
 instance of the cell with its own input source and load capacitor, and every instance has
 its own supply source. An arc is one cell, one output, one related input and one state of
-the other inputs (the side state) in which that input switches the output. The related
-input rises and then falls in the same transient, so both output edges come from one run,
-and all arcs of all cells share that transient. Between the 49 grid points only `alter`
-changes the input pulses and the load capacitors. `alterparam` with `reset` would read the
-whole circuit again and is never used.
+the other inputs (the side state) in which that input switches the output. Each grid point
+runs two transients, one in which every related input rises and one in which it falls,
+each from its own operating point, and all arcs of all cells share them. Between the 49
+grid points only `alter` changes the input pulses and the load capacitors. `alterparam`
+with `reset` would read the whole circuit again and is never used.
 
 A WDDL cell whose halves share no input is two circuits joined only through the supplies.
 Such a cell gives each of its instances one arc of the true half and one of the false half
@@ -139,8 +139,8 @@ charge in pC. The meter integrates with the same steps as the cell's own charges
 
 ## Windows and settling
 
-Each grid point has one window per edge, chosen from its slew and its largest load, and
-the transient stops one quiet interval after the second window:
+Each grid point has one window, chosen from its slew and its largest load, and each of its
+two transients stops one quiet interval after the window:
 
     width = ramp + 0.5 ns + 45 ps/fF x largest load
     step  = a tenth of the fastest output edge at the grid point
@@ -153,7 +153,8 @@ convention as for the input ramp. The point one slew slower in the same load col
 at the slower slew, as wddl_xor2_1's are by up to 1.2 ps, and it was set against the run at
 a tenth of the step below. With 0.9, three WDDL rising transitions at ss_100C_1v60, 1.5 ns
 and 25.4 fF came out 1.02% off the finer run (2 ps of 205 ps), and a run of that point with
-0.75 put every delay and transition of the library within 0.64%. After its run, a point's
+0.75 put every delay and transition of the library within 0.64% (0.66% in the whole-grid run
+with every edge from its own operating point). After its run, a point's
 own fastest edge must hold at least ten steps. Where it does not, the point runs again with
 0.75 of a tenth of its own edge, within the same three reruns as the settling check below,
 and `char: grid point R C has an edge under 10 steps` is printed. The first row (0.01 ns) has
@@ -162,13 +163,13 @@ no faster slew and takes the model that the rule used before. There an arc's edg
 longer, and the step is a tenth of the least.
 
 The measured edges follow what each point gives. At the least load the steps of rows 1 to 6
-are 1.3 to 2.8 times the model's at tt_025C_1v80 (1.68 ps to 3.48 ps against 1.25 ps) and 1.8
+are 1.3 to 2.8 times the model's at tt_025C_1v80 (1.68 ps to 3.45 ps against 1.25 ps) and 1.8
 to 3.6 times at ss_100C_1v60, whose edges are all slower than the model, which was made at tt.
 At 1.5 ns the fastest outputs are the WDDL rails and buf_2's X, driven by an inner stage. At
 the largest load the least transition over every side state (about 640 ps at tt) is faster
 than any Liberty entry, and the steps there are 0.85 of the model's at tt (80 ps against
 93.5 ps) and 1.28 times at ss. These figures are the `steps` tables of the result files that
-`make char` wrote for the commit that brought the rule in.
+`make char` wrote for the commit that starts every edge from an operating point of its own.
 
 A first stage that reads the related input follows the input ramp. At the slow ramps into
 large loads it switches within one step of the output's edge (design review K2). At
@@ -183,15 +184,23 @@ off the run at a tenth of the step to 0.33%, and that run took no longer.
 
 Each transient saves only the nodes that the measurements read (`save`), and the leakage
 operating points' plots are destroyed before the first transient. Without the `save` list
-ngspice keeps every node of every instance, and the 1,458 `meas`, `let` and `print`
-commands of a grid point search all of them.
+ngspice keeps every node of every instance, and the 798 `meas`, `let` and `print`
+commands of each transient search all of them.
 
-The input rises after one quiet interval and falls one window later. At ss_100C_1v60 the
-slowest arc (aoi31_1's B1) came within 2% of its rail 0.41 ns after a fast edge into the
-least load and 4.3 ns into the largest load, so the window is about twice that at large
-loads. After each run every output of every instance must be within 2% of VDD from its
-expected rail before each input edge and at the stop time. If any is not, the grid point
-runs again with twice the window, up to three times, and the run then fails.
+In each transient every input starts at its level before the edge, in the operating point,
+and switches after one quiet interval. The falling input must not follow the rising one in
+the same transient. While an output is low, the node between two series pMOS is pulled
+down through the device that stays on only to about a threshold above ground, and then
+leaks towards its rest level over tens of nanoseconds. A falling edge one window after the
+rising one would start with less charge on that node than in a block, where the input has
+usually been high for much longer, and come out early (design review K3).
+
+At ss_100C_1v60 the slowest arc (aoi31_1's B1) came within 2% of its rail 0.41 ns after a
+fast edge into the least load and 4.3 ns into the largest load, so the window is about
+twice that at large loads. After each run every output of every instance must be within 2%
+of VDD from its expected rail before each input edge and at the stop time. If any is not,
+the grid point runs again with twice the window, up to three times, and the run then
+fails.
 
 The step is shown converged over the whole grid by `char/converge.tcl`, which runs the
 characterisation again at a tenth of the step and compares a Liberty file with the finer
@@ -231,7 +240,18 @@ related}` triples, such as `{wddl_pre_1 Y_T PRE}`) narrow the run, and `-out` na
 folder (build/settled/CORNER by default). tests/settled.test holds its limits, the slowest
 state in either order, a missing table, a grid that is not the library's and an unsettled
 stop, and compares inv_1's figures at grid point 1 2 with char::run's (within 0.2% when we
-ran it).
+ran it). It also runs wddl_pre_1's PRE to Y_T at ss_100C_1v60 and wddl_ao21_1's B1_F to
+Y_F at tt_025C_1v80 at 0.01 ns into 0.5 fF against the committed Liberty.
+
+Over the two fastest slew rows at every load, one run per cell and corner, every delay and
+transition entry of the committed Liberty lies within 0.41% of the settled state at
+tt_025C_1v80 (wddl_and2_2's rise_transition from A_F at 0.023 ns and 7 fF) and within
+0.50% at ss_100C_1v60 (wddl_xor2_1's rise_transition from B_F at 0.023 ns and 9.4 fF), 2,240
+entries at each corner. The check's own step was run at a tenth (`steps_per_ramp` 100,
+`largest_step` 0.2 ps) for every arc at 0.01 ns into 0.5 fF, where the edges are fastest,
+and every delay and transition agreed within 0.22% at tt and 0.47% (0.08 ps) at ss. At
+0.023 ns into the largest load, where the transient is longest, they agreed within 0.005%
+(0.05 ps) at both corners.
 
 ## Shared instances
 
@@ -258,32 +278,24 @@ fixes all three other inputs, and the other arc's related input is one of them. 
 the second input rises while the first is high and falls after the first has fallen, so the
 first arc's falling edge and the second arc's rising edge would each run with the other's
 input at the wrong level, and some of those states have both rails of a pair high. Running
-the two arcs one after the other instead would need four windows in one instance, which
-costs as much simulated time per device as two instances of two windows. wddl_pre_1 has the
+the two arcs one after the other instead would need two windows in each transient of one
+instance, which costs as much simulated time per device as two instances. wddl_pre_1 has the
 same problem, since every one of its arcs holds the other input at a fixed level.
 
-Both halves draw from the instance's one supply, so the two arcs take turns. The true
-arc's input rises at the start of the first window and falls at the start of the second,
-as a lone arc's does, and the false arc's input does both half a window later. Each edge
-is measured over the half window that follows it (its span), and every output of the
-instance is checked at the end of each span, before the next edge. The rerun rule is the
-one above. Each input stays high for a whole window before it falls, as for a lone arc,
-because the inner node of a series stack keeps moving below threshold long after the
-output has settled, and the falling edge depends on it. We tried running the false arc
-only after the true one, each input high for half a window, on wddl_ao21_1 alone. Its B1_T
-at ss_100C_1v60, at the fastest ramp into the least load, then fell in 0.1209 ns, against
-0.1285 ns after eight windows high, 5.9% faster.
+Both halves draw from the instance's one supply, so the two arcs take turns. In each
+transient the true arc's input switches at the start of the window, as a lone arc's does,
+and the false arc's half a window later. Each edge is measured over the half window that
+follows it (its span), and every output of the instance is checked at the end of each
+span. The rerun rule is the one above. The halves share no node, so the false half is
+still at its operating point when its input switches.
 
 A span must hold the whole input ramp, since the output levels cannot show a ramp that is
 still running. Where half a window is shorter than the ramp (slews 0.6507 ns and 1.5 ns
 into the smaller loads, 7 of the 49 grid points) the grid point starts with the window
-doubled, as a rerun would have it. At ss_100C_1v60 three more points (3 0, 4 0 and 4 1)
-have not settled at the end of a half window and run again. These 10 points simulate every
-arc with the doubled window. Against the nine cells' tables from before the WDDL cells
-joined (both from `make char`), their entries at those points moved by up to 1.6% in
-delay, 2.0% in transition and 0.93 fJ in energy, aoi21_1's and aoi31_1's B1 after the
-longer hold. Elsewhere they moved by up to 0.36% and 0.34 fJ, since the WDDL instances
-change the time points that every instance shares.
+doubled, as a rerun would have it. At ss_100C_1v60 three more points run with the window
+doubled. 3 0 and 4 1 have not settled at the end of a half window and run again, and 4 0
+starts from the scale of 3 0 before it. These 10 points simulate every arc with the doubled
+window, which lengthens the settling after each edge and leaves the state before it alone.
 
 Two rules keep one half's supply charge out of the other half's arc:
 
@@ -314,25 +326,26 @@ largest differences:
 
 | Figure | tt, steps as characterised | ss, steps as characterised | tt, ten times finer | ss, ten times finer |
 |---|---|---|---|---|
-| Delay | 0.70% | 0.23% | 0.10% | 0.10% |
-| Delay, where the shared run doubled its window | 0.63% | 1.3% | 0.13% | 1.0% |
-| Transition | 0.16% | 0.12% | 0.11% | 0.12% |
-| Transition, where doubled | 0.68% | 1.1% | 0.36% | 1.0% |
-| Energy of one edge | 11% | 9.8% | 3.1% | 7.3% |
-| Energy of one edge, absolute | 1.1 fJ | 1.5 fJ | 1.1 fJ | 1.4 fJ |
-| Rise plus fall energy | 4.5% | 3.3% | 1.5% | 2.9% |
-| Capacitance | 1.6% | 0.93% | 0.21% | 0.71% |
+| Delay | 0.35% | 0.18% | 0.11% | 0.12% |
+| Delay, where the shared run doubled its window | 0.12% | 0.15% | 0.057% | 0.092% |
+| Transition | 0.41% | 0.46% | 0.35% | 0.44% |
+| Transition, where doubled | 0.41% | 0.46% | 0.35% | 0.44% |
+| Energy of one edge | 6.0% | 9.8% | 3.1% | 7.3% |
+| Energy of one edge, absolute | 1.4 fJ | 1.2 fJ | 0.41 fJ | 0.91 fJ |
+| Rise plus fall energy | 2.2% | 3.0% | 0.78% | 2.3% |
+| Capacitance | 1.8% | 1.1% | 0.23% | 0.82% |
 
-Where the shared run doubled its window, each input was held longer before it fell, and
-the inner nodes that had settled further moved the falling edges by up to 1.3%. At the
-characterisation's steps one edge's energy differs most at the largest loads, where a
-rising output's figure is the few fJ left after C V^2 of several hundred fJ is taken off,
-and a time point placed elsewhere moves it (wddl_and2_1's Y_F from A_F at 0.1223 ns and
-185 fF, 5.04 fJ against 5.68 fJ). With the finer steps the largest share of one edge is
-7.3% (0.77 fJ), on wddl_ao21_1's Y_F from B1_F at ss at the fastest ramp into the least
-load, a rising edge whose span follows the true half's rising edge. The largest absolute
-differences are falling edges at grid point 6 0, which the shared run doubled. The rise
-plus fall energy, which signoff's arcs check holds within 1.35, is within 4.5%.
+The runs were made with the characteriser that starts every edge from its own operating
+point. Nearly every largest difference is on an arc of wddl_ao21_1, most of them at the
+least load. The largest transition differences are at grid points where the shared run
+doubled its window, and they are 0.34% at most elsewhere. One edge's energy differs most
+where a rising output's figure is a few fJ, as for wddl_ao21_1's Y_F from B1_F with A1_F
+and A2_F high (12.5 fJ against 11.8 fJ at tt, 0.2821 ns into 0.5 fF). With the finer steps
+the largest share of one edge is 7.3% (0.77 fJ), on the same arc at ss at the fastest ramp
+into the least load, a rising edge whose span follows the true half's rising edge. The
+rise plus fall energy, which signoff's arcs check holds within 1.35, is within 3.0%, and
+the pin capacitance that the result takes (the largest over a pin's arcs at grid point
+3 3) within 0.19%.
 
 ## Result
 
@@ -381,14 +394,14 @@ Liberty writer and OpenSTA, it simulates:
 | Test | Compared with | When we ran it |
 |---|---|---|
 | char-ramps | each slew, within 1% | every source alone |
-| char-energy-rise-hand, char-energy-sum-hand | VDD times the supply charge from `meas integ` in a deck of our own, less C V^2, within 3% | inv_1 at 0.2821 ns and 3.5 fF (grid point 4 2): 0.010059 pJ against 0.010060 pJ |
+| char-energy-rise-hand, char-energy-sum-hand | VDD times the supply charge from `meas integ` in a deck of our own, less C V^2, within 3% | inv_1 at 0.2821 ns and 3.5 fF (grid point 4 2): 0.0100596 pJ against 0.010060 pJ |
 | char-leakage-gmin | a lone 0.42 um nfet_01v8_lvt at Vgs = 0, Vds = 1.8 V, read at its source, within 1.35 | inv_1 at A = 0: 0.832 pA against 0.829 pA |
 | char-leakage-default-gmin | the same, at ngspice's default gmin, must exceed 1.35 | 2.63 pA against 0.829 pA |
-| char-pair-energy-true-rise, -true-fall, -false-rise, -false-fall | the same arc of wddl_and2_1 in an instance of its own, within 3%; char-pair-energy-apart holds the two arcs more than 6% apart on each edge | at 0.1223 ns and 3.5 fF (grid point 3 2), tt: Y_T from A_T 8.7178 and 18.385 fJ against 8.7183 and 18.276 fJ, Y_F from A_F 4.815 and 23.670 fJ against 4.910 and 23.669 fJ |
+| char-pair-energy-true-rise, -true-fall, -false-rise, -false-fall | the same arc of wddl_and2_1 in an instance of its own, within 3%; char-pair-energy-apart holds the two arcs more than 6% apart on each edge | at 0.1223 ns and 3.5 fF (grid point 3 2), tt: Y_T from A_T 8.7185 and 18.385 fJ against 8.7190 and 18.275 fJ, Y_F from A_F 4.815 and 23.669 fJ against 4.910 and 23.669 fJ |
 | char-pair-delays-lone | the same, delays and transitions within 0.1% | within 0.0007% |
 | char-pair-leakage | an operating point of our own, every vector of wddl_and2_1 in an instance of its own with its inputs tied, within 0.01% | all 16 vectors within 5e-7 |
 | char-pair-first-scale | the window that a pair needs at 0.6507 ns and 0.5 fF (grid point 5 0), twice 1.607 ns | as expected |
-| char-step-converged | buf_2, oai21_1 and every WDDL cell at 1.5 ns into the least load, 0.2821 ns into the largest and 0.01 ns into the least, after the point before each in its column, against a run at a tenth of each point's step, every delay and transition within 1% or 0.5 ps | passed in 611 s on a loaded machine; on a copy whose steps were four times the rule's (`steps_per_edge` 2.5) it failed with 139 figures outside (15 at 0 0, 68 at 4 6, 56 at 6 0) |
+| char-step-converged | buf_2, oai21_1 and every WDDL cell at 1.5 ns into the least load, 0.2821 ns into the largest and 0.01 ns into the least, after the point before each in its column, against a run at a tenth of each point's step, every delay and transition within 1% or 0.5 ps | passed in 1,110 s on a machine loaded to a load average of about 10 on 8 cores; on a copy whose steps were four times the rule's (`steps_per_edge` 2.5) it failed with 139 figures outside (15 at 0 0, 68 at 4 6, 56 at 6 0) |
 
 The same paired run gives the cases of a missing or garbled figure of the second arc,
 and the unit cases cover the pairing, the plan, the commands of a pair, the leakage vector
@@ -412,6 +425,8 @@ one per leakage vector of a cell without arcs (conb_1's three devices). Measured
 | the same fourteen cells, inside `.ci/run` on a clean clone (commit 03320aa) | 45 | 695 | 43 min 28 s |
 | the same fourteen cells, bf44344, side by side with the next row | 45 | 695 | 36 min 37 s |
 | the same fourteen cells, steps from the measured edges (commit d8ec5ec) | 45 | 695 | 18 min 55 s |
+| the same fourteen cells, bf44344 again, side by side with the next row | 45 | 695 | 47 min 37 s |
+| the same fourteen cells, each input edge from its own operating point | 45 | 695 | 27 min 8 s |
 
 The fourteen-cell run alone had the machine loaded by other jobs, and the `.ci/run` figure is
 the span from its deck to its ss result. The two new cells' 280 devices made the corner more
@@ -432,6 +447,12 @@ The `save` list and the operating points' plots, which the first transient no lo
 carries, cut each point's time further, and they were not timed apart in these runs. The
 ratio of the pair is 0.52, not the third that the characterisation repair asks for, and
 signoff/pending keeps the row.
+
+The last pair was measured the same way, bf44344 under `taskset -c 0,1` and the change that
+starts every edge from its own operating point under `taskset -c 2,3`. bf44344 took 30% longer
+than in the pair before, so only the rows of one pair compare with each other. The ratio is
+0.57. Each grid point now runs two transients, each with an operating point and a quiet
+interval of its own.
 
 The WDDL cells cost more per device than the nine others. We ran tt_025C_1v80 alone through
 char::run, four runs side by side on the other six cores: the nine cells took 129 s, the
