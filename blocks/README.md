@@ -49,9 +49,11 @@ While PRE is high, each wddl_pre_1 holds both of its rails low, so every pair in
 low and DONE is low. When PRE falls, each wddl_pre_1 raises the rail that its D selects, and
 the evaluation runs through the WDDL gates until every pair has exactly one rail high. DONE
 then rises. When PRE rises again, the rails fall back to low in the same order. D and K must
-not change from before PRE falls until after PRE rises (design review S2), because a change
-during evaluation raises the second rail of a pair. ALARM shows such a change, or a fault
-with the same effect, and stays low in normal operation.
+not change from before PRE falls until after PRE rises (design review S2). A change during
+evaluation swaps the rails of its wddl_pre_1, so the outputs follow the new value while DONE
+stays high. ALARM shows an output pair held with both rails high, such as a stuck rail, and
+it was seen to stay low when D[0] changed during evaluation, so it is no detector of such a
+change. It stays low in normal operation.
 
 `blocks/keyadd/keyadd.v` is written by hand and goes to the floorplan without synthesis
 (`SYNTH_NETLIST_FILES`). Its comments give each group's function.
